@@ -1,0 +1,123 @@
+# Ucrux specification: every number that code or tests use, each with its source.
+#
+# Each line is `def KEY VALUE SOURCE`. KEY is a dotted name, VALUE a Tcl word or
+# list, SOURCE says where the value comes from (a document by title and section,
+# a kit file, or the measurement that set it). Read it with lib/ucrux/spec.tcl
+# (`ucrux::spec::get KEY`); `tclsh tools/spec.tcl json` prints it for Python.
+# Docs print from here; nothing else retypes these numbers.
+
+# ---------------------------------------------------------------- the kit
+def kit.name ihp-sg13g2 \
+    "the only process kit of the Ucrux roadmap (Slice template v0.1); read under \$PDK_ROOT"
+def kit.magicrc libs.tech/magic/ihp-sg13g2.magicrc      "kit file, relative to \$PDK_ROOT/<kit.name>"
+def kit.drc_deck libs.tech/klayout/tech/drc/run_drc.py    "kit's KLayout sign-off DRC runner"
+def kit.drc_rules libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json "kit's DRC rule values"
+def kit.lvs_deck libs.tech/klayout/tech/lvs/run_lvs.py    "kit's KLayout LVS runner (run with --run_mode=deep)"
+def kit.netgen_setup libs.tech/netgen/ihp-sg13g2_setup.tcl "kit's netgen LVS setup"
+def kit.spiceinit libs.tech/ngspice/.spiceinit            "kit's ngspice start file (loads the PSP OSDI models)"
+def kit.mos_lib cornerMOSlv.lib                            "kit's 1.2 V MOS corner library (libs.tech/ngspice/models)"
+def kit.stdcell_gds libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds "kit cells for the no-kit-cell XOR"
+def kit.tech_lef libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef "kit tech LEF: the track set the library is checked against"
+def kit.devices {sg13_lv_nmos sg13_lv_pmos} \
+    "Ucrux roadmap, Slice template (v0.1): 1.2 V thin-oxide devices only"
+def kit.l_min 0.13  "kit Magic generator sg13_lv_nmos/pmos defaults (lmin), um"
+def kit.w_min 0.15  "kit Magic generator sg13_lv_nmos/pmos defaults (wmin), um"
+def kit.grid 0.005  "kit DRC rule 'grid' (sg13g2_tech_default.json), um"
+
+# ---------------------------------------------------------------- slice template
+# One full-custom column of fixed pitch that tiles by abutment. Rows: bottom row
+# upright (VSS at y=0, VDD at y=row_height), top row flipped (VDD at row_height,
+# VSS at height), as an N/FS pair of sg13g2_stdcell rows.
+def slice.height 7.56      "Ucrux roadmap, Slice template (v0.1): two 3.78 um rows"
+def slice.row_height 3.78  "kit tech LEF, SITE CoreSite height"
+def slice.width_grid 0.48  "Ucrux roadmap, Slice template (v0.1); kit CoreSite width"
+def slice.rail_width 0.44  "kit sg13g2_stdcell LEF: VDD/VSS Metal1 rails 0.44 um, centred on the row edges"
+def slice.m2_pitch 0.48    "kit tech LEF, LAYER Metal2 PITCH (vertical tracks, OFFSET 0)"
+def slice.m2_offset 0.0    "kit tech LEF, LAYER Metal2 OFFSET"
+def slice.m2_width 0.20    "kit tech LEF, LAYER Metal2 WIDTH"
+def slice.ring_tap_width 0.36 \
+    "project choice: 0.16 um contacts with 0.07 um Activ enclosure (kit DRC Cnt_a, Cnt_c) plus margin"
+def slice.ring_layers {psd psc nsd nsc} \
+    "project choice (README, Guard ring): plain Magic tap layers; the ptap/ntap layers write nBuLay around the ntap in GDS and extract ptap1/ntap1 resistors whose w/l a schematic would have to copy from the layout"
+def slice.nwell_margin 0.24 \
+    "kit DRC NW_f: NWell space to the ptap ring (pSD Activ outside NWell)"
+def slice.neighbour_gap 0.48 \
+    "one CoreSite: a kit cell whose NWell reaches its edge keeps NW_f (0.24 um) from the slice's ptap ring"
+
+# ---------------------------------------------------------------- corners
+# Each corner: MOS library section, supply (V), temperature (C).
+def corners.names {typical slow} "issue: typical and slow corners for every bench"
+def corners.typical {section mos_tt vdd 1.20 temp 25} \
+    "kit Liberty sg13g2_stdcell_typ_1p20V_25C (supply, temperature); cornerMOSlv.lib section mos_tt"
+def corners.slow {section mos_ss vdd 1.08 temp 125} \
+    "kit Liberty sg13g2_stdcell_slow_1p08V_125C (supply, temperature); cornerMOSlv.lib section mos_ss"
+
+# ---------------------------------------------------------------- bench: logic (extracted netlist vs Verilog)
+def logic.step_ns 2.0      "project choice: one vector per 2 ns, ten times the slow-corner D-to-Q delay seen in the first runs"
+def logic.edge_ps 50       "project choice: input slew of the stimulus, ps"
+def logic.sample_ns 1.8    "project choice: Q is sampled 1.8 ns into each vector (settled, before the next edge)"
+def logic.load_fF 5.0      "project choice: Q load, about one sg13g2 gate input plus wire"
+def logic.level_frac {0.2 0.8} \
+    "project choice: Q below 0.2 VDD reads 0, above 0.8 VDD reads 1, between is undecided (a failure)"
+
+# ---------------------------------------------------------------- bench: critical charge
+def qcrit.tau_rise_ps 5   "project choice (README, Critical charge): no reference document gives time constants; the thesis (section 4.1.2, case 3) injects charge from a switched capacitor"
+def qcrit.tau_fall_ps 50  "project choice, as qcrit.tau_rise_ps"
+def qcrit.qmax_fC 50      "ten times the 5 fC test charge of the thesis, section 4.1.2 case 3"
+def qcrit.steps 12        "project choice: 50 fC / 2^12 = 0.012 fC resolution, far below the 10% confirm band"
+def qcrit.t_hold_ns 1.0   "project choice: GATE falls 1 ns after the write starts"
+def qcrit.t_flip_d_ns 1.5 "project choice: D turns to the opposite of the stored value at 1.5 ns"
+def qcrit.t_pulse_ns 3.0  "project choice: pulse starts at 3 ns, latch holding, D opposite"
+def qcrit.t_judge_ns 8.0  "project choice: state read 5 ns after the pulse starts (100 fall time constants)"
+def qcrit.tran_step_ps 1  "project choice: transient print step"
+def qcrit.tran_max_ps 5   "project choice: largest internal step, a tenth of the fall time constant"
+def qcrit.level_frac {0.2 0.8} \
+    "project choice: a node below 0.2 VDD reads 0, above 0.8 VDD reads 1; a run whose four nodes are not a stored state is undecided (a failure)"
+def qcrit.confirm {0.9 1.1} \
+    "issue: a second deck sees no upset at 0.9x and an upset at 1.1x each reported figure"
+def qcrit.nodes {X1 X2 X3 X4} "the thesis, section 3.2.4: Quatro storage nodes"
+
+# Thesis section 4.1.2 (Table 4.1): which (node, polarity) the Quatro cell is immune to.
+# Polarity follows the stored value: a node at 0 takes a positive pulse, a node at 1 a negative one.
+def cases.immune     {X1 pos X2 pos X3 neg X4 neg} "the thesis, section 4.1.2, cases 1 and 4 (Table 4.1)"
+def cases.vulnerable {X3 pos X4 pos}               "the thesis, section 4.1.2, case 3: the plain latch's worst case"
+def cases.reported   {X1 neg X2 neg}               "the thesis, section 4.1.2, case 2: upset depends on sizing; reported either way"
+
+# ---------------------------------------------------------------- drain spacing
+def spacing.same_value_pairs {{X1 X4} {X2 X3}} \
+    "the thesis, section 4.1.2: X1 and X4 hold the same value, so do X2 and X3; a joint upset of a same-value pair flips the cell"
+def spacing.min_um 2.6 \
+    "'Intrinsic Vulnerability to Soft Errors and a Mitigation Technique by Layout Optimization on DICE Flip Flops in a 65 nm Bulk Process', section IV.A: upsets up to 2600 nm separation at a 45 degree hit (65 nm bulk; not re-derived for SG13G2)"
+
+# ---------------------------------------------------------------- LVS
+def lvs.netgen_mos_tolerance 0.01 "kit netgen setup: MOS W and L compared within 1% (relative)"
+def lvs.fault_w_factor {0.985 1.015} \
+    "project choice: 1.5% off, just past the netgen setup's 1% (a W just past the tolerance, below and above)"
+
+# ---------------------------------------------------------------- cells
+def cells.names {ucx_quatro_latch_1} "issue 'Spine': the first cell"
+
+# ---------------------------------------------------------------- ucx_quatro_latch_1
+# Pins in .subckt order; the order is part of the cell's interface (checked by the LVS gate).
+def ucx_quatro_latch_1.pins {D GATE Q VDD VSS} \
+    "issue 'Spine': pins D, GATE, Q, VDD, VSS (function of the kit's sg13g2_dlhq_1)"
+def ucx_quatro_latch_1.function {latch high D GATE Q} \
+    "the kit's sg13g2_dlhq_1: transparent while GATE is high"
+def ucx_quatro_latch_1.reference sg13g2_dlhq_1 "Ucrux roadmap, The proof (v0.1): storage cells beside sg13g2_dlhq_1"
+def ucx_quatro_latch_1.l 0.13 "kit minimum L; the thesis (section 4.1.2) uses the minimum length of its process"
+# Device: {type drain gate source width_um}. Storage devices follow the thesis, section 3.2.4 / 4.1.2.
+def ucx_quatro_latch_1.devices {
+    P1 {pmos X1 X2 VDD 0.50}   N1 {nmos X1 X3 VSS 0.50}
+    P2 {pmos X3 X1 VDD 0.50}   N2 {nmos X3 X4 VSS 0.50}
+    P3 {pmos X4 X2 VDD 0.50}   N3 {nmos X4 X3 VSS 0.50}
+    P4 {pmos X2 X1 VDD 0.50}   N4 {nmos X2 X4 VSS 0.50}
+    NW3 {nmos X3 GATE DB 0.60} NW4 {nmos X4 GATE D 0.60}
+    PI {pmos DB D VDD 0.75}    NI {nmos DB D VSS 0.50}
+    PO {pmos Q X3 VDD 1.12}    NO {nmos Q X3 VSS 0.74}
+} "sizes: see ucx_quatro_latch_1.sizing"
+def ucx_quatro_latch_1.sizing {
+    P1-P4,N1-N4 "equal W, as the thesis (section 4.1.2, case 2) sizes every core device alike so the NMOS (higher mobility) wins each contention; 0.50 um keeps one contact per drain"
+    NW3,NW4 "NMOS write devices on X3 and X4 (the thesis writes onto X3/X4, section 4.1.1); 0.60 um so each beats the 0.50 um PMOS it overwrites at the slow corner"
+    PI,NI "input inverter making DB from D; small, it only drives NW3"
+    PO,NO "output inverter from X3 (Q = not X3 = X4); the kit's sg13g2_inv_1 sizes, so Q drives like an x1 cell"
+} "project choice; the logic and critical-charge benches decide"
