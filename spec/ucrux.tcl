@@ -35,12 +35,30 @@ def slice.rail_width 0.44  "kit sg13g2_stdcell LEF: VDD/VSS Metal1 rails 0.44 um
 def slice.m2_pitch 0.48    "kit tech LEF, LAYER Metal2 PITCH (vertical tracks, OFFSET 0)"
 def slice.m2_offset 0.0    "kit tech LEF, LAYER Metal2 OFFSET"
 def slice.m2_width 0.20    "kit tech LEF, LAYER Metal2 WIDTH"
-def slice.ring_tap_width 0.36 \
-    "project choice: 0.16 um contacts with 0.07 um Activ enclosure (kit DRC Cnt_a, Cnt_c) plus margin"
+def slice.ring_tap_width 0.30 \
+    "0.16 um contact (kit DRC Cnt_a) with 0.07 um Activ enclosure (Cnt_c) each side; centred on the slice edge so abutted slices share it"
+def slice.ring_contact_pitch 0.48 "project choice: one ring contact per CoreSite width"
 def slice.ring_layers {psd psc nsd nsc} \
     "project choice (README, Guard ring): plain Magic tap layers; the ptap/ntap layers write nBuLay around the ntap in GDS and extract ptap1/ntap1 resistors whose w/l a schematic would have to copy from the layout"
 def slice.nwell_margin 0.24 \
     "kit DRC NW_f: NWell space to the ptap ring (pSD Activ outside NWell)"
+def slice.nwell_y {1.80 5.76} \
+    "NWell bottom and top: 0.31 um (kit DRC NW_d / NW_c) from the N and P Activ edges below, mirrored about the VDD rail"
+def slice.ntap_width 0.30 "as slice.ring_tap_width; the ntap bar is centred on the VDD rail"
+def slice.ntap_inset 0.24 "kit DRC NW_e: NWell enclosure of the ntap"
+# Device rows, in the bottom (upright) row; the top row is the mirror image about y = row_height.
+def slice.n_active_bottom 0.50 \
+    "NMOS Activ starts 0.50 um above the slice edge: 0.21 um (Act_b) plus implant clearance from the ptap ring"
+def slice.p_active_bottom 2.50 "PMOS Activ bottom: 0.31 um (NW_c) above the NWell edge plus room for the P gate contacts"
+def slice.n_active_max_w 0.60 "largest single-finger NMOS W the bottom of a row holds below the N gate contacts"
+def slice.p_active_max_w 0.80 "largest single-finger PMOS W the row holds below the ntap bar"
+def slice.n_gate_y 1.36 \
+    "N gate contact row: pad 0.18 um (M1_b) above the Metal1 of a 0.60 um NMOS (the generator's strip ends 0.07 um inside Activ); cut 0.18 um from Activ (Cnt_f 0.11)"
+def slice.p_gate_y 2.24 "P gate contact row: pad 0.18 um (M1_b) below the PMOS source/drain Metal1"
+def slice.mid_y 1.80 "a Metal1 track midway between the two gate-contact rows (0.19 um from each pad, M1_b 0.18)"
+def slice.pad 0.30 \
+    "Metal1 and poly pad around a 0.16 um contact (Cnt_a) or a 0.19 um via1 (V1_a): 0.07 and 0.055 um enclosure"
+def slice.wire 0.20 "Metal1/Metal2/Metal3 wire width used inside slices (kit DRC M1_a 0.16, M2/M3 0.20)"
 def slice.neighbour_gap 0.48 \
     "one CoreSite: a kit cell whose NWell reaches its edge keeps NW_f (0.24 um) from the slice's ptap ring"
 
@@ -113,11 +131,11 @@ def ucx_quatro_latch_1.devices {
     P4 {pmos X2 X1 VDD 0.50}   N4 {nmos X2 X4 VSS 0.50}
     NW3 {nmos X3 GATE DB 0.60} NW4 {nmos X4 GATE D 0.60}
     PI {pmos DB D VDD 0.75}    NI {nmos DB D VSS 0.50}
-    PO {pmos Q X3 VDD 1.12}    NO {nmos Q X3 VSS 0.74}
+    PO {pmos Q X3 VDD 0.80}    NO {nmos Q X3 VSS 0.60}
 } "sizes: see ucx_quatro_latch_1.sizing"
 def ucx_quatro_latch_1.sizing {
     P1-P4,N1-N4 "equal W, as the thesis (section 4.1.2, case 2) sizes every core device alike so the NMOS (higher mobility) wins each contention; 0.50 um keeps one contact per drain"
     NW3,NW4 "NMOS write devices on X3 and X4 (the thesis writes onto X3/X4, section 4.1.1); 0.60 um so each beats the 0.50 um PMOS it overwrites at the slow corner"
     PI,NI "input inverter making DB from D; small, it only drives NW3"
-    PO,NO "output inverter from X3 (Q = not X3 = X4); the kit's sg13g2_inv_1 sizes, so Q drives like an x1 cell"
+    PO,NO "output inverter from X3 (Q = not X3 = X4); the largest single-finger devices a slice row holds (slice.n_active_max_w, slice.p_active_max_w), somewhat below the kit's sg13g2_inv_1 (0.74/1.12 um)"
 } "project choice; the logic and critical-charge benches decide"

@@ -20,6 +20,6 @@ XNW4 X4 GATE D VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XPI DB D VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 XNI DB D VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 * output inverter: Q = not X3
-XPO Q X3 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-XNO Q X3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XPO Q X3 VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
+XNO Q X3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 .ends ucx_quatro_latch_1

@@ -1,0 +1,71 @@
+# Magic batch script: build one cell into its build folder.
+#   run by flow/build_cell (which sets UCRUX_CELL, UCRUX_CELLDIR, UCRUX_OUT: Magic
+#   takes command-line words as layouts to load, not as script arguments)
+# Writes OUTDIR/CELL.gds, CELL.lvs.spice (devices only), CELL.pex.spice (flattened,
+# with parasitic R and C), CELL.lef, and CELL.magic_drc.txt (Magic's full DRC count).
+# Any error exits non-zero; nothing is half-written under the final names.
+
+proc fail {msg} { puts stderr "build_cell: $msg"; exit 1 }
+
+foreach v {UCRUX_CELL UCRUX_CELLDIR UCRUX_OUT} {
+    if {![info exists env($v)]} { fail "$v is not set (run flow/build_cell)" }
+}
+set cellname $env(UCRUX_CELL); set celldir $env(UCRUX_CELLDIR); set outdir $env(UCRUX_OUT)
+set here [file dirname [file normalize [info script]]]
+if {[catch {
+    source [file join $here .. lib ucrux slice.tcl]
+    set src [file join [file normalize $celldir] layout.tcl]
+    if {![file readable $src]} { error "no layout source $src" }
+    file mkdir $outdir
+    cd $outdir
+    foreach f [glob -nocomplain *.mag *.ext *.res.ext *.sim *.nodes] { file delete $f }
+    source $src
+    ${cellname}::build
+    select top cell
+    writeall force
+
+    # GDS and LEF of the hierarchical cell.
+    gds write ${cellname}.gds
+    lef write ${cellname}.lef -hide
+
+    # Extraction for LVS (devices only, M-lines).
+    extract style ngspice(lvs)
+    extract all
+    ext2spice lvs
+    ext2spice -o ${cellname}.lvs.spice
+
+    # Flattened copy: Magic's own full DRC (a quick check before the kit's deck),
+    # then extraction with parasitics (extresist needs a flat cell: toolchain notes).
+    flatten ${cellname}_flat
+    load ${cellname}_flat
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    set n [drc list count total]
+    set f [open ${cellname}.magic_drc.txt w]
+    puts $f "magic drc(full) errors: $n"
+    foreach e [drc listall why] { puts $f $e }
+    close $f
+
+    extract style ngspice()
+    extract do resistance
+    extract all
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice format ngspice
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice extresist on
+    ext2spice -o ${cellname}.pex.tmp
+    # The netlist names the flattened copy; give it the cell's name.
+    set f [open ${cellname}.pex.tmp]; set text [read $f]; close $f
+    set text [regsub -all -line "^(\\.subckt|\\.ends) ${cellname}_flat\\M" $text "\\1 $cellname"]
+    if {![regexp -line "^\\.subckt $cellname " $text]} { error "pex netlist has no .subckt $cellname" }
+    set f [open ${cellname}.pex.spice w]; puts -nonewline $f $text; close $f
+    file delete ${cellname}.pex.tmp
+} err]} { fail "$err\n$::errorInfo" }
+puts "build_cell: done $cellname"
+exit 0
