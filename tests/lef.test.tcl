@@ -1,0 +1,126 @@
+# LEF gate (verify/lef): the real cell, and a small test cell `lefcell` that
+# Magic draws at test time (tests/cases/lef_magic_cell.tcl: VSS on two rails no
+# metal joins, VDD on Metal1, A and B on Metal2), damaged by the lef_* patches.
+
+# Runs Magic on lef_magic_cell.tcl in DIR; returns DIR (holding lefcell.gds, lefcell.lef).
+proc lef_magic_cell {dir} {
+    source [file join $::root lib ucrux kit.tcl]
+    file mkdir $dir
+    set here [pwd]
+    cd $dir
+    try {
+        lassign [run [ucrux::kit::tool magic] -dnull -noconsole -rcfile [ucrux::kit::path magicrc] \
+                     [file join $::root tests cases lef_magic_cell.tcl]] status out
+    } finally { cd $here }
+    foreach f {lefcell.gds lefcell.lef} {
+        if {![file exists [file join $dir $f]]} { fail "Magic did not write $f (exit $status):\n[tail $out]" }
+    }
+    return $dir
+}
+
+proc lef_gate {lef gds top args} {
+    return [list [file join $::root verify lef] --lef $lef --gds $gds --top $top \
+                --out [file join $::rundir out] {*}$args]
+}
+
+case lef_cell_pass {
+    set lef [built ucx_quatro_latch_1 ucx_quatro_latch_1.lef]
+    set out [expect_pass {*}[lef_gate $lef [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds] ucx_quatro_latch_1 \
+                                 --committed [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef]]]
+    source [file join $::root lib ucrux spec.tcl]
+    foreach pin [ucrux::spec::get ucx_quatro_latch_1.pins] {
+        assert {[regexp -line "^pin $pin nets \[1-9\]" $out]} "pin $pin not checked:\n$out"
+    }
+}
+
+case lef_testcell_pass {
+    set d [lef_magic_cell [file join $::rundir cell]]
+    set out [expect_pass {*}[lef_gate $d/lefcell.lef $d/lefcell.gds lefcell --committed $d/lefcell.lef]]
+    # VSS: two rails on two nets, each port rectangle on its own rail.
+    assert {[regexp -line {^pin VSS nets 2$} $out]} "VSS rails not seen as two nets:\n$out"
+}
+
+case lef_fail_pin_moved {
+    # Pin A's rectangle lies on pin B's wire: metal is there, but not A's net.
+    set d [apply_patch [lef_magic_cell [file join $::rundir cell]] lef_pin_moved.patch]
+    set out [expect_fail {FAIL: pin A shape RECT 1.34 4.6 1.54 7 on Metal2 \(LEF line \d+\) is off its net} \
+                 {*}[lef_gate $d/lefcell.lef $d/lefcell.gds lefcell]]
+    foreach pin {B VDD VSS} {
+        assert {![regexp "pin $pin shape" [lindex [split [string trim $out] \n] end]]} "pin $pin blamed too:\n$out"
+    }
+}
+
+case lef_fail_one_port_off {
+    # One of VSS's two ports is moved where there is no Metal1; the other stays on its rail.
+    set d [apply_patch [lef_magic_cell [file join $::rundir cell]] lef_port_off.patch]
+    set out [expect_fail {FAIL: pin VSS shape RECT 0 5 2.88 5.44 on Metal1 \(LEF line \d+\) is off its net} \
+                 {*}[lef_gate $d/lefcell.lef $d/lefcell.gds lefcell]]
+    assert {[regexp -line {^  Metal1 RECT 0 -0.22 2.88 0.22 line \d+ on its net$} $out]} "first VSS port not on its net:\n$out"
+}
+
+case lef_fail_pin_missing_in_gds {
+    set d [apply_patch [lef_magic_cell [file join $::rundir cell]] lef_pin_renamed.patch]
+    expect_fail {FAIL: pin C is missing in the GDS} {*}[lef_gate $d/lefcell.lef $d/lefcell.gds lefcell]
+}
+
+case lef_fail_empty {
+    set d [lef_magic_cell [file join $::rundir cell]]
+    write_file [file join $::rundir empty.lef] ""
+    expect_fail {FAIL: LEF is empty} {*}[lef_gate [file join $::rundir empty.lef] $d/lefcell.gds lefcell]
+    assert {![file exists [file join $::rundir out]]} "wrote a run folder for an empty LEF"
+}
+
+case lef_fail_blank {
+    # Not empty by size, but holds nothing.
+    set d [lef_magic_cell [file join $::rundir cell]]
+    write_file [file join $::rundir blank.lef] "\n  \n# comment only\n"
+    expect_fail {FAIL: LEF (is empty|holds no statements)} {*}[lef_gate [file join $::rundir blank.lef] $d/lefcell.gds lefcell]
+}
+
+case lef_fail_truncated {
+    set d [lef_magic_cell [file join $::rundir cell]]
+    set lines [split [read_file $d/lefcell.lef] \n]
+    write_file [file join $::rundir cut.lef] [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]
+    expect_fail {FAIL: LEF is truncated} {*}[lef_gate [file join $::rundir cut.lef] $d/lefcell.gds lefcell]
+}
+
+case lef_fail_no_macro {
+    set d [lef_magic_cell [file join $::rundir cell]]
+    expect_fail {FAIL: LEF has no MACRO nokit} {*}[lef_gate $d/lefcell.lef $d/lefcell.gds nokit]
+}
+
+case lef_fail_committed_one_number {
+    set d [lef_magic_cell [file join $::rundir cell]]
+    file mkdir [file join $::rundir committed]
+    file copy $d/lefcell.lef [file join $::rundir committed lefcell.lef]
+    apply_patch [file join $::rundir committed] lef_one_number.patch
+    expect_fail {FAIL: committed LEF \S+ differs from the regenerated one at line 9: committed 'SIZE 2.890 BY 7.560 ;'} \
+        {*}[lef_gate $d/lefcell.lef $d/lefcell.gds lefcell --committed [file join $::rundir committed lefcell.lef]]
+}
+
+case lef_committed_trailing_space_only {
+    # Trailing whitespace (of lines and of the file) is all the compare drops.
+    set d [lef_magic_cell [file join $::rundir cell]]
+    set text [read_file $d/lefcell.lef]
+    write_file [file join $::rundir spaced.lef] "[string map [list \n " \t\n"] $text]\n\n"
+    expect_pass {*}[lef_gate $d/lefcell.lef $d/lefcell.gds lefcell --committed [file join $::rundir spaced.lef]]
+}
+
+case lef_fail_committed_missing {
+    set d [lef_magic_cell [file join $::rundir cell]]
+    expect_fail {FAIL: committed LEF missing} \
+        {*}[lef_gate $d/lefcell.lef $d/lefcell.gds lefcell --committed [file join $::rundir none.lef]]
+    assert {![file exists [file join $::rundir out]]} "wrote a run folder for a missing input"
+}
+
+case lef_fail_missing_gds {
+    set d [lef_magic_cell [file join $::rundir cell]]
+    expect_fail {FAIL: GDS missing} {*}[lef_gate $d/lefcell.lef [file join $::rundir none.gds] lefcell]
+}
+
+# The kit's own LEF and GDS for one of its cells (one with Via1 pin shapes).
+case lef_kit_cell_pass {
+    source [file join $::root lib ucrux kit.tcl]
+    set lef [ucrux::kit::path stdcell_lef]
+    expect_pass {*}[lef_gate $lef [ucrux::kit::path stdcell_gds] sg13g2_sdfbbp_1]
+}

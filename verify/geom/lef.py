@@ -1,0 +1,328 @@
+"""verify/lef --lef F --gds F --top CELL --out DIR [--committed F]
+
+LEF pins against the layout. Every RECT (and POLYGON) of every PORT of every
+PIN of MACRO CELL must lie inside the union of the shapes, on the same layer,
+of the nets that carry the pin's name as a text in the GDS top cell (Metal1 or
+Metal2 text). Fails on an empty or unparsable LEF, a LEF without MACRO CELL or
+without pins, a pin whose name is no net in the GDS, and a pin shape off its
+net. With --committed F, the committed LEF must equal the one given by --lef
+(text compare after dropping trailing whitespace of each line and of the file).
+Writes DIR/lef.rpt.
+
+LEF coordinates are read as layout coordinates: Magic writes pin geometry in
+the cell's own coordinates with ORIGIN = minus the lower-left of the cell
+outline, and the kit's cells have ORIGIN 0 0, so ORIGIN does not shift them.
+"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import common  # noqa: E402
+import layers  # noqa: E402
+from common import Fail  # noqa: E402
+
+GATE = "lef"
+
+# Top-level LEF statements that end with ';' and blocks that end with END <keyword>.
+_SIMPLE_TOP = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE",
+               "NOWIREEXTENSIONATPIN", "MANUFACTURINGGRID", "CLEARANCEMEASURE",
+               "USEMINSPACING", "FIXEDMASK"}
+_KEYWORD_BLOCKS = {"PROPERTYDEFINITIONS", "UNITS"}
+_NAMED_BLOCKS = {"SITE", "MACRO"}
+_SIMPLE_MACRO = {"CLASS", "FOREIGN", "ORIGIN", "SIZE", "SYMMETRY", "SITE", "PROPERTY",
+                 "SOURCE", "EEQ", "LEQ", "POWER", "FIXEDMASK"}
+_SIMPLE_PIN = {"DIRECTION", "USE", "SHAPE", "NETEXPR", "MUSTJOIN", "TAPERRULE",
+               "SUPPLYSENSITIVITY", "GROUNDSENSITIVITY", "PROPERTY"}
+
+
+class Tokens:
+    """LEF tokens with line numbers; ';' is a token of its own, "..." one token."""
+
+    def __init__(self, text):
+        self.items = []
+        for lineno, line in enumerate(text.splitlines(), 1):
+            for m in re.finditer(r'"[^"]*"|#.*|;|[^\s;#"]+|"', line):
+                if m.group(0).startswith("#"):
+                    break  # comment to the end of the line
+                if m.group(0) == '"':
+                    raise Fail("unparsed LEF line %d: unbalanced quote" % lineno)
+                self.items.append((m.group(0), lineno))
+        self.i = 0
+
+    def at_end(self):
+        return self.i >= len(self.items)
+
+    def peek(self):
+        return self.items[self.i][0] if not self.at_end() else None
+
+    def line(self):
+        return self.items[min(self.i, len(self.items) - 1)][1] if self.items else 0
+
+    def next(self, inside):
+        if self.at_end():
+            raise Fail("LEF is truncated: it ends inside %s" % inside)
+        tok = self.items[self.i][0]
+        self.i += 1
+        return tok
+
+    def statement(self, inside):
+        """Tokens up to and including ';' (returned without it)."""
+        out = []
+        while True:
+            tok = self.next(inside)
+            if tok == ";":
+                return out
+            out.append(tok)
+
+    def skip_block(self, end_words, inside):
+        """Skip to the tokens END <end_words...>."""
+        while True:
+            tok = self.next(inside)
+            if tok == "END" and self.peek() == end_words:
+                self.next(inside)
+                return
+
+
+def _number(tok, lineno):
+    try:
+        return float(tok)
+    except ValueError:
+        raise Fail("unparsed LEF number %r at line %d" % (tok, lineno))
+
+
+def parse_macro(text, top):
+    """MACRO TOP of a LEF text: {'pins': {name: [(layer, [(x, y), ...], lineno), ...]}}."""
+    if not text.strip():
+        raise Fail("LEF is empty")
+    t = Tokens(text)
+    if t.at_end():
+        raise Fail("LEF holds no statements")
+    macro, ended = None, False
+    while not t.at_end():
+        lineno = t.line()
+        kw = t.next("the library")
+        if kw == "END":
+            what = t.next("END LIBRARY")
+            if what != "LIBRARY":
+                raise Fail("unparsed LEF line %d: END %s outside any block" % (lineno, what))
+            ended = True
+            if not t.at_end():
+                raise Fail("LEF has text after END LIBRARY (line %d)" % t.line())
+            break
+        if kw in _SIMPLE_TOP:
+            t.statement(kw)
+        elif kw in _KEYWORD_BLOCKS:
+            t.skip_block(kw, kw)
+        elif kw in _NAMED_BLOCKS:
+            name = t.next(kw)
+            if kw == "MACRO" and name == top:
+                if macro is not None:
+                    raise Fail("LEF defines MACRO %s twice" % top)
+                macro = _parse_macro_body(t, name)
+            else:
+                t.skip_block(name, "%s %s" % (kw, name))
+        else:
+            raise Fail("unparsed LEF line %d: %s" % (lineno, kw))
+    if not ended:
+        raise Fail("LEF is truncated: no END LIBRARY")
+    if macro is None:
+        raise Fail("LEF has no MACRO %s" % top)
+    return macro
+
+
+def _parse_macro_body(t, name):
+    inside = "MACRO %s" % name
+    pins = {}
+    while True:
+        lineno = t.line()
+        kw = t.next(inside)
+        if kw == "END":
+            end = t.next(inside)
+            if end != name:
+                raise Fail("unparsed LEF line %d: END %s inside %s" % (lineno, end, inside))
+            break
+        if kw in _SIMPLE_MACRO:
+            t.statement(kw)
+        elif kw == "PIN":
+            pin = t.next(inside)
+            if pin in pins:
+                raise Fail("LEF MACRO %s defines PIN %s twice" % (name, pin))
+            pins[pin] = _parse_pin(t, pin)
+        elif kw == "OBS":
+            _parse_geometry(t, "OBS of %s" % name, obs=True)
+        else:
+            raise Fail("unparsed LEF line %d: %s inside %s" % (lineno, kw, inside))
+    if not pins:
+        raise Fail("LEF MACRO %s has no pins" % name)
+    return {"pins": pins}
+
+
+def _parse_pin(t, pin):
+    inside = "PIN %s" % pin
+    shapes = []
+    while True:
+        lineno = t.line()
+        kw = t.next(inside)
+        if kw == "END":
+            end = t.next(inside)
+            if end != pin:
+                raise Fail("unparsed LEF line %d: END %s inside %s" % (lineno, end, inside))
+            break
+        if kw in _SIMPLE_PIN or kw.startswith("ANTENNA"):
+            t.statement(kw)
+        elif kw == "PORT":
+            shapes += _parse_geometry(t, inside)
+        else:
+            raise Fail("unparsed LEF line %d: %s inside %s" % (lineno, kw, inside))
+    if not shapes:
+        raise Fail("LEF PIN %s has no port shapes" % pin)
+    return shapes
+
+
+def _parse_geometry(t, inside, obs=False):
+    """A PORT or OBS body up to its END: [(layer, points, lineno)]."""
+    layer, shapes = None, []
+    while True:
+        lineno = t.line()
+        kw = t.next(inside)
+        if kw == "END":
+            return shapes
+        words = t.statement(inside)
+        if kw == "LAYER":
+            if not words:
+                raise Fail("unparsed LEF line %d: LAYER without a name" % lineno)
+            layer = words[0]
+        elif kw in ("CLASS", "WIDTH"):
+            pass
+        elif kw in ("RECT", "POLYGON"):
+            if words and words[0] == "MASK":
+                words = words[2:]
+            nums = [_number(w, lineno) for w in words]
+            if layer is None:
+                raise Fail("LEF line %d: %s before any LAYER in %s" % (lineno, kw, inside))
+            if kw == "RECT":
+                if len(nums) != 4:
+                    raise Fail("unparsed LEF line %d: RECT needs 4 numbers" % lineno)
+                x1, y1, x2, y2 = nums
+                pts = [(min(x1, x2), min(y1, y2)), (max(x1, x2), max(y1, y2))]
+            else:
+                if len(nums) < 6 or len(nums) % 2:
+                    raise Fail("unparsed LEF line %d: POLYGON needs 3 or more points" % lineno)
+                pts = list(zip(nums[0::2], nums[1::2]))
+            shapes.append((layer, kw, pts, lineno))
+        elif obs and kw == "VIA":
+            pass
+        else:
+            raise Fail("unparsed LEF line %d: %s inside %s" % (lineno, kw, inside))
+
+
+def _to_dbu(value, dbu, lineno):
+    v = value / dbu
+    if abs(v - round(v)) > 1e-6:
+        raise Fail("LEF line %d: coordinate %g is off the %g um database grid" % (lineno, value, dbu))
+    return int(round(v))
+
+
+def _region(db, kind, pts, dbu, lineno):
+    if kind == "RECT":
+        (x1, y1), (x2, y2) = pts
+        b = db.Box(_to_dbu(x1, dbu, lineno), _to_dbu(y1, dbu, lineno),
+                   _to_dbu(x2, dbu, lineno), _to_dbu(y2, dbu, lineno))
+        if b.empty() or b.area() == 0:
+            raise Fail("LEF line %d: RECT has no area" % lineno)
+        return db.Region(b)
+    poly = db.Polygon([db.Point(_to_dbu(x, dbu, lineno), _to_dbu(y, dbu, lineno)) for x, y in pts])
+    if poly.area() == 0:
+        raise Fail("LEF line %d: POLYGON has no area" % lineno)
+    return db.Region(poly)
+
+
+def _normalized_lines(path):
+    with open(path, errors="replace") as f:
+        lines = [line.rstrip() for line in f.read().split("\n")]
+    while lines and not lines[-1]:
+        lines.pop()
+    return lines
+
+
+def run(argv):
+    p = common.parser(GATE, __doc__)
+    p.add_argument("--lef", required=True)
+    p.add_argument("--gds", required=True)
+    p.add_argument("--top", required=True)
+    p.add_argument("--committed")
+    args = common.parse_args(p, argv)
+    if args.committed is not None:
+        common.input_file(args.committed, "committed LEF")
+
+    common.input_file(args.lef, "LEF")
+    with open(args.lef, errors="replace") as f:
+        macro = parse_macro(f.read(), args.top)
+
+    import klayout.db as db
+    layout, top = common.load_gds(args.gds, args.top)
+    dbu = layout.dbu
+    conn = common.Connectivity(layout, top)
+
+    lines = ["# LEF pins of %s: %s against %s" % (args.top, os.path.abspath(args.lef),
+                                                  os.path.abspath(args.gds)),
+             "# each pin shape must lie inside the shapes of its layer on the nets named by the pin's text"]
+    problems, nshapes = [], 0
+    for pin in sorted(macro["pins"]):
+        nets, loose = conn.nets_named(pin)
+        for text in loose:
+            problems.append("pin text %s lies on no metal shape" % text)
+        if not nets:
+            problems.append("pin %s is missing in the GDS (no Metal1/Metal2 text %s on a shape in %s)"
+                            % (pin, pin, args.top))
+            lines.append("pin %s nets none" % pin)
+            continue
+        lines.append("pin %s nets %d" % (pin, len(nets)))
+        for layer, kind, pts, lineno in macro["pins"][pin]:
+            nshapes += 1
+            if layer not in layers.LEF_LAYERS:
+                problems.append("pin %s (LEF line %d) on layer %s, which this gate does not map to GDS "
+                                "(known: %s)" % (pin, lineno, layer, " ".join(sorted(layers.LEF_LAYERS))))
+                continue
+            shape = _region(db, kind, pts, dbu, lineno)
+            on_net = db.Region()
+            for net in nets.values():
+                on_net += conn.shapes(net, layers.LEF_LAYERS[layer])
+            off = shape - on_net.merged()
+            where = "%s %s" % (kind, " ".join("%g %g" % xy for xy in pts))
+            if off.is_empty():
+                lines.append("  %s %s line %d on its net" % (layer, where, lineno))
+            else:
+                lines.append("  %s %s line %d OFF its net by %.4f um2" % (layer, where, lineno,
+                                                                        off.area() * dbu * dbu))
+                problems.append("pin %s shape %s on %s (LEF line %d) is off its net's shapes (%.4f um2 outside)"
+                                % (pin, where, layer, lineno, off.area() * dbu * dbu))
+
+    if args.committed is not None:
+        new, old = _normalized_lines(args.lef), _normalized_lines(args.committed)
+        if new == old:
+            lines.append("committed %s equals the regenerated LEF" % os.path.abspath(args.committed))
+        else:
+            n = next((i for i, (a, b) in enumerate(zip(new, old)) if a != b), min(len(new), len(old)))
+            got = old[n] if n < len(old) else "<end of file>"
+            want = new[n] if n < len(new) else "<end of file>"
+            msg = ("committed LEF %s differs from the regenerated one at line %d: committed %r, regenerated %r"
+                   % (args.committed, n + 1, got.strip(), want.strip()))
+            lines.append(msg)
+            problems.append(msg)
+    for msg in problems:
+        lines.append("problem %s" % msg)
+
+    common.make_out(args.out)
+    rpt = common.write_report(args.out, "lef.rpt", lines)
+    for line in lines:
+        print(line)
+    if problems:
+        raise Fail("; ".join(problems) + " (report %s)" % rpt)
+    return "%d pins, %d pin shapes on their nets%s" % (
+        len(macro["pins"]), nshapes, "; committed LEF equals the regenerated one" if args.committed else "")
+
+
+if __name__ == "__main__":
+    common.main(GATE, run)
