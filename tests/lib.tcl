@@ -68,3 +68,16 @@ proc built {cell file} {
 
 proc read_file {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 proc write_file {path text} { file mkdir [file dirname $path]; set f [open $path w]; puts -nonewline $f $text; close $f }
+
+# Build a damaged copy of CELL: copy what the build reads (spec, lib, tools, flow,
+# the cell's folder) into this case's run folder, apply the deliberate-test-bug
+# PATCH from tests/cases, and build it. Returns the copy's build folder.
+proc build_damaged {cell patch} {
+    set copy [file join $::rundir src]
+    copy_repo $copy spec lib tools flow cells/$cell
+    apply_patch $copy $patch
+    set out [file join $::rundir build $cell]
+    lassign [run [file join $copy flow build_cell] $cell [file join $copy cells $cell] $out] status text
+    if {$status != 0} { fail "damaged build of $cell with $patch failed:\n[tail $text]" }
+    return $out
+}

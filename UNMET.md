@@ -1,0 +1,48 @@
+# Unmet: what the library must hold and does not yet
+
+Every row of the roadmap (../shared/roadmap.md) that is not built, every figure not
+met, and every test case that fails, each with its reason. CI prints this file on
+every run. No release is cut while it holds a row.
+
+## Cells of v0.1
+| row | status | reason |
+|---|---|---|
+| 2. Hardened Quatro latch (P2P, P3P; the thesis, section 4.1.1) | not built | the spine (cell 1 through every gate) came first; next issue |
+| 3. Master-slave flip-flop from the hardened latch (the thesis, section 4.1.1) | not built | needs cell 2 |
+| 4. CVSL AND2, plain layout (the thesis, section 5.1) | not built | not started |
+| 5. CVSL AND2, charge-cancelling layout (the thesis, section 5.1.2) | not built | not started |
+
+## Slice template (v0.1)
+| row | status | reason |
+|---|---|---|
+| Metal2 tracks for a chain's shared clock and data | not built | the latch has its pins on vertical Metal2 (the kit tech LEF's Metal2 direction); the chain tracks are drawn with the first chain (v0.2) |
+| Guard ring drawn with ptap1/ntap1 | not met | drawn with plain tap layers (spec slice.ring_layers gives the reason: the ptap/ntap layers write nBuLay around the ntap in GDS, and ptap1/ntap1 are resistor devices whose w/l a schematic would have to copy from the layout) |
+| Guard ring around the whole slice | partly | the ptap ring closes around the slice; the ntap is a bar along the VDD rail across the NWell, not a ring around it |
+| A kit cell directly beside a slice | not met | a kit cell whose NWell reaches its edge needs one CoreSite (spec slice.neighbour_gap) between it and the slice's ptap ring (kit DRC NW_f) |
+
+## The proof (v0.1)
+| row | status | reason |
+|---|---|---|
+| Critical-charge ratio hardened / plain Quatro beside the thesis's about 2x | not built | needs cell 2 |
+| Each cell beside the kit's sg13g2_dlhq_1 / sg13g2_and2_1: area, delay, power, critical charge | not built | no comparison bench yet |
+| Drain spacing limit for SG13G2 | not met | spec spacing.min_um is taken from a 65 nm bulk study ('Intrinsic Vulnerability to Soft Errors and a Mitigation Technique by Layout Optimization on DICE Flip Flops in a 65 nm Bulk Process', section IV.A), not re-derived for SG13G2 |
+| Critical-charge pulse shape | not met | spec qcrit.tau_rise_ps / qcrit.tau_fall_ps are the project's choice; no reference document gives time constants for SG13G2 |
+
+## v0.2, v0.3, next release
+| row | status | reason |
+|---|---|---|
+| Guard-ringed gates with Liberty (inverter x1/x2/x4, buffer x2, NAND2, NOR2, AOI21, OAI21, MUX2, reference DFF, tie/tap/fill slices) | not built | v0.2 |
+| Shift-register chains, ring oscillators, 16-slice array, block LEFs, period and energy per clock | not built | v0.2 |
+| Pad frame with sg13g2_io cells and the sealring, full-density DRC target | not built | v0.3 |
+| Differential dynamic logic gate (the thesis, section 5.2), Monte Carlo on the critical charge | not built | next release |
+
+## Checks of the roadmap not yet run
+| row | status | reason |
+|---|---|---|
+| Row cells: OpenSTA reads the Liberty, OpenROAD places and routes a block using every cell, merged GDS passes DRC and LVS | not built | no Liberty and no row cells yet (v0.2) |
+| Committed Liberty within 1% (0.5 ps) of regenerated; Verilog delays from Liberty; one arc re-simulated within 5% or 2 ps | not built | no Liberty yet |
+| Damaged copy: a Liberty delay halved | not built | no Liberty yet |
+| SDC, derates, limits and corner-RC pairs compared with the spec | not built | no SDC or RC corners yet (the block flow is v0.2) |
+
+## Failing test cases
+None.
