@@ -93,7 +93,7 @@ case spacing_measures_drains_not_sources {
 case spacing_fail_label_missing {
     set m [spacing_min]
     set gds [spacing_synth omit --omit X3 --row X1 X4 $m --row X2 X3 $m]
-    expect_fail {no Metal1 text X3 in synth} {*}[spacing_gate $gds --top synth]
+    expect_fail {no Metal1 or Metal2 text X3 in synth} {*}[spacing_gate $gds --top synth]
 }
 
 case spacing_fail_no_drain {
@@ -140,4 +140,28 @@ case spacing_layers_match_kit {
     set lyp [ucrux::kit::path layer_props]
     lassign [run [geom_python] [file join $::root verify geom layers.py] $lyp] status out
     assert {$status == 0 && [regexp {layers: 0 of \d+ differ} $out]} "layer table differs from the kit:\n$out"
+}
+
+case spacing_synth_labels_on_via {
+    # X1 and X3 are labelled on Metal2 over a Via1, as Magic writes a label that sits on a via.
+    set m [spacing_min]
+    set gds [spacing_synth onvia --on-via X1 --on-via X3 --row X1 X4 [expr {$m + 0.2}] --row X2 X3 [expr {$m + 0.3}]]
+    expect_pass {*}[spacing_gate $gds --top synth]
+    lassign [spacing_least] a b d
+    assert {"$a $b" eq "X1 X4" && abs($d - ($m + 0.2)) < 1e-9} "least: $a $b $d"
+}
+
+case spacing_cell_fail_drains_close {
+    # The real cell's layout source with its right storage column moved left
+    # (deliberate test bug), built by the project's flow in this run folder.
+    set repo [file join $::rundir repo]
+    copy_repo $repo flow lib tools spec verify cells/ucx_quatro_latch_1/layout.tcl
+    apply_patch $repo spacing_drains_close.patch
+    lassign [run [file join $repo flow build_cell] ucx_quatro_latch_1 [file join $repo cells ucx_quatro_latch_1] \
+                 [file join $::rundir build]] status out
+    if {$status != 0} { fail "build of the patched copy failed:\n[tail $out]" }
+    set out [expect_fail {FAIL: X1-X4 drains 2.590 um apart, below spacing.min_um} \
+                 [file join $repo verify spacing] --gds [file join $::rundir build ucx_quatro_latch_1.gds] \
+                 --top ucx_quatro_latch_1 --out [file join $::rundir out]]
+    assert {[regexp -line {^pair X2 X3 \S+ same-value ok$} $out]} "X2-X3 not reported ok:\n$out"
 }

@@ -8,6 +8,8 @@ source the undrained pieces face each other D um apart and the drains lie
 farther apart. Rows are stacked 10 um apart, far beyond any spacing limit.
   --omit NODE     draw NODE's device without its text
   --nodrain NODE  keep NODE's text and Metal1 but leave out its Cont
+  --on-via NODE   put a Via1 and a Metal2 patch over NODE's Metal1 and its text on
+                  Metal2.text (as Magic writes a label that sits on a via)
 Usage: spacing_synth.py --out F.gds --top CELL --row X1 X4 2.7 --row X2 X3 3.0
 """
 import argparse
@@ -20,7 +22,7 @@ import layers  # noqa: E402
 import klayout.db as db  # noqa: E402
 
 SD, GATE, WIDTH, POLY_EXT = 0.5, 0.13, 0.5, 0.18
-CONT, M1 = 0.16, 0.30
+CONT, VIA, M1 = 0.16, 0.19, 0.30
 ROW_PITCH = 10.0
 
 
@@ -32,12 +34,14 @@ def main():
     p.add_argument("--facing", choices=("drain", "source"), default="drain")
     p.add_argument("--omit", action="append", default=[])
     p.add_argument("--nodrain", action="append", default=[])
+    p.add_argument("--on-via", dest="on_via", action="append", default=[])
     a = p.parse_args()
 
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(a.top)
-    L = {n: ly.layer(*layers.gds(n)) for n in ("activ", "gatpoly", "cont", "metal1", "metal1_text")}
+    L = {n: ly.layer(*layers.gds(n)) for n in ("activ", "gatpoly", "cont", "metal1", "metal1_text",
+                                   "via1", "metal2", "metal2_text")}
 
     def box(layer, x1, y1, x2, y2):
         top.shapes(L[layer]).insert(db.DBox(x1, y1, x2, y2))
@@ -50,8 +54,13 @@ def main():
         if name not in a.nodrain:
             box("cont", cx - CONT / 2, cy - CONT / 2, cx + CONT / 2, cy + CONT / 2)
         box("metal1", cx - M1 / 2, cy - M1 / 2, cx + M1 / 2, cy + M1 / 2)
+        text_layer = "metal1_text"
+        if name in a.on_via:
+            box("via1", cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2)
+            box("metal2", cx - M1 / 2, cy - M1 / 2, cx + M1 / 2, cy + M1 / 2)
+            text_layer = "metal2_text"
         if name not in a.omit:
-            top.shapes(L["metal1_text"]).insert(db.DText(name, db.DTrans(cx, cy)))
+            top.shapes(L[text_layer]).insert(db.DText(name, db.DTrans(cx, cy)))
 
     for i, (left, right, dist) in enumerate(a.row):
         y0 = i * ROW_PITCH

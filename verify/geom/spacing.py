@@ -1,12 +1,16 @@
 """verify/spacing --gds F --top CELL --out DIR
 
 Drain spacing of the storage nodes. For each storage node (the names in spec
-spacing.same_value_pairs) it finds the net under the node's Metal1 text, takes
+spacing.same_value_pairs) it finds the net under the node's text, takes
 that net's drain regions (Activ minus GatPoly pieces joined to the net by Cont),
 measures the least edge-to-edge distance between the drains of every pair of
 nodes, writes all pairs to DIR/spacing.rpt, and fails if a same-value pair is
-closer than spec spacing.min_um. A missing label, a label on no Metal1, a node
+closer than spec spacing.min_um. A missing label, a label on no metal, a node
 without drains, or two nodes on one net are failures too.
+
+Node texts are read from the top cell on Metal1.text/pin and Metal2.text/pin:
+Magic writes a label that sits on a Via1 contact as Metal2 text even when the
+label was given on Metal1, and either names the same net.
 """
 import itertools
 import math
@@ -98,15 +102,12 @@ def run(argv):
     # Node -> net -> drains.
     problems, drains, net_of = [], {}, {}
     for node in nodes:
-        nets, loose = conn.nets_named(node, metals=("metal1",))
+        nets, loose = conn.nets_named(node)
         if loose:
-            problems.append("storage label %s lies on no Metal1 shape" % "; ".join(loose))
+            problems.append("storage label %s lies on no metal shape" % "; ".join(loose))
         if not nets:
             if not loose:
-                on_m2 = any(s == node for s, _ in conn.texts("metal2"))
-                problems.append("no Metal1 text %s in %s%s" % (
-                    node, args.top, " (it is labelled on Metal2; storage nodes are named by Metal1 text)"
-                    if on_m2 else ""))
+                problems.append("no Metal1 or Metal2 text %s in %s" % (node, args.top))
             continue
         if len(nets) > 1:
             problems.append("storage node %s labels %d separate nets" % (node, len(nets)))
