@@ -124,3 +124,8 @@ case lef_kit_cell_pass {
     set lef [ucrux::kit::path stdcell_lef]
     expect_pass {*}[lef_gate $lef [ucrux::kit::path stdcell_gds] sg13g2_sdfbbp_1]
 }
+
+case lef_fail_garbled_line {
+    set d [apply_patch [lef_magic_cell [file join $::rundir cell]] lef_garbled.patch]
+    expect_fail {FAIL: unparsed LEF line \d+: PWR inside PIN VDD} {*}[lef_gate $d/lefcell.lef $d/lefcell.gds lefcell]
+}

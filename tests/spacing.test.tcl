@@ -165,3 +165,22 @@ case spacing_cell_fail_drains_close {
                  --top ucx_quatro_latch_1 --out [file join $::rundir out]]
     assert {[regexp -line {^pair X2 X3 \S+ same-value ok$} $out]} "X2-X3 not reported ok:\n$out"
 }
+
+# verify/geom/gate.sh, shared by the three geometry gates: no Python, and a
+# checker that exits 0 without a verdict line, both fail.
+case spacing_fail_missing_tool {
+    set m [spacing_min]
+    set gds [spacing_synth tool --row X1 X4 $m --row X2 X3 $m]
+    expect_fail {FAIL: missing tool: Python interpreter} \
+        env PYTHON_EXE=[file join $::rundir no-python] {*}[spacing_gate $gds --top synth]
+}
+
+case spacing_fail_checker_without_verdict {
+    # A stand-in interpreter that accepts the klayout probe, then prints a line and exits 0.
+    set fake [file join $::rundir fake-python]
+    write_file $fake "#!/bin/sh\n\[ \"\$1\" = -c \] && exit 0\necho 'partial output'\nexit 0\n"
+    file attributes $fake -permissions 0755
+    set m [spacing_min]
+    set gds [spacing_synth noverdict --row X1 X4 $m --row X2 X3 $m]
+    expect_fail {FAIL: checker stopped with exit 0 and no verdict} env PYTHON_EXE=$fake {*}[spacing_gate $gds --top synth]
+}

@@ -245,9 +245,5 @@ class Connectivity:
         return r.merged() if r is not None else self.db.Region()
 
 
-def tail_text(text, n=5):
-    return "\n".join(text.splitlines()[-n:])
-
-
 def sanitize(s):
     return re.sub(r"\s+", " ", s).strip()
