@@ -100,6 +100,8 @@ def qcrit.nodes {X1 X2 X3 X4} "the thesis, section 3.2.4: Quatro storage nodes"
 def cases.immune     {X1 pos X2 pos X3 neg X4 neg} "the thesis, section 4.1.2, cases 1 and 4 (Table 4.1)"
 def cases.vulnerable {X3 pos X4 pos}               "the thesis, section 4.1.2, case 3: the plain latch's worst case"
 def cases.reported   {X1 neg X2 neg}               "the thesis, section 4.1.2, case 2: upset depends on sizing; reported either way"
+def cases.thesis_case {{X1 pos} 1 {X2 pos} 1 {X1 neg} 2 {X2 neg} 2 {X3 pos} 3 {X4 pos} 3 {X3 neg} 4 {X4 neg} 4} \
+    "the thesis, section 4.1.2: the four cases (Table 4.1), numbered as there"
 
 # ---------------------------------------------------------------- drain spacing
 def spacing.same_value_pairs {{X1 X4} {X2 X3}} \
