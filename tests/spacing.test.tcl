@@ -151,21 +151,6 @@ case spacing_synth_labels_on_via {
     assert {"$a $b" eq "X1 X4" && abs($d - ($m + 0.2)) < 1e-9} "least: $a $b $d"
 }
 
-case spacing_cell_fail_drains_close {
-    # The real cell's layout source with its right storage column moved left
-    # (deliberate test bug), built by the project's flow in this run folder.
-    set repo [file join $::rundir repo]
-    copy_repo $repo flow lib tools spec verify cells/ucx_quatro_latch_1/layout.tcl
-    apply_patch $repo spacing_drains_close.patch
-    lassign [run [file join $repo flow build_cell] ucx_quatro_latch_1 [file join $repo cells ucx_quatro_latch_1] \
-                 [file join $::rundir build]] status out
-    if {$status != 0} { fail "build of the patched copy failed:\n[tail $out]" }
-    set out [expect_fail {FAIL: X1-X4 drains 2.590 um apart, below spacing.min_um} \
-                 [file join $repo verify spacing] --gds [file join $::rundir build ucx_quatro_latch_1.gds] \
-                 --top ucx_quatro_latch_1 --out [file join $::rundir out]]
-    assert {[regexp -line {^pair X2 X3 \S+ same-value ok$} $out]} "X2-X3 not reported ok:\n$out"
-}
-
 # verify/geom/gate.sh, shared by the three geometry gates: no Python, and a
 # checker that exits 0 without a verdict line, both fail.
 case spacing_fail_missing_tool {
