@@ -18,6 +18,8 @@ def kit.spiceinit libs.tech/ngspice/.spiceinit            "kit's ngspice start f
 def kit.mos_lib cornerMOSlv.lib                            "kit's 1.2 V MOS corner library (libs.tech/ngspice/models)"
 def kit.stdcell_gds libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds "kit cells for the no-kit-cell XOR"
 def kit.tech_lef libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef "kit tech LEF: the track set the library is checked against"
+def kit.stdcell_lef libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef "kit stdcell LEF (a second LEF-gate pass case on kit cells)"
+def kit.layer_props libs.tech/klayout/tech/sg13g2.lyp "kit KLayout layer properties (layer name to GDS layer/datatype), compared with verify/geom/layers.py"
 def kit.devices {sg13_lv_nmos sg13_lv_pmos} \
     "Ucrux roadmap, Slice template (v0.1): 1.2 V thin-oxide devices only"
 def kit.l_min 0.13  "kit Magic generator sg13_lv_nmos/pmos defaults (lmin), um"
