@@ -107,3 +107,14 @@ case drc_m1_space_cut_kit_cell_fails {
     expect_fail {: 1 DRC error\(s\): M1\.b=1 \(report} [drc_gate] --gds $::rundir/damaged.gds \
         --top ${ref}_alone --out $::rundir/drc
 }
+
+# The array check sees abutment faults that the cell alone does not have: a kit
+# cell (read where it lies) passes alone, but two copies stacked at its outline
+# pitch without the row flip that kit rows use put NWell against pSD.
+case drc_array_abutment_fault_fails {
+    source [file join $::root lib ucrux kit.tcl]
+    set kit_gds [ucrux::kit::path stdcell_gds]
+    expect_pass [drc_gate] --gds $kit_gds --top sg13g2_dlhq_1 --out $::rundir/drc_alone
+    expect_fail {sg13g2_dlhq_1_array_1x2: \d+ DRC error\(s\): .*NW\.} [drc_gate] --gds $kit_gds \
+        --top sg13g2_dlhq_1 --out $::rundir/drc --array 1x2
+}
