@@ -114,7 +114,8 @@ def subckt_nodes(netlist, cell):
         elif inside and w[0].lower() == ".ends":
             inside, ended = False, True
         elif inside:
-            tokens.update(t.upper() for t in w)
+            # after the element name (extracted devices are named X1, X2, ..), no parameters
+            tokens.update(t.upper() for t in w[1:] if "=" not in t)
     if ports is None or not ended:
         raise Fail("netlist %s has no complete .subckt %s" % (netlist, cell))
     return ports, tokens

@@ -52,7 +52,7 @@ ucrux::bench::main logic {
     foreach p [list $dpin $gpin $qpin VDD VSS] {
         if {$p ni $pins} { error "spec $cell.function/pins: $p is not a pin of $cell ($pins)" }
     }
-    ucrux::ngspice::read_subckt $netlist $cell
+    ucrux::ngspice::check_netlist $netlist $cell $pins
     set step [expr {[ucrux::spec::get logic.step_ns] * 1e-9}]
     set edge [expr {[ucrux::spec::get logic.edge_ps] * 1e-12}]
     set sample [expr {[ucrux::spec::get logic.sample_ns] * 1e-9}]

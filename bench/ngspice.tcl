@@ -75,7 +75,8 @@ proc ucrux::ngspice::pwl {points} {
 
 # ---------------------------------------------------------------- netlists
 # Reads FILE; returns dict with ports (the .subckt port list of CELL) and nodes
-# (every token of the element lines of CELL's body, upper-cased). Continuation
+# (the tokens of the element lines of CELL's body after the element name, less
+# name=value parameters, upper-cased: every node, plus model names and values). Continuation
 # lines (`+`) are joined; comment lines are dropped.
 proc ucrux::ngspice::read_subckt {file cell} {
     if {![file isfile $file]} { error "netlist not found: $file" }
@@ -100,7 +101,9 @@ proc ucrux::ngspice::read_subckt {file cell} {
             continue
         }
         if {$inside && $head eq ".ends"} { set inside 0; set ended 1; continue }
-        if {$inside} { foreach t $w { lappend nodes [string toupper $t] } }
+        # node tokens: not the element name (extracted netlists name devices X1, X2, ..)
+        # and not parameters (name=value)
+        if {$inside} { foreach t [lrange $w 1 end] { if {![string match *=* $t]} { lappend nodes [string toupper $t] } } }
     }
     if {!$found} { error "netlist $file has no .subckt $cell" }
     if {!$ended} { error "netlist $file: .subckt $cell has no .ends (truncated?)" }
@@ -110,7 +113,9 @@ proc ucrux::ngspice::read_subckt {file cell} {
 # Writes a run-folder copy of netlist SRC to DST. The .subckt port list of CELL must
 # equal PINS (the spec's pin order). Each node of EXPOSE must be a node of the body
 # (named exactly so) and is appended to the port list, so the deck can reach it.
-proc ucrux::ngspice::copy_netlist {src dst cell pins {expose {}}} {
+# check_netlist alone reads and checks without writing (benches call it before
+# they make their run folder).
+proc ucrux::ngspice::check_netlist {src cell pins {expose {}}} {
     set info [read_subckt $src $cell]
     set ports [dict get $info ports]
     if {[string toupper $ports] ne [string toupper $pins]} {
@@ -122,6 +127,11 @@ proc ucrux::ngspice::copy_netlist {src dst cell pins {expose {}}} {
             error "netlist $src: no node named exactly $n inside .subckt $cell"
         }
     }
+    return $info
+}
+
+proc ucrux::ngspice::copy_netlist {src dst cell pins {expose {}}} {
+    set info [check_netlist $src $cell $pins $expose]
     set out {}; set done 0; set inhead 0
     foreach raw [split [dict get $info text] \n] {
         if {!$done && [regexp -nocase "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\M" $raw]} {

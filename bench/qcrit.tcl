@@ -148,7 +148,7 @@ proc qcrit::main {argv} {
     if {$jobs ni {1 2}} { error "--jobs must be 1 or 2 (at most 2 ngspice runs at a time)" }
     set p [params]
     set pins [ucrux::spec::get $cell.pins]
-    ucrux::ngspice::read_subckt $netlist $cell
+    ucrux::ngspice::check_netlist $netlist $cell $pins $all
     ucrux::kit::tool ngspice
     ucrux::ngspice::corner_lines $corner
 

@@ -31,7 +31,7 @@ ucrux::bench::main qcrit_gate {
     set o [ucrux::bench::options $argv {--netlist REQUIRED --out REQUIRED --report {} --cell {}}]
     set cell [ucrux::bench::cell [dict get $o cell]]
     set netlist [ucrux::bench::input "netlist" [dict get $o netlist]]
-    ucrux::ngspice::read_subckt $netlist $cell
+    ucrux::ngspice::check_netlist $netlist $cell [ucrux::spec::get $cell.pins] [ucrux::spec::get qcrit.nodes]
     set tclsh [info nameofexecutable]
     set python [ucrux::kit::tool python3]
     ucrux::kit::tool ngspice

@@ -1,0 +1,413 @@
+#!/usr/bin/env tclsh
+# Comparison gate: a Ucrux cell beside the kit cell it stands in for (spec
+# <cell>.reference, e.g. sg13g2_dlhq_1): area, delay, power, critical charge, at
+# each spec corner. A report, not a pass mark: it fails only when a figure cannot
+# be measured (a missing or unreadable input, a run that does not finish, a Q
+# that does not reach the level the latch function gives, an undecided upset).
+#   tclsh bench/compare.tcl --netlist CELL.pex.spice --lef CELL.lef --qcrit-csv qcrit.csv --out DIR
+#                           [--cell NAME] [--corners "typical slow"] [--figures "area delay power qcrit"] [--jobs 1|2]
+# Figures (units in the names; see ucrux::compare::figures):
+#   area      LEF SIZE of the cell (--lef) and of the kit cell (kit stdcell LEF).
+#   delay     D->Q rise and fall with GATE high; GATE->Q rise and fall with D set
+#             before GATE rises; from compare.delay_frac of VDD on the input to the
+#             same fraction on Q (ngspice .meas).
+#   power     leakage: supply current averaged over compare.leak_window_ns, from
+#             compare.leak_settle_ns after GATE falls, with D at the stored value,
+#             one row per stored Q; energy per transparent D toggle: supply charge
+#             over one logic.step_ns from the D edge, times VDD (.meas INTEG).
+#   qcrit     least critical charge: the cell's from the qcrit bench's table
+#             (--qcrit-csv, not rerun here); the kit cell's by bisection on its two
+#             storage nodes in both stored states, with the qcrit bench's pulse
+#             shape, Qmax, step count and timing (spec qcrit.*), GATE low and D
+#             opposite, a node at 0 taking a positive pulse and a node at 1 a negative one.
+# Both cells see the same stimulus: edges of logic.edge_ps, events logic.step_ns
+# apart, logic.load_fF on Q. The cell netlist is the one given (the extracted
+# netlist with parasitics); the kit cell is its spice view, which has no wiring
+# parasitics. Writes DIR/compare.csv and one folder per corner; nothing outside
+# DIR. Last line: VERDICT compare PASS|FAIL.
+source [file join [file dirname [info script]] compare_csv.tcl]
+
+namespace eval compare {
+    variable script [file normalize [info script]]
+}
+
+# ---------------------------------------------------------------- stimulus
+# Stimulus of the delay/power transient at supply VDD: a dict with
+#   d, gate   PWL point lists
+#   meas      deck lines of the .meas statements
+#   names     the measured names
+#   checks    {name time expected_q} Q-level checks (Q sampled at each event time,
+#             before the event's edge starts, and at the end)
+#   end       stop time
+# Events (each edge starts at the event time): GATE high and D low from t=0, then
+#   D rises (transparent)   -> delay_d_q_rise, energy_d_rise over one step
+#   D falls (transparent)   -> delay_d_q_fall, energy_d_fall
+#   GATE falls (hold Q=0, D=0) -> leakage_q0 after the settle time
+#   D rises (hold)
+#   GATE rises              -> delay_gate_q_rise
+#   GATE falls (hold Q=1, D=1) -> leakage_q1
+#   D falls (hold)
+#   GATE rises              -> delay_gate_q_fall
+proc compare::stimulus {vdd} {
+    set s [expr {[ucrux::spec::get logic.step_ns] * 1e-9}]
+    set edge [expr {[ucrux::spec::get logic.edge_ps] * 1e-12}]
+    set settle [expr {[ucrux::compare::value compare.leak_settle_ns] * 1e-9}]
+    set win [expr {[ucrux::compare::value compare.leak_window_ns] * 1e-9}]
+    set frac [ucrux::compare::value compare.delay_frac]
+    if {!($edge > 0 && $edge < $s)} { error "spec logic.edge_ps must lie between 0 and logic.step_ns" }
+    if {!($settle >= $s && $win > 0)} { error "compare.leak_settle_ns must be at least logic.step_ns, compare.leak_window_ns positive" }
+    if {!($frac > 0 && $frac < 1)} { error "compare.delay_frac must lie between 0 and 1" }
+    set hold [expr {$settle + $win}]
+    # {duration-before-next signal new-value tag}
+    set plan [list \
+        [list $s    d 1 d_rise] \
+        [list $s    d 0 d_fall] \
+        [list $s    gate 0 hold_q0] \
+        [list $hold d 1 d_rise_held] \
+        [list $s    gate 1 gate_rise_q1] \
+        [list $s    gate 0 hold_q1] \
+        [list $hold d 0 d_fall_held] \
+        [list $s    gate 1 gate_rise_q0]]
+    set t $s
+    set level [dict create d 0 gate 1]
+    set pts [dict create d [list [list 0 0]] gate [list [list 0 $vdd]]]
+    set q 0
+    set checks {}; set at [dict create]
+    set k 0
+    foreach step $plan {
+        lassign $step dur sig val tag
+        # Q before this event's edge
+        lappend checks [list qchk[incr k] $t $q]
+        dict set at $tag $t
+        set old [dict get $level $sig]
+        dict lappend pts $sig [list $t [expr {$old * $vdd}]] [list [expr {$t + $edge}] [expr {$val * $vdd}]]
+        dict set level $sig $val
+        if {[dict get $level gate]} { set q [dict get $level d] }
+        set t [expr {$t + $dur}]
+    }
+    lappend checks [list qchk[incr k] $t $q]
+    set end $t
+    set half [expr {$frac * $vdd}]
+    set n ucrux::ngspice::num
+    set meas {}; set names {}
+    # {name input input-edge Q-edge event}: Q follows D's direction; GATE rises in both GATE arcs
+    foreach {name in dir qdir tag} {delay_d_q_rise d RISE RISE d_rise  delay_d_q_fall d FALL FALL d_fall
+                                    delay_gate_q_rise gate RISE RISE gate_rise_q1  delay_gate_q_fall gate RISE FALL gate_rise_q0} {
+        set td [dict get $at $tag]
+        lappend meas "meas tran $name TRIG v($in) VAL=[$n $half] TD=[$n $td] $dir=1 TARG v(q) VAL=[$n $half] TD=[$n $td] $qdir=1"
+        lappend names $name
+    }
+    foreach {name tag} {qsup_d_rise d_rise qsup_d_fall d_fall} {
+        set t0 [dict get $at $tag]
+        lappend meas "meas tran $name INTEG i(vsupply) FROM=[$n $t0] TO=[$n [expr {$t0 + $s}]]"
+        lappend names $name
+    }
+    foreach {name tag} {isup_q0 hold_q0 isup_q1 hold_q1} {
+        set t0 [expr {[dict get $at $tag] + $settle}]
+        lappend meas "meas tran $name AVG i(vsupply) FROM=[$n $t0] TO=[$n [expr {$t0 + $win}]]"
+        lappend names $name
+    }
+    foreach c $checks {
+        lassign $c name t
+        lappend meas "meas tran $name FIND v(q) AT=[$n $t]"
+        lappend names $name
+    }
+    return [dict create d [dict get $pts d] gate [dict get $pts gate] meas $meas names $names checks $checks end $end]
+}
+
+# Runs the delay/power transient of one cell in DIR. INSTANCE is the Xdut line
+# (its nodes are the pin names). Returns a dict figure -> value.
+proc compare::timing {dir corner role instance} {
+    set vdd [ucrux::ngspice::vdd $corner]
+    set st [stimulus $vdd]
+    set tmax [expr {[ucrux::compare::value compare.tran_max_ps] * 1e-12}]
+    set load [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]
+    set n ucrux::ngspice::num
+    set deck [list "* ucrux-deck bench=compare corner=$corner cell=$role" \
+        {*}[ucrux::ngspice::corner_lines $corner] \
+        ".include ../$role.spice" \
+        "VD D 0 [ucrux::ngspice::pwl [dict get $st d]]" \
+        "VGATE GATE 0 [ucrux::ngspice::pwl [dict get $st gate]]" \
+        "Cload Q 0 [$n $load]" \
+        $instance \
+        {*}[ucrux::ngspice::control_head] \
+        "tran [$n $tmax] [$n [dict get $st end]] 0 [$n $tmax]" \
+        {*}[dict get $st meas] \
+        {*}[ucrux::ngspice::control_tail [dict get $st names]]]
+    set name timing_$role.cir
+    ucrux::ngspice::write_deck [file join $dir $name] $deck
+    if {[catch {ucrux::ngspice::run $dir $name} out]} { error "$role $corner: a figure could not be measured: $out" }
+    set v [ucrux::ngspice::read_results $out [dict get $st names]]
+    set fracs [ucrux::spec::get logic.level_frac]
+    foreach c [dict get $st checks] {
+        lassign $c cname t want
+        set got [ucrux::ngspice::level [dict get $v $cname] $vdd $fracs]
+        if {$got ne $want} {
+            error "$role $corner: Q at [$n [expr {$t * 1e9}]] ns reads $got ([dict get $v $cname] V), the latch function gives $want; the figures of this run cannot be measured"
+        }
+    }
+    set r [dict create]
+    foreach k {delay_d_q_rise delay_d_q_fall delay_gate_q_rise delay_gate_q_fall} {
+        dict set r ${k}_ps [expr {[dict get $v $k] * 1e12}]
+    }
+    # the supply source's current flows into its + node: the cell draws -i(vsupply)
+    dict set r energy_d_rise_fJ [expr {-[dict get $v qsup_d_rise] * $vdd * 1e15}]
+    dict set r energy_d_fall_fJ [expr {-[dict get $v qsup_d_fall] * $vdd * 1e15}]
+    dict set r leakage_q0_nA [expr {-[dict get $v isup_q0] * 1e9}]
+    dict set r leakage_q1_nA [expr {-[dict get $v isup_q1] * 1e9}]
+    dict for {k x} $r {
+        if {!($x > 0)} { error "$role $corner: $k measured as $x (not positive)" }
+    }
+    return $r
+}
+
+# ---------------------------------------------------------------- kit critical charge
+# One critical-charge run of the reference cell REF (ports PORTS, storage nodes
+# NODES exposed after them) in DIR: D written as DVAL, pulse of CHARGE (C) on NODE
+# with POLARITY. Returns {pre post volts}: levels of NODES before the pulse and at
+# the judge time.
+proc compare::qcrit_run {dir name corner ref ports nodes dval node polarity charge} {
+    set vdd [ucrux::ngspice::vdd $corner]
+    set n ucrux::ngspice::num
+    foreach {k key scale} {tr tau_rise_ps 1e-12 tf tau_fall_ps 1e-12 hold t_hold_ns 1e-9 flip t_flip_d_ns 1e-9
+                           pulse t_pulse_ns 1e-9 judge t_judge_ns 1e-9 step tran_step_ps 1e-12 tmax tran_max_ps 1e-12} {
+        set $k [expr {[ucrux::spec::get qcrit.$key] * $scale}]
+    }
+    set edge [expr {[ucrux::spec::get logic.edge_ps] * 1e-12}]
+    if {!(0 < $tr && $tr < $tf && $hold + $edge < $flip && $flip + $edge < $pulse && $pulse < $judge)} {
+        error "spec qcrit.*: need 0 < tau_rise < tau_fall and t_hold < t_flip_d < t_pulse < t_judge, edges included"
+    }
+    set d0 [expr {$dval * $vdd}]; set d1 [expr {(1 - $dval) * $vdd}]
+    # a node at 0 takes current into it (positive), a node at 1 current out of it
+    set i0 [expr {($polarity eq "pos" ? 1 : -1) * $charge / ($tf - $tr)}]
+    set deck [list "* ucrux-deck bench=compare-qcrit corner=$corner cell=$ref node=$node d=$dval polarity=$polarity charge_fC=[$n [expr {$charge * 1e15}]]" \
+        {*}[ucrux::ngspice::corner_lines $corner] \
+        ".include ../reference.spice" \
+        "VD D 0 [ucrux::ngspice::pwl [list [list 0 $d0] [list $flip $d0] [list [expr {$flip + $edge}] $d1]]]" \
+        "VGATE GATE 0 [ucrux::ngspice::pwl [list [list 0 $vdd] [list $hold $vdd] [list [expr {$hold + $edge}] 0]]]" \
+        "Cload Q 0 [$n [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]]" \
+        "Xdut [join $ports { }] [join $nodes { }] $ref" \
+        "Iinj 0 $node EXP(0 [$n $i0] [$n $pulse] [$n $tr] [$n $pulse] [$n $tf])" \
+        {*}[ucrux::ngspice::control_head] \
+        "tran [$n $step] [$n $judge] 0 [$n $tmax]"]
+    set t_pre [expr {($flip + $edge + $pulse) / 2.0}]
+    set names {}
+    foreach x $nodes {
+        lappend deck "meas tran pre_$x FIND v($x) AT=[$n $t_pre]" "meas tran post_$x FIND v($x) AT=[$n $judge]"
+        lappend names pre_$x post_$x
+    }
+    lappend deck {*}[ucrux::ngspice::control_tail $names]
+    ucrux::ngspice::write_deck [file join $dir $name.cir] $deck
+    set v [ucrux::ngspice::read_results [ucrux::ngspice::run $dir $name.cir] $names]
+    set fracs [ucrux::spec::get qcrit.level_frac]
+    set pre {}; set post {}; set volts {}
+    foreach x $nodes {
+        lappend pre [ucrux::ngspice::level [dict get $v pre_$x] $vdd $fracs]
+        lappend post [ucrux::ngspice::level [dict get $v post_$x] $vdd $fracs]
+        lappend volts "$x [dict get $v pre_$x]->[dict get $v post_$x]"
+    }
+    return [list $pre $post [join $volts {, }]]
+}
+
+# Bisection for one (node, written D) of the reference cell: the least charge seen
+# to upset over qcrit.steps steps in [0, Qmax], or `none`. Returns {stored polarity qcrit_fC}.
+proc compare::qcrit_chain {dir corner ref ports nodes node dval} {
+    set qmax [expr {[ucrux::spec::get qcrit.qmax_fC] * 1e-15}]
+    set steps [ucrux::spec::get qcrit.steps]
+    if {![string is integer -strict $steps] || $steps < 1} { error "spec qcrit.steps must be a positive integer" }
+    # qint follows D; the other node is its complement
+    set state [expr {$dval ? {1 0} : {0 1}}]
+    set stored [lindex $state [lsearch -exact $nodes $node]]
+    set polarity [ucrux::qcrit_csv::polarity_of $stored]
+    set lo 0.0; set hi $qmax; set upset_at_max 0
+    set log [open [file join $dir qcrit_${node}_$stored.txt] w]
+    puts $log "run charge_fC upset node_volts(pre->post)"
+    try {
+        for {set k 0} {$k <= $steps} {incr k} {
+            set q [expr {$k == 0 ? $qmax : ($lo + $hi) / 2.0}]
+            set name [format qcrit_%s_%s_run%02d $node $stored $k]
+            lassign [qcrit_run $dir $name $corner $ref $ports $nodes $dval $node $polarity $q] pre post volts
+            set what "$ref $corner $node $polarity run $k ([ucrux::ngspice::num [expr {$q * 1e15}]] fC)"
+            if {$pre ne $state} { error "$what: storage nodes [join $nodes {,}] read [join $pre {,}] before the pulse, expected [join $state {,}] ($volts)" }
+            if {$post eq $state} { set up 0 } elseif {$post eq [lreverse $state]} { set up 1 } else {
+                error "$what: undecided, storage nodes [join $nodes {,}] read [join $post {,}] at the judge time ($volts)"
+            }
+            puts $log "$name [ucrux::ngspice::num [expr {$q * 1e15}]] $up $volts"
+            if {$k == 0} {
+                if {!$up} { break }
+                set upset_at_max 1
+                continue
+            }
+            if {$up} { set hi $q } else { set lo $q }
+        }
+    } finally { close $log }
+    return [list $stored $polarity [expr {$upset_at_max ? [format %.3f [expr {$hi * 1e15}]] : "none"}]]
+}
+
+# ---------------------------------------------------------------- one corner
+# Worker: every simulated figure of one corner, in its own folder DIR (the cell
+# netlists lie in DIR's parent). Writes DIR/figures.txt (`figure role value`) and
+# DIR/reference_qcrit.txt; prints WORKER-DONE last.
+proc compare::worker {o} {
+    dict with o {}
+    set groups [ucrux::compare::parse_groups $figures]
+    set dir [file normalize $out]
+    set ref [ucrux::compare::reference $cell]
+    set rnodes [ucrux::compare::reference_nodes $ref]
+    set pins [ucrux::spec::get $cell.pins]
+    set rports [ucrux::ngspice::read_subckt [file join $dir .. reference.spice] $ref]
+    set rports [lrange [dict get $rports ports] 0 end-[llength $rnodes]]
+    ucrux::ngspice::prepare $dir
+    set lines {}
+    if {"delay" in $groups || "power" in $groups} {
+        foreach role {cell reference} instance [list "Xdut [join $pins { }] $cell" "Xdut [join $rports { }] [join $rnodes { }] $ref"] {
+            dict for {k v} [timing $dir $corner $role $instance] {
+                if {[dict get [ucrux::compare::figure_info $k] group] in $groups} { lappend lines "$k $role $v" }
+            }
+        }
+    }
+    if {"qcrit" in $groups} {
+        set values {}; set detail [list "node stored_value polarity corner qcrit_fC"]
+        foreach node $rnodes {
+            foreach dval {0 1} {
+                lassign [qcrit_chain $dir $corner $ref $rports $rnodes $node $dval] stored pol q
+                lappend values $q
+                lappend detail "$node $stored $pol $corner $q"
+                puts "reference $ref $corner $node stored=$stored $pol: $q"
+            }
+        }
+        ucrux::ngspice::write_deck [file join $dir reference_qcrit.txt] $detail
+        lappend lines "qcrit_least_fC reference [ucrux::compare::least $values]"
+    }
+    ucrux::ngspice::write_deck [file join $dir figures.txt] $lines
+    puts "WORKER-DONE $corner"
+}
+
+# Reads a worker's figures.txt: dict role -> dict figure -> value.
+proc compare::read_figures {path} {
+    set f [open $path]; set text [read $f]; close $f
+    set r [dict create]
+    foreach line [split [string trimright $text \n] \n] {
+        if {![regexp {^(\S+) (cell|reference) (\S+)$} $line -> k role v]} { error "garbled line in $path: '$line'" }
+        dict set r $role $k $v
+    }
+    return $r
+}
+
+# ---------------------------------------------------------------- main
+proc compare::main {argv} {
+    set o [ucrux::bench::options $argv {--netlist REQUIRED --lef REQUIRED --qcrit-csv REQUIRED --out REQUIRED
+        --cell {} --corners {} --figures {} --jobs 2}]
+    # Everything is checked before the run folder is made: bad input writes nothing.
+    set cell [ucrux::bench::cell [dict get $o cell]]
+    set corners [ucrux::compare::parse_corners [dict get $o corners]]
+    set groups [ucrux::compare::parse_groups [dict get $o figures]]
+    set jobs [dict get $o jobs]
+    if {$jobs ni {1 2}} { error "--jobs must be 1 or 2 (at most 2 ngspice runs at a time)" }
+    set ref [ucrux::compare::reference $cell]
+    lassign [ucrux::spec::get $cell.function] kind level dpin gpin qpin
+    if {"$kind $level $dpin $gpin $qpin" ne "latch high D GATE Q"} {
+        error "spec $cell.function is '$kind $level $dpin $gpin $qpin'; this comparison drives a latch transparent while GATE is high (latch high D GATE Q)"
+    }
+    set rows {}
+    if {"area" in $groups} {
+        set lef [ucrux::bench::input "LEF" [dict get $o lef]]
+        set a [ucrux::compare::lef_area $lef $cell]
+        set b [ucrux::compare::lef_area [ucrux::kit::path stdcell_lef] $ref]
+        lappend rows [dict create figure area_um2 corner - a $a b $b]
+    }
+    set quatro_q [dict create]
+    if {"qcrit" in $groups} {
+        set qcsv [ucrux::bench::input "qcrit table" [dict get $o qcrit-csv]]
+        foreach c $corners { dict set quatro_q $c [ucrux::compare::quatro_least $qcsv $c] }
+    }
+    set simulate [expr {[llength [lsearch -all -inline -not -exact $groups area]] > 0}]
+    if {$simulate} {
+        set netlist [ucrux::bench::input "netlist" [dict get $o netlist]]
+        set pins [ucrux::spec::get $cell.pins]
+        ucrux::ngspice::read_subckt $netlist $cell
+        set rnodes [ucrux::compare::reference_nodes $ref]
+        set kinfo [ucrux::ngspice::read_subckt [ucrux::compare::kit_spice] $ref]
+        foreach x $rnodes {
+            if {[string toupper $x] ni [dict get $kinfo nodes]} { error "kit cell $ref has no node $x (spec $ref.storage_nodes)" }
+        }
+        ucrux::kit::tool ngspice
+        foreach c $corners { ucrux::ngspice::corner_lines $c }
+        compare::stimulus 1.0
+    }
+
+    set out [ucrux::ngspice::make_rundir [dict get $o out]]
+    if {$simulate} {
+        ucrux::ngspice::copy_netlist $netlist [file join $out cell.spice] $cell $pins
+        set tmp [file join $out reference_subckt.spice]
+        set rports [ucrux::compare::copy_kit_cell $ref $cell $tmp]
+        ucrux::ngspice::copy_netlist $tmp [file join $out reference.spice] $ref $rports $rnodes
+        file delete $tmp
+        # one worker process per corner, at most $jobs at a time
+        set queue $corners
+        set ::compare::running 0; set ::compare::failures {}
+        while {[llength $queue] || $::compare::running} {
+            while {[llength $queue] && $::compare::running < $jobs} {
+                set c [lindex $queue 0]; set queue [lrange $queue 1 end]
+                set dir [file join $out $c]
+                file mkdir $dir
+                set cmd [list [info nameofexecutable] $::compare::script --worker 1 --cell $cell --corner $c \
+                             --figures $groups --out $dir]
+                set chan [open |[concat $cmd [list 2>@1]] r]
+                fconfigure $chan -blocking 0
+                set ::compare::buf($chan) ""
+                fileevent $chan readable [list compare::collect $chan $c]
+                incr ::compare::running
+            }
+            vwait ::compare::running
+        }
+        if {[llength $::compare::failures]} { error [join $::compare::failures "; "] }
+        foreach c $corners {
+            set figs [read_figures [file join $out $c figures.txt]]
+            foreach fig [ucrux::compare::figure_names $groups] {
+                if {$fig eq "area_um2"} { continue }
+                if {$fig eq "qcrit_least_fC"} {
+                    set a [dict get $quatro_q $c]
+                } elseif {[dict exists $figs cell $fig]} {
+                    set a [dict get $figs cell $fig]
+                } else { error "$c: figure $fig of $cell missing from the worker's output" }
+                if {![dict exists $figs reference $fig]} { error "$c: figure $fig of $ref missing from the worker's output" }
+                lappend rows [dict create figure $fig corner $c a $a b [dict get $figs reference $fig]]
+            }
+        }
+    }
+    set csv [file join $out compare.csv]
+    ucrux::compare_csv::write $csv $cell $ref $rows
+    # read back through the strict reader: what is written must be readable
+    set rows [ucrux::compare_csv::read $csv $cell $ref [expr {$groups eq [ucrux::compare::groups] && $corners eq [ucrux::spec::get corners.names]}]]
+    puts [format "%-22s %-8s %14s %14s %s" figure corner $cell $ref unit]
+    foreach r $rows {
+        puts [format "%-22s %-8s %14s %14s %s" [dict get $r figure] [dict get $r corner] [dict get $r a] [dict get $r b] [dict get $r unit]]
+    }
+    foreach m [ucrux::compare::missing_keys] { puts "note: proposed spec key [lindex $m 0] = [lindex $m 1] (not in the spec yet)" }
+    puts "VERDICT compare PASS [llength $rows] figures of $cell beside $ref ([join $corners {, }]) in $csv"
+}
+
+proc compare::collect {chan corner} {
+    append ::compare::buf($chan) [read $chan]
+    if {![eof $chan]} { return }
+    fconfigure $chan -blocking 1
+    set ok [expr {![catch {close $chan}]}]
+    set text $::compare::buf($chan); unset ::compare::buf($chan)
+    foreach line [split [string trimright $text] \n] { if {[string match "reference *" $line]} { puts $line } }
+    set last [lindex [split [string trimright $text] \n] end]
+    if {!$ok || $last ne "WORKER-DONE $corner"} {
+        regsub {^VERDICT \S+ FAIL: } $last {} last
+        lappend ::compare::failures "$corner: $last"
+    }
+    incr ::compare::running -1
+}
+
+if {[lindex $argv 0] eq "--worker"} {
+    ucrux::bench::main compare {
+        compare::worker [ucrux::bench::options $argv {--worker REQUIRED --cell REQUIRED --corner REQUIRED
+            --figures REQUIRED --out REQUIRED}]
+    }
+} else {
+    ucrux::bench::main compare { compare::main $argv }
+}

@@ -1,0 +1,214 @@
+# ucrux::compare -- shared pieces of the comparison of a Ucrux cell with the kit
+# cell it stands beside (spec <cell>.reference): the values the comparison reads,
+# the figures it reports, the kit cell's netlist, the LEF area and the least
+# critical charge. Used by bench/compare.tcl (the measurement) and
+# bench/compare_confirm.tcl (the separately written deck that checks it).
+source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] results.tcl]
+
+namespace eval ucrux::compare {
+    # Values that spec/ucrux.tcl does not hold yet: {key value source}. These
+    # keys are proposed for the spec; `value` reads the spec first, so once a key
+    # is added there the spec's value is the one used, and this row is dead.
+    variable proposed {
+        kit.stdcell_spice libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+            "kit sg13g2_stdcell spice view (X-style device lines that ngspice reads; the CDL view's M lines it rejects)"
+        sg13g2_dlhq_1.storage_nodes {qint qint_b}
+            "kit sg13g2_stdcell spice view, .subckt sg13g2_dlhq_1: qint follows D while GATE is high, qint_b is its complement"
+        compare.delay_frac 0.5
+            "kit Liberty sg13g2_stdcell_typ_1p20V_25C: input_threshold_pct_* and output_threshold_pct_* are 50"
+        compare.leak_settle_ns 10.0
+            "project choice: leakage is averaged from 10 ns after GATE falls (the supply current has settled by then; see the comparison report)"
+        compare.leak_window_ns 2.0
+            "project choice: leakage averaging window"
+        compare.tran_max_ps 1.0
+            "project choice: print step and largest internal step of the comparison transients, 1 ps (a few per cent of the shortest delay)"
+        compare.confirm_rel_tol 0.02
+            "project choice: the separately written deck must agree within 2% on each figure (a factor of 2 or a swapped edge is far outside)"
+    }
+    # Figures of the report, in report order: {name unit per_corner group}.
+    # per_corner 0: one row with corner `-` (the LEF area does not depend on the corner).
+    variable figures {
+        area_um2                 um2 0 area
+        delay_d_q_rise_ps        ps  1 delay
+        delay_d_q_fall_ps        ps  1 delay
+        delay_gate_q_rise_ps     ps  1 delay
+        delay_gate_q_fall_ps     ps  1 delay
+        leakage_q0_nA            nA  1 power
+        leakage_q1_nA            nA  1 power
+        energy_d_rise_fJ         fJ  1 power
+        energy_d_fall_fJ         fJ  1 power
+        qcrit_least_fC           fC  1 qcrit
+    }
+}
+
+# Value of KEY: the spec's, or else the proposed value above; neither is an error.
+proc ucrux::compare::value {key} {
+    variable proposed
+    if {![catch {ucrux::spec::get $key} v]} { return $v }
+    foreach {k v src} $proposed { if {$k eq $key} { return $v } }
+    error "spec: no value for '$key' (and no proposed value)"
+}
+
+# Proposed keys still missing from the spec: list of {key value source}.
+proc ucrux::compare::missing_keys {} {
+    variable proposed
+    set out {}
+    foreach {k v src} $proposed {
+        if {[catch {ucrux::spec::get $k}]} { lappend out [list $k $v $src] }
+    }
+    return $out
+}
+
+proc ucrux::compare::groups {} { return {area delay power qcrit} }
+
+# Figure names (in report order) of the given GROUPS (default: all).
+proc ucrux::compare::figure_names {{groups ""}} {
+    variable figures
+    if {$groups eq ""} { set groups [groups] }
+    set out {}
+    foreach {n unit pc g} $figures { if {$g in $groups} { lappend out $n } }
+    return $out
+}
+
+proc ucrux::compare::figure_info {name} {
+    variable figures
+    foreach {n unit pc g} $figures {
+        if {$n eq $name} { return [dict create unit $unit per_corner $pc group $g] }
+    }
+    error "unknown figure '$name'"
+}
+
+# Parses a --figures value: a list of groups, each one of [groups].
+proc ucrux::compare::parse_groups {text} {
+    if {$text eq ""} { return [groups] }
+    foreach g $text { if {$g ni [groups]} { error "--figures: unknown group '$g' (groups: [groups])" } }
+    return [lsort -unique $text]
+}
+
+# Parses a --corners value: spec corner names (default: all of corners.names).
+proc ucrux::compare::parse_corners {text} {
+    if {$text eq ""} { return [ucrux::spec::get corners.names] }
+    foreach c $text { ucrux::spec::corner $c }
+    if {[llength [lsort -unique $text]] != [llength $text]} { error "--corners: a corner is named twice" }
+    return $text
+}
+
+# ---------------------------------------------------------------- kit cell
+# The reference cell of CELL (spec <cell>.reference) and its storage nodes.
+proc ucrux::compare::reference {cell} { return [ucrux::spec::get $cell.reference] }
+
+proc ucrux::compare::reference_nodes {ref} {
+    set n [value $ref.storage_nodes]
+    if {[llength $n] != 2} { error "$ref.storage_nodes: expected two nodes (a node and its complement), got '$n'" }
+    return $n
+}
+
+# The kit's spice view of its standard cells (an error if it is missing).
+proc ucrux::compare::kit_spice {} {
+    if {![catch {ucrux::spec::get kit.stdcell_spice}]} { return [ucrux::kit::path stdcell_spice] }
+    set p [file join [ucrux::kit::root] [value kit.stdcell_spice]]
+    if {![file isfile $p]} { error "kit file missing: $p (proposed spec kit.stdcell_spice)" }
+    return $p
+}
+
+# Writes the one .subckt REF of the kit's spice view to DST (a run-folder copy)
+# and returns its port list. The ports must be the pins of CELL (in any order).
+proc ucrux::compare::copy_kit_cell {ref cell dst} {
+    set src [kit_spice]
+    set info [ucrux::ngspice::read_subckt $src $ref]
+    set ports [dict get $info ports]
+    set pins [ucrux::spec::get $cell.pins]
+    if {[lsort [string toupper $ports]] ne [lsort [string toupper $pins]]} {
+        error "kit cell $ref has ports '$ports'; $cell has pins '$pins' (they must be the same names)"
+    }
+    set out {}; set inside 0
+    foreach raw [split [dict get $info text] \n] {
+        set w [regexp -all -inline {\S+} $raw]
+        if {!$inside && [string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $ref]} {
+            set inside 1
+        }
+        if {$inside} { lappend out $raw }
+        if {$inside && [string equal -nocase [lindex $w 0] .ends]} { break }
+    }
+    set f [open $dst w]
+    puts $f "* run-time copy of .subckt $ref from $src"
+    puts $f [join $out \n]
+    close $f
+    return $ports
+}
+
+# ---------------------------------------------------------------- area
+# SIZE W BY H of MACRO NAME in LEF file PATH, as {w h} (um).
+proc ucrux::compare::lef_size {path name} {
+    if {![file isfile $path]} { error "LEF not found: $path" }
+    if {[file size $path] == 0} { error "LEF is empty: $path" }
+    set f [open $path]; set text [read $f]; close $f
+    set inside 0; set size ""
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {!$inside && [lindex $w 0] eq "MACRO" && [lindex $w 1] eq $name} { set inside 1; continue }
+        if {$inside && [lindex $w 0] eq "END" && [lindex $w 1] eq $name} {
+            if {$size eq ""} { error "LEF $path: MACRO $name has no SIZE" }
+            return $size
+        }
+        if {$inside && [lindex $w 0] eq "SIZE"} {
+            if {$size ne ""} { error "LEF $path: MACRO $name has two SIZE lines" }
+            if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $line -> sw sh]
+                || ![string is double -strict $sw] || ![string is double -strict $sh] || $sw <= 0 || $sh <= 0} {
+                error "LEF $path: unreadable SIZE line of MACRO $name: '[string trim $line]'"
+            }
+            set size [list $sw $sh]
+        }
+    }
+    if {$inside} { error "LEF $path: MACRO $name has no END (truncated?)" }
+    error "LEF $path has no MACRO $name"
+}
+
+proc ucrux::compare::lef_area {path name} {
+    lassign [lef_size $path $name] w h
+    return [expr {$w * $h}]
+}
+
+# ---------------------------------------------------------------- least critical charge
+# The least of VALUES (numbers or `none`, meaning no upset up to Qmax): the
+# smallest number, or `none` if every value is `none`. An empty list or a word
+# that is neither is an error.
+proc ucrux::compare::least {values} {
+    if {![llength $values]} { error "no critical charges to take the least of" }
+    set best none
+    foreach v $values {
+        if {$v eq "none"} { continue }
+        if {![string is double -strict $v]} { error "critical charge '$v' is neither a number nor 'none'" }
+        if {$best eq "none" || $v < $best} { set best $v }
+    }
+    return $best
+}
+
+# Least critical charge of CELL at CORNER from the qcrit bench's table PATH
+# (bench/results.tcl reader). The table must hold every storage node in both
+# stored states at that corner; otherwise the least would be of a part.
+proc ucrux::compare::quatro_least {path corner} {
+    set rows [ucrux::qcrit_csv::read $path]
+    set values {}; set seen {}
+    foreach r $rows {
+        if {[dict get $r corner] ne $corner} { continue }
+        lappend values [dict get $r qcrit]
+        lappend seen "[dict get $r node]/[dict get $r stored]"
+    }
+    set want {}
+    foreach n [ucrux::spec::get qcrit.nodes] { lappend want $n/0 $n/1 }
+    set missing {}
+    foreach w $want { if {$w ni $seen} { lappend missing $w } }
+    if {[llength $missing]} {
+        error "qcrit table $path has no row at corner $corner for node/stored_value [join $missing {, }]"
+    }
+    return [least $values]
+}
+
+# ---------------------------------------------------------------- numbers
+# Figures are written with six significant digits.
+proc ucrux::compare::fmt {v} {
+    if {$v eq "none"} { return none }
+    return [format %.6g $v]
+}
