@@ -11,9 +11,9 @@
 #   delay     D->Q rise and fall with GATE high; GATE->Q rise and fall with D set
 #             before GATE rises; from compare.delay_frac of VDD on the input to the
 #             same fraction on Q (ngspice .meas).
-#   power     leakage: supply current averaged over compare.leak_window_ns, from
-#             compare.leak_settle_ns after GATE falls, with D at the stored value,
-#             one row per stored Q; energy per transparent D toggle: supply charge
+#   power     leakage: the static supply current (DC solution) with GATE low and
+#             D at the stored value, one row per stored Q, reached by a DC sweep of
+#             GATE from high to low; energy per transparent D toggle: supply charge
 #             over one logic.step_ns from the D edge, times VDD (.meas INTEG).
 #   qcrit     least critical charge: the cell's from the qcrit bench's table
 #             (--qcrit-csv, not rerun here); the kit cell's by bisection on its two
@@ -32,50 +32,39 @@ namespace eval compare {
 }
 
 # ---------------------------------------------------------------- stimulus
-# Stimulus of the delay/power transient at supply VDD: a dict with
+# Stimulus of the delay/energy transient at supply VDD: a dict with
 #   d, gate   PWL point lists
 #   meas      deck lines of the .meas statements
 #   names     the measured names
 #   checks    {name time expected_q} Q-level checks (Q sampled at each event time,
 #             before the event's edge starts, and at the end)
 #   end       stop time
-# Events (each edge starts at the event time): GATE high and D low from t=0, then
-#   D rises (transparent)   -> delay_d_q_rise, energy_d_rise over one step
-#   D falls (transparent)   -> delay_d_q_fall, energy_d_fall
-#   GATE falls (hold Q=0, D=0) -> leakage_q0 after the settle time
-#   D rises (hold)
-#   GATE rises              -> delay_gate_q_rise
-#   GATE falls (hold Q=1, D=1) -> leakage_q1
-#   D falls (hold)
-#   GATE rises              -> delay_gate_q_fall
+# Events, logic.step_ns apart (each edge starts at its event time); GATE high and
+# D low from t=0 (the operating point is then the transparent latch with Q=0):
+#   D rises (transparent)      -> delay_d_q_rise; energy_d_rise over one step
+#   D falls (transparent)      -> delay_d_q_fall; energy_d_fall over one step
+#   GATE falls (hold Q=0)
+#   D rises (hold, Q stays 0)
+#   GATE rises                 -> delay_gate_q_rise
+#   GATE falls (hold Q=1)
+#   D falls (hold, Q stays 1)
+#   GATE rises                 -> delay_gate_q_fall
 proc compare::stimulus {vdd} {
     set s [expr {[ucrux::spec::get logic.step_ns] * 1e-9}]
     set edge [expr {[ucrux::spec::get logic.edge_ps] * 1e-12}]
-    set settle [expr {[ucrux::compare::value compare.leak_settle_ns] * 1e-9}]
-    set win [expr {[ucrux::compare::value compare.leak_window_ns] * 1e-9}]
     set frac [ucrux::compare::value compare.delay_frac]
     if {!($edge > 0 && $edge < $s)} { error "spec logic.edge_ps must lie between 0 and logic.step_ns" }
-    if {!($settle >= $s && $win > 0)} { error "compare.leak_settle_ns must be at least logic.step_ns, compare.leak_window_ns positive" }
     if {!($frac > 0 && $frac < 1)} { error "compare.delay_frac must lie between 0 and 1" }
-    set hold [expr {$settle + $win}]
-    # {duration-before-next signal new-value tag}
-    set plan [list \
-        [list $s    d 1 d_rise] \
-        [list $s    d 0 d_fall] \
-        [list $s    gate 0 hold_q0] \
-        [list $hold d 1 d_rise_held] \
-        [list $s    gate 1 gate_rise_q1] \
-        [list $s    gate 0 hold_q1] \
-        [list $hold d 0 d_fall_held] \
-        [list $s    gate 1 gate_rise_q0]]
-    set t $s
+    # {signal new-value tag}
+    set plan {{d 1 d_rise} {d 0 d_fall} {gate 0 hold_q0} {d 1 d_rise_held}
+              {gate 1 gate_rise_q1} {gate 0 hold_q1} {d 0 d_fall_held} {gate 1 gate_rise_q0}}
     set level [dict create d 0 gate 1]
     set pts [dict create d [list [list 0 0]] gate [list [list 0 $vdd]]]
     set q 0
     set checks {}; set at [dict create]
-    set k 0
+    set k 0; set t $s
     foreach step $plan {
-        lassign $step dur sig val tag
+        lassign $step sig val tag
         # Q before this event's edge
         lappend checks [list qchk[incr k] $t $q]
         dict set at $tag $t
@@ -83,10 +72,9 @@ proc compare::stimulus {vdd} {
         dict lappend pts $sig [list $t [expr {$old * $vdd}]] [list [expr {$t + $edge}] [expr {$val * $vdd}]]
         dict set level $sig $val
         if {[dict get $level gate]} { set q [dict get $level d] }
-        set t [expr {$t + $dur}]
+        set t [expr {$t + $s}]
     }
     lappend checks [list qchk[incr k] $t $q]
-    set end $t
     set half [expr {$frac * $vdd}]
     set n ucrux::ngspice::num
     set meas {}; set names {}
@@ -102,48 +90,47 @@ proc compare::stimulus {vdd} {
         lappend meas "meas tran $name INTEG i(vsupply) FROM=[$n $t0] TO=[$n [expr {$t0 + $s}]]"
         lappend names $name
     }
-    foreach {name tag} {isup_q0 hold_q0 isup_q1 hold_q1} {
-        set t0 [expr {[dict get $at $tag] + $settle}]
-        lappend meas "meas tran $name AVG i(vsupply) FROM=[$n $t0] TO=[$n [expr {$t0 + $win}]]"
-        lappend names $name
-    }
     foreach c $checks {
-        lassign $c name t
-        lappend meas "meas tran $name FIND v(q) AT=[$n $t]"
+        lassign $c name tc
+        lappend meas "meas tran $name FIND v(q) AT=[$n $tc]"
         lappend names $name
     }
-    return [dict create d [dict get $pts d] gate [dict get $pts gate] meas $meas names $names checks $checks end $end]
+    return [dict create d [dict get $pts d] gate [dict get $pts gate] meas $meas names $names checks $checks end $t]
 }
 
-# Runs the delay/power transient of one cell in DIR. INSTANCE is the Xdut line
-# (its nodes are the pin names). Returns a dict figure -> value.
+# Runs ngspice on deck LINES as DIR/NAME; returns the values NAMES. A run that
+# fails (a .meas that finds no crossing, an alarm line) is a figure that cannot be measured.
+proc compare::simulate {dir name lines names what} {
+    ucrux::ngspice::write_deck [file join $dir $name] $lines
+    if {[catch {ucrux::ngspice::run $dir $name} out]} { error "$what: a figure could not be measured: $out" }
+    return [ucrux::ngspice::read_results $out $names]
+}
+
+# Delays and energies of one cell (ROLE: cell or reference) in DIR. INSTANCE is
+# the Xdut line (its nodes are the pin names). Returns a dict figure -> value.
 proc compare::timing {dir corner role instance} {
     set vdd [ucrux::ngspice::vdd $corner]
     set st [stimulus $vdd]
     set tmax [expr {[ucrux::compare::value compare.tran_max_ps] * 1e-12}]
-    set load [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]
     set n ucrux::ngspice::num
-    set deck [list "* ucrux-deck bench=compare corner=$corner cell=$role" \
+    set deck [list "* ucrux-deck bench=compare corner=$corner cell=$role figures=delay,energy" \
         {*}[ucrux::ngspice::corner_lines $corner] \
         ".include ../$role.spice" \
         "VD D 0 [ucrux::ngspice::pwl [dict get $st d]]" \
         "VGATE GATE 0 [ucrux::ngspice::pwl [dict get $st gate]]" \
-        "Cload Q 0 [$n $load]" \
+        "Cload Q 0 [$n [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]]" \
         $instance \
         {*}[ucrux::ngspice::control_head] \
         "tran [$n $tmax] [$n [dict get $st end]] 0 [$n $tmax]" \
         {*}[dict get $st meas] \
         {*}[ucrux::ngspice::control_tail [dict get $st names]]]
-    set name timing_$role.cir
-    ucrux::ngspice::write_deck [file join $dir $name] $deck
-    if {[catch {ucrux::ngspice::run $dir $name} out]} { error "$role $corner: a figure could not be measured: $out" }
-    set v [ucrux::ngspice::read_results $out [dict get $st names]]
+    set v [simulate $dir timing_$role.cir $deck [dict get $st names] "$role $corner"]
     set fracs [ucrux::spec::get logic.level_frac]
     foreach c [dict get $st checks] {
         lassign $c cname t want
         set got [ucrux::ngspice::level [dict get $v $cname] $vdd $fracs]
         if {$got ne $want} {
-            error "$role $corner: Q at [$n [expr {$t * 1e9}]] ns reads $got ([dict get $v $cname] V), the latch function gives $want; the figures of this run cannot be measured"
+            error "$role $corner: Q at [$n [expr {$t * 1e9}]] ns reads $got ([dict get $v $cname] V), the latch function gives $want; the delays and energies of this run cannot be measured"
         }
     }
     set r [dict create]
@@ -153,12 +140,41 @@ proc compare::timing {dir corner role instance} {
     # the supply source's current flows into its + node: the cell draws -i(vsupply)
     dict set r energy_d_rise_fJ [expr {-[dict get $v qsup_d_rise] * $vdd * 1e15}]
     dict set r energy_d_fall_fJ [expr {-[dict get $v qsup_d_fall] * $vdd * 1e15}]
-    dict set r leakage_q0_nA [expr {-[dict get $v isup_q0] * 1e9}]
-    dict set r leakage_q1_nA [expr {-[dict get $v isup_q1] * 1e9}]
     dict for {k x} $r {
         if {!($x > 0)} { error "$role $corner: $k measured as $x (not positive)" }
     }
     return $r
+}
+
+# Leakage of one cell holding Q=QVAL: the static supply current (DC solution)
+# with GATE low and D at QVAL, reached by a DC sweep of GATE from VDD (transparent,
+# Q=D) down to 0 in compare.leak_sweep_steps steps, each point starting from the
+# last, so the latch keeps the state it was written. Returns nA.
+proc compare::leakage {dir corner role instance qval} {
+    set vdd [ucrux::ngspice::vdd $corner]
+    set steps [ucrux::compare::value compare.leak_sweep_steps]
+    if {![string is integer -strict $steps] || $steps < 2} { error "compare.leak_sweep_steps must be an integer of at least 2" }
+    set n ucrux::ngspice::num
+    set deck [list "* ucrux-deck bench=compare corner=$corner cell=$role figures=leakage_q$qval" \
+        {*}[ucrux::ngspice::corner_lines $corner] \
+        ".include ../$role.spice" \
+        "VD D 0 DC [$n [expr {$qval * $vdd}]]" \
+        "VGATE GATE 0 DC [$n $vdd]" \
+        "Cload Q 0 [$n [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]]" \
+        $instance \
+        {*}[ucrux::ngspice::control_head] \
+        "dc VGATE [$n $vdd] 0 [$n [expr {-$vdd / $steps}]]" \
+        "meas dc isup FIND i(vsupply) AT=0" \
+        "meas dc vq FIND v(q) AT=0" \
+        {*}[ucrux::ngspice::control_tail {isup vq}]]
+    set v [simulate $dir leakage_${role}_q$qval.cir $deck {isup vq} "$role $corner leakage_q$qval"]
+    set got [ucrux::ngspice::level [dict get $v vq] $vdd [ucrux::spec::get logic.level_frac]]
+    if {$got ne $qval} {
+        error "$role $corner: holding with GATE low after Q=$qval was written, Q reads $got ([dict get $v vq] V); leakage_q$qval cannot be measured"
+    }
+    set i [expr {-[dict get $v isup] * 1e9}]
+    if {!($i > 0)} { error "$role $corner: leakage_q${qval}_nA measured as $i (not positive)" }
+    return $i
 }
 
 # ---------------------------------------------------------------- kit critical charge
@@ -261,7 +277,11 @@ proc compare::worker {o} {
     set lines {}
     if {"delay" in $groups || "power" in $groups} {
         foreach role {cell reference} instance [list "Xdut [join $pins { }] $cell" "Xdut [join $rports { }] [join $rnodes { }] $ref"] {
-            dict for {k v} [timing $dir $corner $role $instance] {
+            set figs [timing $dir $corner $role $instance]
+            if {"power" in $groups} {
+                foreach qval {0 1} { dict set figs leakage_q${qval}_nA [leakage $dir $corner $role $instance $qval] }
+            }
+            dict for {k v} $figs {
                 if {[dict get [ucrux::compare::figure_info $k] group] in $groups} { lappend lines "$k $role $v" }
             }
         }

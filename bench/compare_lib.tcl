@@ -17,10 +17,8 @@ namespace eval ucrux::compare {
             "kit sg13g2_stdcell spice view, .subckt sg13g2_dlhq_1: qint follows D while GATE is high, qint_b is its complement"
         compare.delay_frac 0.5
             "kit Liberty sg13g2_stdcell_typ_1p20V_25C: input_threshold_pct_* and output_threshold_pct_* are 50"
-        compare.leak_settle_ns 10.0
-            "project choice: leakage is averaged from 10 ns after GATE falls (the supply current has settled by then; see the comparison report)"
-        compare.leak_window_ns 2.0
-            "project choice: leakage averaging window"
+        compare.leak_sweep_steps 100
+            "project choice: leakage is the DC solution at GATE low, reached by sweeping GATE from VDD to 0 in 100 steps so the latch keeps its written state"
         compare.tran_max_ps 1.0
             "project choice: print step and largest internal step of the comparison transients, 1 ps (a few per cent of the shortest delay)"
         compare.confirm_rel_tol 0.02

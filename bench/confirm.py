@@ -188,6 +188,8 @@ class Bench:
         for line in (p.stdout + "\n" + p.stderr).splitlines():
             if ALARM.search(line):
                 raise Fail("ngspice (%s/%s.cir): %s" % (folder, name, line.strip()))
+        if p.returncode != 0:
+            raise Fail("ngspice (%s/%s.cir) exited with code %d" % (folder, name, p.returncode))
         if not re.search(r"^CONFIRM-DONE$", p.stdout, re.M):
             raise Fail("ngspice (%s/%s.cir) did not finish" % (folder, name))
         times, cols = self.read_wave(os.path.join(folder, name + ".wave"))
@@ -263,8 +265,11 @@ def main():
         return 1
     try:
         return run(args)
-    except (Fail, RuntimeError, KeyError, subprocess.CalledProcessError) as e:
+    except Fail as e:
         print("VERDICT %s FAIL: %s" % (GATE, e))
+        return 1
+    except Exception as e:  # a check that cannot run fails, with the cause
+        print("VERDICT %s FAIL: %s: %s" % (GATE, type(e).__name__, e))
         return 1
 
 

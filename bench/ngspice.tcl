@@ -203,6 +203,7 @@ proc ucrux::ngspice::run {dir deck} {
     if {![regexp -line "^$end\$" $out]} {
         error "ngspice ($dir/$deck) did not finish (no $end line; exit: $msg)"
     }
+    if {$code} { error "ngspice ($dir/$deck) exited with an error: [string trim $msg]" }
     return $out
 }
 

@@ -97,6 +97,16 @@ case bench_output_garbled {
         --out [file join $::rundir out]
 }
 
+case bench_ngspice_error_line {
+    # A bench copy whose decks hold a command ngspice does not know: ngspice prints
+    # an error line and the bench fails on it.
+    set copy [copy_repo [file join $::rundir copy] bench lib spec]
+    apply_patch $copy bench_ngspice_error.patch
+    expect_fail {ngspice \(.*logic\.cir\): nosuchcommand: no such command} [info nameofexecutable] [file join $copy bench logic.tcl] \
+        --netlist [bench_schematic] --model [bench_model] --vectors [bench_vectors] --corner typical \
+        --out [file join $::rundir out]
+}
+
 # ---------------------------------------------------------------- critical charge
 case bench_qcrit_gate_pex {
     # The gate on the extracted netlist: both corners, confirmed, decks checked,
@@ -210,12 +220,15 @@ case bench_cases_row_missing {
 # ---------------------------------------------------------------- confirming deck
 case bench_confirm_wrong_figures {
     # tests/cases/bench_confirm_wrong.csv: X4 pos at 1.0 fC (a figure far below any
-    # the bench has measured for this cell) and X3 pos as `none` (a row the case
-    # pattern requires to upset). The confirming deck must refuse both.
+    # the bench has measured for this cell), X3 pos as `none` (a row the case
+    # pattern requires to upset), and X4 neg as `none` (an immune row, right).
+    # The confirming deck must refuse the first two and accept the third.
     set out [expect_fail {X4 pos \(qcrit 1.0\): no upset at 1.1} \
                  {*}[bench_tool confirm.py --csv [file join $::root tests cases bench_confirm_wrong.csv] \
                          --netlist [bench_schematic] --out [file join $::rundir out]]]
     assert {[regexp {X3 pos \(qcrit none\): upset at qmax} $out]} "X3 none row not refused:\n$out"
+    assert {[regexp -line {^typical X4 1 neg none qmax \S+ no-upset no-upset ok$} $out]} "X4 neg row not accepted:\n$out"
+    assert {![regexp {X4 neg} [lindex [split [string trim $out] \n] end]]} "X4 neg blamed:\n$out"
 }
 
 # ---------------------------------------------------------------- decks against the spec
