@@ -133,13 +133,16 @@ def ucx_quatro_latch_1.devices {
     P2 {pmos X3 X1 VDD 0.50}   N2 {nmos X3 X4 VSS 0.50}
     P3 {pmos X4 X2 VDD 0.50}   N3 {nmos X4 X3 VSS 0.50}
     P4 {pmos X2 X1 VDD 0.50}   N4 {nmos X2 X4 VSS 0.50}
-    NW3 {nmos X3 GATE DB 0.60} NW4 {nmos X4 GATE D 0.60}
+    NW3 {nmos X3 GATE DB 0.60} PW3 {pmos X3 GATEB DB 0.60}
+    NW4 {nmos X4 GATE D 0.60}  PW4 {pmos X4 GATEB D 0.60}
     PI {pmos DB D VDD 0.75}    NI {nmos DB D VSS 0.50}
+    PG {pmos GATEB GATE VDD 0.75} NG {nmos GATEB GATE VSS 0.50}
     PO {pmos Q X3 VDD 0.80}    NO {nmos Q X3 VSS 0.60}
 } "sizes: see ucx_quatro_latch_1.sizing"
 def ucx_quatro_latch_1.sizing {
     P1-P4,N1-N4 "equal W, as the thesis (section 4.1.2, case 2) sizes every core device alike so the NMOS (higher mobility) wins each contention; 0.50 um keeps one contact per drain"
-    NW3,NW4 "NMOS write devices on X3 and X4 (the thesis writes onto X3/X4, section 4.1.1); 0.60 um so each beats the 0.50 um PMOS it overwrites at the slow corner"
-    PI,NI "input inverter making DB from D; small, it only drives NW3"
+    NW3/PW3,NW4/PW4 "the two write devices: transmission gates onto X3 and X4, as the thesis writes (section 4.1.1). Measured with bench/logic.tcl on the schematic: NMOS-only write devices (0.60 um) did not hold a written 0 at the typical corner (X3 reached only 0.74 V, too weak for N1 against P1); PMOS-only ones failed at 0.50 um and passed at 0.80 um, no margin; transmission gates passed at both corners down to 0.30/0.30 um. 0.60 um gives twice that"
+    PI,NI "input inverter making DB from D; it drives one transmission gate"
+    PG,NG "GATE inverter making GATEB for the PMOS halves of the transmission gates"
     PO,NO "output inverter from X3 (Q = not X3 = X4); the largest single-finger devices a slice row holds (slice.n_active_max_w, slice.p_active_max_w), somewhat below the kit's sg13g2_inv_1 (0.74/1.12 um)"
 } "project choice; the logic and critical-charge benches decide"

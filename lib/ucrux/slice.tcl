@@ -13,7 +13,7 @@ namespace eval ucrux::slice {
     variable devcache [dict create]
     variable devices [dict create]
     namespace export begin finish device dev D S ry snap rect square hwire vwire \
-        via1 via2 pcont gate_y gate_contact shared_gate source_to_rail pin
+        via1 via1_narrow via2 pcont gate_y gate_contact shared_gate source_to_rail pin
 }
 
 proc ucrux::slice::S {key} { return [ucrux::spec::get slice.$key] }
@@ -62,6 +62,15 @@ proc ucrux::slice::vwire {layer x y1 y2 {w ""}} {
 proc ucrux::slice::via1 {x y} {
     square metal1 $x $y [S pad]
     square metal2 $x $y [S pad]
+    square via1 $x $y 0.20
+}
+
+# Via1 on a horizontal Metal1 track between two rows of pads: the Metal1 pad is
+# only 0.21 um tall (V1_c 0.01 um enclosure) and 0.30 um long (V1_c1 0.05 um);
+# the Metal2 pad runs along a vertical spine.
+proc ucrux::slice::via1_narrow {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    rect metal2 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
     square via1 $x $y 0.20
 }
 

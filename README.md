@@ -24,7 +24,7 @@ read from `$PDK_ROOT/ihp-sg13g2` (kit paths: `spec/ucrux.tcl`, keys `kit.*`).
 
 | cell | function | size (um) | reference kit cell |
 |---|---|---|---|
-| `ucx_quatro_latch_1` | positive-level latch (Q follows D while GATE is high), Quatro-10T core | 6.72 x 7.56 | `sg13g2_dlhq_1`, 8.16 x 3.78 |
+| `ucx_quatro_latch_1` | positive-level latch (Q follows D while GATE is high), Quatro-10T core | 8.64 x 7.56 | `sg13g2_dlhq_1`, 8.16 x 3.78 |
 
 `ucx_quatro_latch_1` (pins `D GATE Q VDD VSS`, in that `.subckt` order) is the
 Quatro-10T storage core of the thesis on radiation-hardening designs for sequential
