@@ -405,7 +405,7 @@ proc compare::main {argv} {
         puts [format "%-22s %-8s %14s %14s %s" [dict get $r figure] [dict get $r corner] [dict get $r a] [dict get $r b] [dict get $r unit]]
     }
     foreach m [ucrux::compare::missing_keys] { puts "note: proposed spec key [lindex $m 0] = [lindex $m 1] (not in the spec yet)" }
-    puts "VERDICT compare PASS [llength $rows] figures of $cell beside $ref ([join $corners {, }]) in $csv"
+    puts "VERDICT compare PASS [llength $rows] rows of $cell beside $ref ([join $corners {, }]) in $csv"
 }
 
 proc compare::collect {chan corner} {
@@ -423,11 +423,14 @@ proc compare::collect {chan corner} {
     incr ::compare::running -1
 }
 
-if {[lindex $argv 0] eq "--worker"} {
-    ucrux::bench::main compare {
-        compare::worker [ucrux::bench::options $argv {--worker REQUIRED --cell REQUIRED --corner REQUIRED
-            --figures REQUIRED --out REQUIRED}]
+# Run only as a command (tests source this file for its procedures).
+if {[info exists ::argv0] && [file normalize $::argv0] eq $::compare::script} {
+    if {[lindex $argv 0] eq "--worker"} {
+        ucrux::bench::main compare {
+            compare::worker [ucrux::bench::options $argv {--worker REQUIRED --cell REQUIRED --corner REQUIRED
+                --figures REQUIRED --out REQUIRED}]
+        }
+    } else {
+        ucrux::bench::main compare { compare::main $argv }
     }
-} else {
-    ucrux::bench::main compare { compare::main $argv }
 }

@@ -1,0 +1,366 @@
+# The comparison gate (bench/compare.tcl) and its confirming decks
+# (bench/compare_confirm.tcl): the cell beside the kit's sg13g2_dlhq_1.
+#
+# Simulation cases run one ngspice at a time (--jobs 1). Besides the real design,
+# they use a fixture written at test time into the case's run folder: the kit's
+# sg13g2_dlhq_1 netlist renamed as the project cell, with its pins in the
+# project's order and its storage nodes named X4 (qint) and X3 (qint_b), plus X1
+# and X2 tied to them through 1 ohm. Its figures must equal the kit cell's, and it
+# does not change while the project's layout does.
+
+proc compare_tclsh {} { return [info nameofexecutable] }
+proc compare_gate {} { return [file join $::root bench compare.tcl] }
+proc compare_confirm {} { return [file join $::root bench compare_confirm.tcl] }
+
+# Writes the fixture netlist to PATH. VARIANT ok: the kit latch as it is;
+# q_stuck_low: its output inverter drives an inner node and Q hangs on 1 kohm to VSS.
+proc compare_fixture {path {variant ok}} {
+    source [file join $::root bench compare_lib.tcl]
+    set src [ucrux::compare::kit_spice]
+    set body {}; set inside 0; set done 0
+    foreach line [split [read_file $src] \n] {
+        if {$line eq ".subckt sg13g2_dlhq_1 Q D GATE VDD VSS"} { set inside 1; continue }
+        if {$inside && [string match .ends* $line]} { set done 1; break }
+        if {$inside} { lappend body $line }
+    }
+    if {!$done} { fail "kit spice view $src: no .subckt sg13g2_dlhq_1 Q D GATE VDD VSS ... .ends" }
+    set out {}
+    foreach line $body {
+        set w [regexp -all -inline {\S+} $line]
+        if {![string match X* [lindex $w 0]]} { fail "kit spice view $src: unexpected line in sg13g2_dlhq_1: '$line'" }
+        set nodes [lmap t [lrange $w 1 4] { string map {qint_b X3 qint X4} $t }]
+        if {$variant eq "q_stuck_low" && [lindex $nodes 0] eq "Q"} { lset nodes 0 QX }
+        lappend out [join [concat [lindex $w 0] $nodes [lrange $w 5 end]] { }]
+    }
+    lappend out "RX1 X1 X4 1" "RX2 X2 X3 1"
+    if {$variant eq "q_stuck_low"} { lappend out "RQ Q VSS 1k" }
+    write_file $path "* test fixture: kit sg13g2_dlhq_1 from $src as ucx_quatro_latch_1 ($variant)\n.subckt ucx_quatro_latch_1 D GATE Q VDD VSS\n[join $out \n]\n.ends ucx_quatro_latch_1\n"
+    return $path
+}
+
+# A complete critical-charge table at PATH. VALUES: {corner node stored value ...},
+# numbers that replace `none` in the otherwise upset-free table.
+proc compare_qcrit_table {path values {reverse 0}} {
+    set rows {}
+    foreach c {typical slow} {
+        foreach n {X1 X2 X3 X4} {
+            foreach s {0 1} {
+                set q none
+                foreach {vc vn vs vq} $values { if {$vc eq $c && $vn eq $n && $vs eq $s} { set q $vq } }
+                lappend rows "$n,$s,[expr {$s ? {neg} : {pos}}],$c,$q"
+            }
+        }
+    }
+    if {$reverse} { set rows [lreverse $rows] }
+    write_file $path "node,stored_value,polarity,corner,qcrit_fC\n[join $rows \n]\n"
+    return $path
+}
+
+# Runs the gate from the repository at ROOT (default: this one) on the fixture.
+proc compare_run_fixture {root out args} {
+    set net [compare_fixture [file join $::rundir fixture.spice]]
+    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
+    return [run [compare_tclsh] [file join $root bench compare.tcl] --netlist $net \
+                --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
+                --qcrit-csv $q --out $out --corners typical --jobs 1 {*}$args]
+}
+
+proc compare_run_confirm {csv out} {
+    return [run [compare_tclsh] [compare_confirm] --csv $csv --netlist [file join $::rundir fixture.spice] \
+                --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
+                --qcrit-csv [file join $::rundir qcrit.csv] --out $out]
+}
+
+# A copy of the benches (with lib, spec) in this case's run folder, with PATCH applied.
+proc compare_patched {patch} {
+    set copy [file join $::rundir src]
+    copy_repo $copy spec lib bench
+    apply_patch $copy $patch
+    return $copy
+}
+
+# The least-value checks of the repository at ROOT: unequal inputs in both orders.
+# Returns the output of a tclsh that prints `LEAST-OK` when every check holds.
+proc compare_least_checks {root} {
+    set script [string map [list @ROOT@ $root @DIR@ $::rundir] {
+        source @ROOT@/bench/compare_confirm.tcl
+        proc must {what got want} { if {$got ne $want} { puts "WRONG $what: got $got, expected $want"; exit 1 } }
+        must "least {3.2 5.1}" [ucrux::compare::least {3.2 5.1}] 3.2
+        must "least {5.1 3.2}" [ucrux::compare::least {5.1 3.2}] 3.2
+        must "least {none 7 2.5}" [ucrux::compare::least {none 7 2.5}] 2.5
+        must "least {2.5 7 none}" [ucrux::compare::least {2.5 7 none}] 2.5
+        must "least {none none}" [ucrux::compare::least {none none}] none
+        if {![catch {ucrux::compare::least {}}]} { puts "WRONG: least of nothing did not fail"; exit 1 }
+        if {![catch {ucrux::compare::least {3 x}}]} { puts "WRONG: least of a garbled value did not fail"; exit 1 }
+        # the cell's least from the qcrit table, rows in both orders; slow holds a lower
+        # figure than typical, so a reader that mixes corners fails too
+        foreach rev {0 1} {
+            set f [open @DIR@/table$rev.csv w]
+            puts $f "node,stored_value,polarity,corner,qcrit_fC"
+            set rows {}
+            foreach c {typical slow} { foreach n {X1 X2 X3 X4} { foreach s {0 1} {
+                set q none
+                if {$c eq "typical" && $n eq "X3" && $s == 0} { set q 21.5 }
+                if {$c eq "typical" && $n eq "X4" && $s == 0} { set q 18.25 }
+                if {$c eq "typical" && $n eq "X1" && $s == 1} { set q 40 }
+                if {$c eq "slow" && $n eq "X4" && $s == 0} { set q 9.5 }
+                lappend rows "$n,$s,[expr {$s ? {neg} : {pos}}],$c,$q"
+            } } }
+            if {$rev} { set rows [lreverse $rows] }
+            puts $f [join $rows \n]; close $f
+            must "quatro_least typical (order $rev)" [ucrux::compare::quatro_least @DIR@/table$rev.csv typical] 18.25
+            must "quatro_least slow (order $rev)" [ucrux::compare::quatro_least @DIR@/table$rev.csv slow] 9.5
+            must "confirm least typical (order $rev)" [confirm::qcrit_table_least @DIR@/table$rev.csv typical] 18.25
+        }
+        puts LEAST-OK
+    }]
+    set f [open [file join $::rundir least_checks.tcl] w]; puts $f $script; close $f
+    return [run [compare_tclsh] [file join $::rundir least_checks.tcl]]
+}
+
+# ---------------------------------------------------------------- least values
+case compare_least_both_orders {
+    lassign [compare_least_checks $::root] status out
+    assert {$status == 0 && [regexp -line {^LEAST-OK$} $out]} "least checks failed:\n$out"
+}
+
+case compare_bug_least_is_greatest {
+    # the same checks on a copy whose least takes the greatest: they must fail
+    set copy [compare_patched compare_least_is_greatest.patch]
+    lassign [compare_least_checks $copy] status out
+    assert {$status != 0 && [regexp {WRONG least \{3.2 5.1\}: got 5.1} $out]} "the least checks did not catch least->greatest:\n$out"
+    # and the gate run from that copy (critical charge only) fails the confirming decks
+    lassign [compare_run_fixture $copy [file join $::rundir gate] --figures qcrit] status out
+    assert {$status == 0} "patched gate did not run:\n[tail $out]"
+    expect_fail {MISS qcrit_least_fC typical cell: report 12.5, confirm 11} \
+        {*}[list [compare_tclsh] [compare_confirm] --csv [file join $::rundir gate compare.csv] \
+                --netlist [file join $::rundir fixture.spice] --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
+                --qcrit-csv [file join $::rundir qcrit.csv] --out [file join $::rundir confirm]]
+}
+
+case compare_quatro_table_incomplete {
+    source [file join $::root bench compare_lib.tcl]
+    set p [file join $::rundir q.csv]
+    write_file $p "node,stored_value,polarity,corner,qcrit_fC\nX1,0,pos,typical,none\nX1,1,neg,typical,none\nX2,0,pos,typical,none\nX3,0,pos,typical,20\nX3,1,neg,typical,none\nX4,0,pos,typical,19\nX4,1,neg,typical,none\n"
+    set failed [catch {ucrux::compare::quatro_least $p typical} msg]
+    assert {$failed && [string match "*typical for node/stored_value X2/1*" $msg]} \
+        "an incomplete table was not refused: $msg"
+    set failed [catch {ucrux::compare::quatro_least $p slow} msg]
+    assert {$failed && [string match "*corner slow*" $msg]} "a table without the slow corner was not refused: $msg"
+}
+
+# ---------------------------------------------------------------- readers
+case compare_readers_strict {
+    source [file join $::root bench compare.tcl]
+    source [file join $::root bench compare_confirm.tcl]
+    set cell ucx_quatro_latch_1; set ref sg13g2_dlhq_1
+    set rows [list [dict create figure area_um2 corner - a 50.8 b 30.8]]
+    foreach fig [lrange [ucrux::compare::figure_names] 1 end] {
+        foreach c {typical slow} { lappend rows [dict create figure $fig corner $c a 12.5 b 25] }
+    }
+    set good [file join $::rundir good.csv]
+    ucrux::compare_csv::write $good $cell $ref $rows
+    assert {[llength [ucrux::compare_csv::read $good $cell $ref 1]] == 19} "the complete report did not read back"
+    set text [read_file $good]
+    set lines [split [string trimright $text \n] \n]
+    # {what text reason}
+    set bad [list \
+        garbled_number [string map {12.5,25,ps 12.5,2x5,ps} $text] {garbled line 3 .*'2x5' is not a positive number} \
+        negative       [string map {50.8,30.8 -50.8,30.8} $text] {garbled line 2 .*not a positive number} \
+        missing_field  [string map {50.8,30.8,um2 50.8,um2} $text] {garbled line 2 .*expected 5 fields} \
+        unknown_fig    [string map {delay_d_q_rise_ps,typical delay_q_rise_ps,typical} $text] {unknown figure 'delay_q_rise_ps'} \
+        wrong_unit     [string map {energy_d_rise_fJ,typical,12.5,25,fJ energy_d_rise_fJ,typical,12.5,25,pJ} $text] {unit 'pJ', expected 'fJ'} \
+        bad_corner     [string map {,slow, ,fast,} $text] {corner 'fast' is not one of} \
+        twice          "$text[lindex $lines 3]\n" {appears twice} \
+        none_delay     [string map {delay_d_q_fall_ps,typical,12.5 delay_d_q_fall_ps,typical,none} $text] {'none' is not a positive number} \
+        truncated      [string range $text 0 end-1] {does not end with a newline} \
+        empty          "" {is empty} \
+        header         [string map {sg13g2_dlhq_1 sg13g2_dlhq_2} $text] {header is} \
+        missing_row    "[join [lreplace $lines 5 5] \n]\n" {has no row delay_d_q_fall_ps slow}]
+    foreach {what t reason} $bad {
+        set p [file join $::rundir $what.csv]
+        write_file $p $t
+        assert {[catch {ucrux::compare_csv::read $p $cell $ref 1} msg]} "$what: the reader accepted it"
+        assert {[regexp -- $reason $msg]} "$what: failed, but not for /$reason/: $msg"
+    }
+    # `none` is allowed for the critical charge only
+    write_file [file join $::rundir none.csv] [string map {qcrit_least_fC,slow,12.5 qcrit_least_fC,slow,none} $text]
+    ucrux::compare_csv::read [file join $::rundir none.csv] $cell $ref 1
+    # the workers' figure files
+    write_file [file join $::rundir figs.txt] "delay_d_q_rise_ps cell 12.5\ndelay_d_q_rise_ps reference 1 2\n"
+    set failed [catch {compare::read_figures [file join $::rundir figs.txt]} msg]
+    assert {$failed && [string match "*garbled line*" $msg]} "a garbled figure line was read: $msg"
+    # the confirming decks' waveform files
+    write_file [file join $::rundir w.wave] " time v(q)\n 0 1.2\n 1e-12 1.1\n 2e-12 x\n"
+    set failed [catch {confirm::wave [file join $::rundir w.wave] q} msg]
+    assert {$failed && [string match "*garbled line 4*" $msg]} "a garbled waveform line was read: $msg"
+    write_file [file join $::rundir w2.wave] " time v(q)\n 0 1.2\n 1e-12 1.1 7\n 2e-12 1.0\n"
+    set failed [catch {confirm::wave [file join $::rundir w2.wave] q} msg]
+    assert {$failed && [string match "*garbled line 3*" $msg]} "a waveform line with an extra column was read: $msg"
+}
+
+case compare_lef_area {
+    source [file join $::root bench compare_confirm.tcl]
+    set p [file join $::rundir a.lef]
+    # two macros in both orders; the scan must take the named one
+    foreach {first second} {{A 2.4 7.56} {B 8.16 3.78}  {B 8.16 3.78} {A 2.4 7.56}} {
+        set t ""
+        foreach m [list $first $second] {
+            lassign $m n w h
+            append t "MACRO $n\n  CLASS CORE ;\n  SIZE $w BY $h ;\nEND $n\n"
+        }
+        write_file $p "$t\nEND LIBRARY\n"
+        assert {abs([ucrux::compare::lef_area $p A] - 18.144) < 1e-9} "lef_area A: [ucrux::compare::lef_area $p A]"
+        assert {abs([ucrux::compare::lef_area $p B] - 30.8448) < 1e-9} "lef_area B: [ucrux::compare::lef_area $p B]"
+        assert {abs([confirm::lef_area_scan $p A] - 18.144) < 1e-9} "lef_area_scan A: [confirm::lef_area_scan $p A]"
+        assert {abs([confirm::lef_area_scan $p B] - 30.8448) < 1e-9} "lef_area_scan B: [confirm::lef_area_scan $p B]"
+    }
+    foreach {t reason} {
+        "MACRO A\n  SIZE 2.4 BY ;\nEND A\n" {unreadable SIZE line}
+        "MACRO A\n  CLASS CORE ;\nEND A\n" {has no SIZE}
+        "MACRO A\n  SIZE 2.4 BY 7.56 ;\n" {has no END}
+        "MACRO B\n  SIZE 2.4 BY 7.56 ;\nEND B\n" {has no MACRO A}
+        "" {LEF is empty}
+    } {
+        write_file $p $t
+        set failed [catch {ucrux::compare::lef_area $p A} msg]
+        assert {$failed && [regexp -- $reason $msg]} "LEF '$t' gave '$msg', expected /$reason/"
+    }
+}
+
+# ---------------------------------------------------------------- bad input: fails, writes nothing
+case compare_fail_bad_arguments {
+    set net [compare_fixture [file join $::rundir fixture.spice]]
+    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
+    set lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef]
+    set out [file join $::rundir out]
+    set base [list [compare_tclsh] [compare_gate] --netlist $net --lef $lef --qcrit-csv $q --out $out]
+    expect_fail {unknown argument '--bogus'} {*}$base --bogus 1
+    expect_fail {unknown corner 'nocorner'} {*}$base --corners nocorner
+    expect_fail {unknown group 'speed'} {*}$base --figures speed
+    expect_fail {--jobs must be 1 or 2} {*}$base --jobs 3
+    expect_fail {unknown cell 'nocell'} {*}$base --cell nocell
+    expect_fail {missing required option --out} [compare_tclsh] [compare_gate] --netlist $net --lef $lef --qcrit-csv $q
+    assert {![file exists $out]} "a refused run wrote $out"
+}
+
+case compare_fail_missing_inputs {
+    set net [compare_fixture [file join $::rundir fixture.spice]]
+    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
+    set lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef]
+    set out [file join $::rundir out]
+    write_file [file join $::rundir empty.lef] ""
+    write_file [file join $::rundir trunc.spice] [string map {.ends {}} [read_file $net]]
+    expect_fail {netlist not found: .*nothing.spice} [compare_tclsh] [compare_gate] --netlist [file join $::rundir nothing.spice] --lef $lef --qcrit-csv $q --out $out
+    expect_fail {.subckt ucx_quatro_latch_1 has no .ends} [compare_tclsh] [compare_gate] --netlist [file join $::rundir trunc.spice] --lef $lef --qcrit-csv $q --out $out
+    expect_fail {LEF is empty} [compare_tclsh] [compare_gate] --netlist $net --lef [file join $::rundir empty.lef] --qcrit-csv $q --out $out
+    expect_fail {qcrit table not found} [compare_tclsh] [compare_gate] --netlist $net --lef $lef --qcrit-csv [file join $::rundir none.csv] --out $out
+    assert {![file exists $out]} "a refused run wrote $out"
+}
+
+case compare_fail_garbled_qcrit_table {
+    set net [compare_fixture [file join $::rundir fixture.spice]]
+    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
+    write_file $q [string map {X3,0,pos,typical,12.5 X3,0,pos,typical,12..5} [read_file $q]]
+    set out [file join $::rundir out]
+    expect_fail {garbled line 6 in CSV .*12\.\.5} [compare_tclsh] [compare_gate] --netlist $net \
+        --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q --out $out
+    assert {![file exists $out]} "a refused run wrote $out"
+}
+
+case compare_fail_pdk_root_unset {
+    set net [compare_fixture [file join $::rundir fixture.spice]]
+    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
+    set out [file join $::rundir out]
+    expect_fail {PDK_ROOT is not set} env -u PDK_ROOT [compare_tclsh] [compare_gate] --netlist $net \
+        --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q --out $out
+    assert {![file exists $out]} "a refused run wrote $out"
+}
+
+case compare_fail_ngspice_missing {
+    set net [compare_fixture [file join $::rundir fixture.spice]]
+    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
+    set out [file join $::rundir out]
+    file mkdir [file join $::rundir emptybin]
+    expect_fail {tool not found on PATH: ngspice} env PATH=[file join $::rundir emptybin] [compare_tclsh] [compare_gate] \
+        --netlist $net --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q --out $out
+    assert {![file exists $out]} "a refused run wrote $out"
+}
+
+# ---------------------------------------------------------------- the fixture: every figure, confirmed
+case compare_fixture_pass {
+    lassign [compare_run_fixture $::root [file join $::rundir gate]] status out
+    assert {$status == 0 && [regexp -line {^VERDICT compare PASS} $out]} "gate on the fixture:\n[tail $out]"
+    set csv [file join $::rundir gate compare.csv]
+    expect_pass {*}[list [compare_tclsh] [compare_confirm] --csv $csv --netlist [file join $::rundir fixture.spice] \
+        --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv [file join $::rundir qcrit.csv] \
+        --out [file join $::rundir confirm]]
+    # the fixture is the kit cell: its simulated figures must equal the kit cell's
+    # (the cell and the reference reach the deck by different routes)
+    source [file join $::root bench compare_csv.tcl]
+    foreach r [ucrux::compare_csv::read $csv ucx_quatro_latch_1 sg13g2_dlhq_1] {
+        set fig [dict get $r figure]
+        if {$fig in {area_um2 qcrit_least_fC}} { continue }
+        set a [dict get $r a]; set b [dict get $r b]
+        assert {abs($a - $b) <= 1e-3 * abs($b)} "$fig: fixture $a, kit cell $b"
+    }
+    # the cell's least critical charge is the table's least at this corner (11 of 12.5 and 11)
+    assert {[dict get [ucrux::compare_csv::row [ucrux::compare_csv::read $csv ucx_quatro_latch_1 sg13g2_dlhq_1] qcrit_least_fC typical] a] == 11} \
+        "the cell's least critical charge is not the table's typical least"
+}
+
+case compare_fixture_q_stuck {
+    set net [compare_fixture [file join $::rundir stuck.spice] q_stuck_low]
+    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
+    expect_fail {cell typical: a figure could not be measured: .*delay_d_q_rise} [compare_tclsh] [compare_gate] \
+        --netlist $net --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q \
+        --out [file join $::rundir out] --corners typical --figures delay --jobs 1
+}
+
+# ---------------------------------------------------------------- planted bugs the confirming decks catch
+# Each runs the patched gate from a copy on the fixture (one corner, the figures
+# the bug touches), then the repository's confirming decks on its report.
+foreach {name patch figures reason} {
+    compare_bug_d_edges_swapped  compare_d_edges_swapped.patch  delay {MISS delay_d_q_rise_ps typical cell}
+    compare_bug_gate_q_sense     compare_gate_q_sense.patch     delay {MISS delay_gate_q_rise_ps typical cell}
+    compare_bug_energy_double    compare_energy_double.patch    power {MISS energy_d_rise_fJ typical cell}
+    compare_bug_leakage_swapped  compare_leakage_swapped.patch  power {MISS leakage_q0_nA typical cell}
+    compare_bug_area_width_twice compare_area_width_twice.patch area  {MISS area_um2 - cell}
+} {
+    case $name [string map [list @PATCH@ $patch @FIG@ $figures @REASON@ $reason] {
+        set copy [compare_patched @PATCH@]
+        lassign [compare_run_fixture $copy [file join $::rundir gate] --figures @FIG@] status out
+        assert {$status == 0 && [regexp -line {^VERDICT compare PASS} $out]} "patched gate did not run:\n[tail $out]"
+        expect_fail {@REASON@} {*}[list [compare_tclsh] [compare_confirm] --csv [file join $::rundir gate compare.csv] \
+            --netlist [file join $::rundir fixture.spice] --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
+            --qcrit-csv [file join $::rundir qcrit.csv] --out [file join $::rundir confirm]]
+    }]
+}
+
+# ---------------------------------------------------------------- the real design
+# The extracted netlist with parasitics, the committed LEF and the qcrit bench's
+# table from the build, at every corner; the confirming decks; and the committed
+# report equal to the regenerated one.
+case compare_cell_pass {
+    set cell ucx_quatro_latch_1
+    set net [built $cell $cell.pex.spice]
+    set qcsv [built $cell qcrit.csv]
+    set lef [file join $::root cells $cell $cell.lef]
+    set out [file join $::rundir gate]
+    expect_pass [compare_tclsh] [compare_gate] --netlist $net --lef $lef --qcrit-csv $qcsv --out $out --jobs 1
+    expect_pass [compare_tclsh] [compare_confirm] --csv [file join $out compare.csv] --netlist $net --lef $lef \
+        --qcrit-csv $qcsv --out [file join $::rundir confirm]
+    source [file join $::root bench compare_csv.tcl]
+    set ref [ucrux::compare::reference $cell]
+    set new [ucrux::compare_csv::read [file join $out compare.csv] $cell $ref 1]
+    set old [ucrux::compare_csv::read [file join $::root reports $cell compare.csv] $cell $ref 1]
+    assert {[llength $new] == [llength $old]} "committed report has [llength $old] rows, regenerated [llength $new]"
+    foreach r $new {
+        set c [ucrux::compare_csv::row $old [dict get $r figure] [dict get $r corner]]
+        foreach k {a b} {
+            set x [dict get $r $k]; set y [dict get $c $k]
+            assert {($x eq "none" && $y eq "none") || ($x ne "none" && $y ne "none" && abs($x - $y) <= 1e-4 * abs($x))} \
+                "committed report [dict get $r figure] [dict get $r corner]: $y, regenerated $x"
+        }
+    }
+}
