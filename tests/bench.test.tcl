@@ -34,7 +34,7 @@ proc bench_worst {out scope} {
 
 # ---------------------------------------------------------------- logic bench
 foreach corner {typical slow} {
-    case bench_logic_pex_$corner -unmet "the netlist does not hold a written value: after GATE falls Q returns to the state of the start (see the bench's step table)" [string map [list CORNER $corner] {
+    case bench_logic_pex_$corner [string map [list CORNER $corner] {
         expect_pass {*}[bench_logic [built ucx_quatro_latch_1 ucx_quatro_latch_1.pex.spice] [bench_model] CORNER \
                            [file join $::rundir out]]
     }]
