@@ -19,7 +19,8 @@
 #             (--qcrit-csv, not rerun here); the kit cell's by bisection on its two
 #             storage nodes in both stored states, with the qcrit bench's pulse
 #             shape, Qmax, step count and timing (spec qcrit.*), GATE low and D
-#             opposite, a node at 0 taking a positive pulse and a node at 1 a negative one.
+#             opposite, a node at 0 taking a positive pulse and a node at 1 a
+#             negative one, Q unloaded as in the qcrit bench.
 # Both cells see the same stimulus: edges of logic.edge_ps, events logic.step_ns
 # apart, logic.load_fF on Q. The cell netlist is the one given (the extracted
 # netlist with parasitics); the kit cell is its spice view, which has no wiring
@@ -201,7 +202,6 @@ proc compare::qcrit_run {dir name corner ref ports nodes dval node polarity char
         ".include ../reference.spice" \
         "VD D 0 [ucrux::ngspice::pwl [list [list 0 $d0] [list $flip $d0] [list [expr {$flip + $edge}] $d1]]]" \
         "VGATE GATE 0 [ucrux::ngspice::pwl [list [list 0 $vdd] [list $hold $vdd] [list [expr {$hold + $edge}] 0]]]" \
-        "Cload Q 0 [$n [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]]" \
         "Xdut [join $ports { }] [join $nodes { }] $ref" \
         "Iinj 0 $node EXP(0 [$n $i0] [$n $pulse] [$n $tr] [$n $pulse] [$n $tf])" \
         {*}[ucrux::ngspice::control_head] \

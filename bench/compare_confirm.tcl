@@ -205,7 +205,7 @@ proc confirm::leakage {ctx dir role corner qval} {
     set nodes [expr {$role eq "cell" ? [ucrux::spec::get qcrit.nodes] : [ucrux::compare::reference_nodes [dict get $ctx ref]]}]
     lassign [cell_lines $ctx $role] inc inst
     set hier [lmap x $nodes { string tolower "xdut.$x" }]
-    set base [concat [corner_lines $corner] [list $inc "Vd_in D 0 DC [expr {$qval * $vdd}]" "Cq Q 0 1f" $inst]]
+    set base [concat [corner_lines $corner] [list $inc "Vd_in D 0 DC [expr {$qval * $vdd}]" "Cq Q 0 [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]" $inst]]
     # 1: transparent, Q = D: the storage-node voltages of this state
     set name1 ${role}_leak_q${qval}_open
     set out [ngspice $dir $name1 [concat [list "* ucrux confirm deck: $role $corner state seed"] $base \
@@ -251,8 +251,7 @@ proc confirm::upset {ctx dir corner node dval charge_fc tag} {
     set name kit_${node}_d${dval}_$tag
     set deck [concat [list "* ucrux confirm deck: $ref $corner $node D=$dval $charge_fc fC"] [corner_lines $corner] [list $inc \
         "Vd_in D 0 PWL(0 $a $flip $a [expr {$flip+$e}] $b)" \
-        "Vg_in GATE 0 PWL(0 $vdd $hold $vdd [expr {$hold+$e}] 0)" \
-        "Cq Q 0 [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]" $inst \
+        "Vg_in GATE 0 PWL(0 $vdd $hold $vdd [expr {$hold+$e}] 0)" $inst \
         "Istrike xdut.$node 0 EXP(0 $amp $pulse $tr $pulse $tf)"] \
         [control [list "tran $step $judge 0 $tmax" "wrdata $name.wave [join [lmap x $nodes { string cat v(xdut. $x ) }] { }]"]]]
     ngspice $dir $name $deck

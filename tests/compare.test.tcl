@@ -339,12 +339,12 @@ foreach {name patch figures reason} {
 
 # ---------------------------------------------------------------- the real design
 # The extracted netlist with parasitics, the committed LEF and the qcrit bench's
-# table from the build, at every corner; the confirming decks; and the committed
+# committed table, at every corner; the confirming decks; and the committed
 # report equal to the regenerated one.
 case compare_cell_pass {
     set cell ucx_quatro_latch_1
     set net [built $cell $cell.pex.spice]
-    set qcsv [built $cell qcrit.csv]
+    set qcsv [file join $::root reports $cell qcrit.csv]
     set lef [file join $::root cells $cell $cell.lef]
     set out [file join $::rundir gate]
     expect_pass [compare_tclsh] [compare_gate] --netlist $net --lef $lef --qcrit-csv $qcsv --out $out --jobs 1
@@ -363,4 +363,35 @@ case compare_cell_pass {
                 "committed report [dict get $r figure] [dict get $r corner]: $y, regenerated $x"
         }
     }
+}
+
+# ---------------------------------------------------------------- one item of several
+# One corner that cannot be measured fails the gate while the other corner measures.
+case compare_fail_one_corner {
+    set copy [compare_patched compare_spec_slow_supply_low.patch]
+    set net [compare_fixture [file join $::rundir fixture.spice]]
+    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
+    set out [expect_fail {(?n)^VERDICT compare FAIL: slow: cell slow: a figure could not be measured} \
+        [compare_tclsh] [file join $copy bench compare.tcl] --netlist $net \
+        --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q \
+        --out [file join $::rundir gate] --figures delay --jobs 1]
+    assert {![regexp {(?n)^VERDICT.*typical:} $out]} "the typical corner failed too:\n[tail $out]"
+    assert {[file exists [file join $::rundir gate typical figures.txt]]} "the typical corner was not measured"
+}
+
+# One row of one corner off by 3% fails the confirming decks, naming that row only.
+case compare_confirm_one_row_off {
+    lassign [compare_run_fixture $::root [file join $::rundir gate] --figures delay --corners {typical slow}] status out
+    assert {$status == 0} "gate on the fixture:\n[tail $out]"
+    set csv [file join $::rundir gate compare.csv]
+    set lines [split [string trimright [read_file $csv] \n] \n]
+    set i [lsearch -glob $lines delay_gate_q_fall_ps,slow,*]
+    lassign [split [lindex $lines $i] ,] fig corner a b unit
+    lset lines $i [join [list $fig $corner [format %.6g [expr {$a * 1.03}]] $b $unit] ,]
+    set off [file join $::rundir off.csv]
+    write_file $off "[join $lines \n]\n"
+    expect_fail {(?n)^VERDICT compare_confirm FAIL: 1 of 16 figures differ by more than 1(\.0)?%: delay_gate_q_fall_ps slow cell: } \
+        {*}[list [compare_tclsh] [compare_confirm] --csv $off --netlist [file join $::rundir fixture.spice] \
+                --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
+                --qcrit-csv [file join $::rundir qcrit.csv] --out [file join $::rundir confirm]]
 }
