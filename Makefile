@@ -12,16 +12,19 @@ all: views
 
 build: $(CELLS:%=build-%)
 
-# Layout, netlists, LEF (Magic), then the critical-charge benches on the
-# extracted netlist at every corner.
+# Layout, netlists with and without parasitics, LEF (Magic).
 $(CELLS:%=build-%): build-%:
 	flow/build_cell $* cells/$* build/$*
-	flow/qcrit_report $* build/$*
 
+# Committed views: the LEF, and the critical-charge report measured on the
+# extracted netlist at every corner (bench/qcrit_gate.tcl writes it only after the
+# table is measured, confirmed and its decks checked against the spec).
 views: build
-	@for c in $(CELLS); do \
+	@set -e -o pipefail; for c in $(CELLS); do \
 	    cp build/$$c/$$c.lef cells/$$c/$$c.lef; \
-	    mkdir -p reports/$$c && cp build/$$c/qcrit.csv reports/$$c/qcrit.csv; \
+	    mkdir -p reports/$$c; \
+	    tclsh bench/qcrit_gate.tcl --netlist build/$$c/$$c.pex.spice --cell $$c \
+	        --out build/$$c/qcrit --report reports/$$c/qcrit.csv | tail -n 1; \
 	    echo "views: cells/$$c/$$c.lef reports/$$c/qcrit.csv"; \
 	done
 

@@ -137,9 +137,7 @@ class Bench:
         self.lo, self.hi = (float(x) for x in words(ucrux.get("qcrit.level_frac")))
         self.edge = float(ucrux.get("logic.edge_ps")) * 1e-12
         self.spiceinit = ucrux.kit_path("spiceinit")
-        self.mos_lib = os.path.join(os.path.dirname(self.spiceinit), "models", ucrux.get("kit.mos_lib"))
-        if not os.path.isfile(self.mos_lib):
-            raise Fail("kit file missing: %s (spec kit.mos_lib)" % self.mos_lib)
+        self.mos_lib = ucrux.kit_path("mos_lib")
         self.ngspice = shutil.which("ngspice")
         if not self.ngspice:
             raise Fail("tool not found on PATH: ngspice")

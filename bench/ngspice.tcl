@@ -24,16 +24,8 @@ proc ucrux::ngspice::is_number {s} {
 }
 
 # ---------------------------------------------------------------- corner part
-# The kit's 1.2 V MOS corner library. spec kit.mos_lib names the file; it lies in
-# the models folder beside the kit's .spiceinit (the folder that .spiceinit puts
-# on ngspice's sourcepath). A value with a folder part is taken as kit-relative.
-proc ucrux::ngspice::mos_lib {} {
-    set name [ucrux::spec::get kit.mos_lib]
-    if {[file dirname $name] ne "."} { return [ucrux::kit::path mos_lib] }
-    set p [file join [file dirname [ucrux::kit::path spiceinit]] models $name]
-    if {![file exists $p]} { error "kit file missing: $p (spec kit.mos_lib)" }
-    return $p
-}
+# The kit's 1.2 V MOS corner library (spec kit.mos_lib, kit-relative).
+proc ucrux::ngspice::mos_lib {} { return [ucrux::kit::path mos_lib] }
 
 # Supply (V) of corner NAME; an unknown corner is an error.
 proc ucrux::ngspice::vdd {corner} { return [dict get [ucrux::spec::corner $corner] vdd] }

@@ -15,7 +15,7 @@ def kit.drc_rules libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 def kit.lvs_deck libs.tech/klayout/tech/lvs/run_lvs.py    "kit's KLayout LVS runner (run with --run_mode=deep)"
 def kit.netgen_setup libs.tech/netgen/ihp-sg13g2_setup.tcl "kit's netgen LVS setup"
 def kit.spiceinit libs.tech/ngspice/.spiceinit            "kit's ngspice start file (loads the PSP OSDI models)"
-def kit.mos_lib cornerMOSlv.lib                            "kit's 1.2 V MOS corner library (libs.tech/ngspice/models)"
+def kit.mos_lib libs.tech/ngspice/models/cornerMOSlv.lib "kit's 1.2 V MOS corner library"
 def kit.stdcell_gds libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds "kit cells for the no-kit-cell XOR"
 def kit.tech_lef libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef "kit tech LEF: the track set the library is checked against"
 def kit.stdcell_lef libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef "kit stdcell LEF (a second LEF-gate pass case on kit cells)"
@@ -74,7 +74,7 @@ def corners.slow {section mos_ss vdd 1.08 temp 125} \
 
 # ---------------------------------------------------------------- bench: logic (extracted netlist vs Verilog)
 def logic.step_ns 2.0      "project choice: one vector per 2 ns, ten times the slow-corner D-to-Q delay seen in the first runs"
-def logic.edge_ps 50       "project choice: input slew of the stimulus, ps"
+def logic.edge_ps 50       "project choice: input ramp of every bench stimulus (logic and critical-charge decks), ps"
 def logic.sample_ns 1.8    "project choice: Q is sampled 1.8 ns into each vector (settled, before the next edge)"
 def logic.load_fF 5.0      "project choice: Q load, about one sg13g2 gate input plus wire"
 def logic.level_frac {0.2 0.8} \
