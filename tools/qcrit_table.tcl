@@ -47,3 +47,18 @@ foreach node [ucrux::spec::get qcrit.nodes] {
         puts "| $node | $val | $pol | $caseno | [dict get $words [expectation $node $pol]] | [join $cells { | }] |"
     }
 }
+
+# The least figures, as bench/cases.tcl (the one place that computes them) reports them.
+set out [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] qcrit_table.[pid]]
+set code [catch {exec tclsh [file join [file dirname [info script]] .. bench cases.tcl] \
+                     --csv [lindex $argv 0] --out $out 2>@1} text]
+file delete -force $out
+if {$code || ![regexp -line {^VERDICT cases PASS} $text]} {
+    puts stderr "qcrit_table: bench/cases.tcl did not pass:\n$text"; exit 1
+}
+puts ""
+foreach line [split $text \n] {
+    if {[regexp {^WORST (\S+) (\S+) (pos|neg) \((\S+ at [01])\) \S+ (\S+) fC$} $line -> where node pol state q]} {
+        puts "Least critical charge, $where: $q fC ($node, $pol pulse, $state)."
+    }
+}

@@ -71,7 +71,43 @@ deliberate test bug).
 
 ## Critical charge
 
-CRITICAL-CHARGE TABLE (filled in from reports/ucx_quatro_latch_1/qcrit.csv)
+Critical charge of `ucx_quatro_latch_1` on its Magic-extracted netlist with parasitic
+R and C, per storage node and stored value, beside the case pattern of the thesis
+(section 4.1.2, Table 4.1). A node at 0 takes a positive pulse, a node at 1 a negative
+one; latch holding, D opposite to the stored value. Pulse: double exponential, rise
+and fall time constants `qcrit.tau_rise_ps` / `qcrit.tau_fall_ps` of the spec; bisection
+over [0, Qmax = `qcrit.qmax_fC`] in `qcrit.steps` steps; each figure confirmed by a
+separately written deck (no upset at 0.9x, upset at 1.1x). "none" means no upset up to
+Qmax. Corners: typical (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C).
+
+Produced by `make` (its `views` step runs `bench/qcrit_gate.tcl` and writes
+`reports/ucx_quatro_latch_1/qcrit.csv`) at commit 9e5492a, and printed with
+`tclsh tools/qcrit_table.tcl reports/ucx_quatro_latch_1/qcrit.csv`. `make test`
+checks that a fresh run gives the same report and that this table is that print.
+
+<!-- qcrit-table begin -->
+| node | stored | pulse | thesis case | thesis (Table 4.1) | typical (fC) | slow (fC) |
+|---|---|---|---|---|---|---|
+| X1 | 0 | pos | 1 | immune (never upsets) | none up to Qmax | none up to Qmax |
+| X1 | 1 | neg | 2 | SEU possibility (reported) | none up to Qmax | none up to Qmax |
+| X2 | 0 | pos | 1 | immune (never upsets) | none up to Qmax | none up to Qmax |
+| X2 | 1 | neg | 2 | SEU possibility (reported) | none up to Qmax | none up to Qmax |
+| X3 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 33.435 | 25.684 |
+| X3 | 1 | neg | 4 | immune (never upsets) | none up to Qmax | none up to Qmax |
+| X4 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 28.552 | 21.448 |
+| X4 | 1 | neg | 4 | immune (never upsets) | none up to Qmax | none up to Qmax |
+
+Least critical charge, typical: 28.552 fC (X4, pos pulse, X4 at 0).
+Least critical charge, slow: 21.448 fC (X4, pos pulse, X4 at 0).
+Least critical charge, overall: 21.448 fC (X4, pos pulse, X4 at 0).
+<!-- qcrit-table end -->
+
+The pattern holds: positive pulses on X1/X2 and negative pulses on X3/X4 (cases 1
+and 4) never upset up to Qmax at either corner; positive pulses on X3/X4 (case 3, the
+plain latch's worst case) upset below it. Case 2 (negative on X1/X2) did not upset up
+to Qmax on the extracted netlist. The thesis's 4 fC for its plain Quatro (65 nm,
+1.0 V, a switched 5 fF capacitor) is not comparable with these figures: process,
+supply, device sizes and pulse differ.
 
 ## Specification
 
