@@ -141,8 +141,7 @@ proc confirm::subckt_ports {file name} {
 
 proc confirm::corner_lines {corner} {
     set c [ucrux::spec::corner $corner]
-    set mos [file join [file dirname [ucrux::kit::path spiceinit]] models [ucrux::spec::get kit.mos_lib]]
-    return [list ".lib \"$mos\" [dict get $c section]" ".temp [dict get $c temp]" \
+    return [list ".lib \"[ucrux::ngspice::mos_lib]\" [dict get $c section]" ".temp [dict get $c temp]" \
                 "Vdd_supply VDD 0 DC [dict get $c vdd]" "Vss_ground VSS 0 DC 0"]
 }
 
