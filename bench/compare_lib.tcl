@@ -20,9 +20,9 @@ namespace eval ucrux::compare {
         compare.leak_sweep_steps 100
             "project choice: leakage is the DC solution at GATE low, reached by sweeping GATE from VDD to 0 in 100 steps so the latch keeps its written state"
         compare.tran_max_ps 1.0
-            "project choice: print step and largest internal step of the comparison transients, 1 ps (a few per cent of the shortest delay)"
+            "project choice: print step and largest internal step of the comparison transients, 1 ps (under 1% of the shortest delay measured, 160 ps)"
         compare.confirm_rel_tol 0.01
-            "project choice: on the extracted Quatro latch and the kit cell the separately written decks agreed within 0.41% on every figure (the largest, leakage, where ngspice's 1 pA current tolerance is 0.5% of 0.2 nA); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"
+            "project choice: on the extracted Quatro latch and the kit cell the separately written decks agreed within 0.5% on every figure (largest on the typical-corner leakage, 0.2 nA: 0.40%; delays and energies within 0.02%); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"
     }
     # Figures of the report, in report order: {name unit per_corner group}.
     # per_corner 0: one row with corner `-` (the LEF area does not depend on the corner).
