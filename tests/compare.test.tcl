@@ -295,6 +295,8 @@ case compare_fixture_pass {
     expect_pass {*}[list [compare_tclsh] [compare_confirm] --csv $csv --netlist [file join $::rundir fixture.spice] \
         --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv [file join $::rundir qcrit.csv] \
         --out [file join $::rundir confirm]]
+    expect_pass [compare_tclsh] [file join $::root bench compare_deckcheck.tcl] --spec [file join $::root spec ucrux.tcl] \
+        --runs [file join $::rundir gate] --out [file join $::rundir deckcheck] --corners typical
     # the fixture is the kit cell: its simulated figures must equal the kit cell's
     # (the cell and the reference reach the deck by different routes)
     source [file join $::root bench compare_csv.tcl]
@@ -350,6 +352,8 @@ case compare_cell_pass {
     expect_pass [compare_tclsh] [compare_gate] --netlist $net --lef $lef --qcrit-csv $qcsv --out $out --jobs 1
     expect_pass [compare_tclsh] [compare_confirm] --csv [file join $out compare.csv] --netlist $net --lef $lef \
         --qcrit-csv $qcsv --out [file join $::rundir confirm]
+    expect_pass [compare_tclsh] [file join $::root bench compare_deckcheck.tcl] --spec [file join $::root spec ucrux.tcl] \
+        --runs $out --out [file join $::rundir deckcheck]
     source [file join $::root bench compare_csv.tcl]
     set ref [ucrux::compare::reference $cell]
     set new [ucrux::compare_csv::read [file join $out compare.csv] $cell $ref 1]
@@ -394,4 +398,46 @@ case compare_confirm_one_row_off {
         {*}[list [compare_tclsh] [compare_confirm] --csv $off --netlist [file join $::rundir fixture.spice] \
                 --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
                 --qcrit-csv [file join $::rundir qcrit.csv] --out [file join $::rundir confirm]]
+}
+
+# ---------------------------------------------------------------- the decks against the spec
+# Decks written by a copy whose spec differs in one value fail the deck check
+# against the repository's spec, for that value only.
+proc compare_deckcheck {runs args} {
+    return [list [compare_tclsh] [file join $::root bench compare_deckcheck.tcl] --spec [file join $::root spec ucrux.tcl] \
+                --runs $runs --out [file join $::rundir deckcheck] {*}$args]
+}
+
+case compare_deckcheck_slow_temp {
+    set copy [compare_patched compare_spec_slow_temp.patch]
+    lassign [compare_run_fixture $copy [file join $::rundir gate] --figures {delay power} --corners {typical slow}] status out
+    assert {$status == 0} "gate from the copy:\n[tail $out]"
+    set out [expect_fail {(?n)^VERDICT compare_deckcheck FAIL: 6 differences from the spec: slow: slow/leakage_cell_q0.cir: temperature '.temp 100', spec corners.slow temp 125} \
+        {*}[compare_deckcheck [file join $::rundir gate]]]
+    assert {![regexp {typical: } $out]} "a typical-corner deck was flagged:\n[tail $out]"
+}
+
+case compare_deckcheck_steps {
+    set copy [compare_patched compare_spec_steps.patch]
+    lassign [compare_run_fixture $copy [file join $::rundir gate] --figures qcrit] status out
+    assert {$status == 0} "gate from the copy:\n[tail $out]"
+    expect_fail {bisection typical qint [01]: 11 steps, spec qcrit.steps 12} {*}[compare_deckcheck [file join $::rundir gate] --corners typical]
+}
+
+case compare_deckcheck_tau_fall {
+    set copy [compare_patched compare_spec_tau_fall.patch]
+    lassign [compare_run_fixture $copy [file join $::rundir gate] --figures qcrit] status out
+    assert {$status == 0} "gate from the copy:\n[tail $out]"
+    expect_fail {pulse time constants 5e-12/6e-11 s, spec qcrit.tau_rise_ps/tau_fall_ps give 5e-12/5e-11 s} \
+        {*}[compare_deckcheck [file join $::rundir gate] --corners typical]
+}
+
+case compare_deckcheck_fail_inputs {
+    file mkdir [file join $::rundir empty]
+    expect_fail {no comparison decks under} {*}[compare_deckcheck [file join $::rundir empty]]
+    expect_fail {run folder not found} {*}[compare_deckcheck [file join $::rundir nothing]]
+    # decks of the typical corner only, checked for both corners
+    lassign [compare_run_fixture $::root [file join $::rundir gate] --figures delay] status out
+    assert {$status == 0} "gate on the fixture:\n[tail $out]"
+    expect_fail {slow: \S+/gate: no comparison deck ran at this corner} {*}[compare_deckcheck [file join $::rundir gate]]
 }
