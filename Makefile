@@ -16,16 +16,20 @@ build: $(CELLS:%=build-%)
 $(CELLS:%=build-%): build-%:
 	flow/build_cell $* cells/$* build/$*
 
-# Committed views: the LEF, and the critical-charge report measured on the
-# extracted netlist at every corner (bench/qcrit_gate.tcl writes it only after the
-# table is measured, confirmed and its decks checked against the spec).
+# Committed views: the LEF; the critical-charge report measured on the extracted
+# netlist at every corner (bench/qcrit_gate.tcl writes it only after the table is
+# measured, confirmed and its decks checked against the spec); the comparison with
+# the kit cell the spec names (<cell>.reference).
 views: build
 	@set -e -o pipefail; for c in $(CELLS); do \
 	    cp build/$$c/$$c.lef cells/$$c/$$c.lef; \
 	    mkdir -p reports/$$c; \
 	    tclsh bench/qcrit_gate.tcl --netlist build/$$c/$$c.pex.spice --cell $$c \
 	        --out build/$$c/qcrit --report reports/$$c/qcrit.csv | tail -n 1; \
-	    echo "views: cells/$$c/$$c.lef reports/$$c/qcrit.csv"; \
+	    tclsh bench/compare.tcl --netlist build/$$c/$$c.pex.spice --lef build/$$c/$$c.lef \
+	        --qcrit-csv reports/$$c/qcrit.csv --out build/$$c/compare | tail -n 1; \
+	    cp build/$$c/compare/compare.csv reports/$$c/compare.csv; \
+	    echo "views: cells/$$c/$$c.lef reports/$$c/qcrit.csv reports/$$c/compare.csv"; \
 	done
 
 test: build

@@ -404,7 +404,6 @@ proc compare::main {argv} {
     foreach r $rows {
         puts [format "%-22s %-8s %14s %14s %s" [dict get $r figure] [dict get $r corner] [dict get $r a] [dict get $r b] [dict get $r unit]]
     }
-    foreach m [ucrux::compare::missing_keys] { puts "note: proposed spec key [lindex $m 0] = [lindex $m 1] (not in the spec yet)" }
     puts "VERDICT compare PASS [llength $rows] rows of $cell beside $ref ([join $corners {, }]) in $csv"
 }
 

@@ -7,23 +7,6 @@ source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] results.tcl]
 
 namespace eval ucrux::compare {
-    # Values that spec/ucrux.tcl does not hold yet: {key value source}. These
-    # keys are proposed for the spec; `value` reads the spec first, so once a key
-    # is added there the spec's value is the one used, and this row is dead.
-    variable proposed {
-        kit.stdcell_spice libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-            "kit sg13g2_stdcell spice view (X-style device lines that ngspice reads; the CDL view's M lines it rejects)"
-        sg13g2_dlhq_1.storage_nodes {qint qint_b}
-            "kit sg13g2_stdcell spice view, .subckt sg13g2_dlhq_1: qint follows D while GATE is high, qint_b is its complement"
-        compare.delay_frac 0.5
-            "kit Liberty sg13g2_stdcell_typ_1p20V_25C: input_threshold_pct_* and output_threshold_pct_* are 50"
-        compare.leak_sweep_steps 100
-            "project choice: leakage is the DC solution at GATE low, reached by sweeping GATE from VDD to 0 in 100 steps so the latch keeps its written state"
-        compare.tran_max_ps 1.0
-            "project choice: print step and largest internal step of the comparison transients, 1 ps (under 1% of the shortest delay measured, 160 ps)"
-        compare.confirm_rel_tol 0.01
-            "project choice: on the extracted Quatro latch and the kit cell the separately written decks agreed within 0.5% on every figure (largest on the typical-corner leakage, 0.2 nA: 0.40%; delays and energies within 0.02%); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"
-    }
     # Figures of the report, in report order: {name unit per_corner group}.
     # per_corner 0: one row with corner `-` (the LEF area does not depend on the corner).
     variable figures {
@@ -40,23 +23,8 @@ namespace eval ucrux::compare {
     }
 }
 
-# Value of KEY: the spec's, or else the proposed value above; neither is an error.
-proc ucrux::compare::value {key} {
-    variable proposed
-    if {![catch {ucrux::spec::get $key} v]} { return $v }
-    foreach {k v src} $proposed { if {$k eq $key} { return $v } }
-    error "spec: no value for '$key' (and no proposed value)"
-}
-
-# Proposed keys still missing from the spec: list of {key value source}.
-proc ucrux::compare::missing_keys {} {
-    variable proposed
-    set out {}
-    foreach {k v src} $proposed {
-        if {[catch {ucrux::spec::get $k}]} { lappend out [list $k $v $src] }
-    }
-    return $out
-}
+# Value of spec KEY (an unknown key is an error).
+proc ucrux::compare::value {key} { return [ucrux::spec::get $key] }
 
 proc ucrux::compare::groups {} { return {area delay power qcrit} }
 
@@ -104,10 +72,7 @@ proc ucrux::compare::reference_nodes {ref} {
 
 # The kit's spice view of its standard cells (an error if it is missing).
 proc ucrux::compare::kit_spice {} {
-    if {![catch {ucrux::spec::get kit.stdcell_spice}]} { return [ucrux::kit::path stdcell_spice] }
-    set p [file join [ucrux::kit::root] [value kit.stdcell_spice]]
-    if {![file isfile $p]} { error "kit file missing: $p (proposed spec kit.stdcell_spice)" }
-    return $p
+    return [ucrux::kit::path stdcell_spice]
 }
 
 # Writes the one .subckt REF of the kit's spice view to DST (a run-folder copy)

@@ -19,6 +19,8 @@ def kit.mos_lib libs.tech/ngspice/models/cornerMOSlv.lib "kit's 1.2 V MOS corner
 def kit.stdcell_gds libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds "kit cells for the no-kit-cell XOR"
 def kit.tech_lef libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef "kit tech LEF: the track set the library is checked against"
 def kit.stdcell_lef libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef "kit stdcell LEF (a second LEF-gate pass case on kit cells)"
+def kit.stdcell_spice libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+    "kit sg13g2_stdcell spice view (X-style device lines that ngspice reads; the CDL view's M lines it rejects)"
 def kit.layer_props libs.tech/klayout/tech/sg13g2.lyp "kit KLayout layer properties (layer name to GDS layer/datatype), compared with verify/geom/layers.py"
 def kit.devices {sg13_lv_nmos sg13_lv_pmos} \
     "Ucrux roadmap, Slice template (v0.1): 1.2 V thin-oxide devices only"
@@ -146,3 +148,15 @@ def ucx_quatro_latch_1.sizing {
     PG,NG "GATE inverter making GATEB for the PMOS halves of the transmission gates"
     PO,NO "output inverter from X3 (Q = not X3 = X4); the largest single-finger devices a slice row holds (slice.n_active_max_w, slice.p_active_max_w), somewhat below the kit's sg13g2_inv_1 (0.74/1.12 um)"
 } "project choice; the logic and critical-charge benches decide"
+
+# ---------------------------------------------------------------- comparison with the kit's cells
+def sg13g2_dlhq_1.storage_nodes {qint qint_b} \
+    "kit sg13g2_stdcell spice view, .subckt sg13g2_dlhq_1: qint follows D while GATE is high, qint_b is its complement"
+def compare.delay_frac 0.5 \
+    "kit Liberty sg13g2_stdcell_typ_1p20V_25C: input_threshold_pct_* and output_threshold_pct_* are 50"
+def compare.leak_sweep_steps 100 \
+    "project choice: leakage is the DC solution at GATE low, reached by sweeping GATE from VDD to 0 in 100 steps so the latch keeps its written state"
+def compare.tran_max_ps 1.0 \
+    "project choice: print step and largest internal step of the comparison transients, 1 ps (under 1% of the shortest delay measured, 160 ps)"
+def compare.confirm_rel_tol 0.01 \
+    "project choice: the separately written decks agreed within 0.5% on every figure of the first runs (largest: typical-corner leakage, 0.40%); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"

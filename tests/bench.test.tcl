@@ -113,9 +113,21 @@ case bench_qcrit_gate_pex {
     # case pattern; its table must equal the committed report.
     set out [expect_pass {*}[bench_tool qcrit_gate.tcl --netlist [built ucx_quatro_latch_1 ucx_quatro_latch_1.pex.spice] \
                                  --out [file join $::rundir gate]]]
-    set made [read_file [file join $::rundir gate qcrit.csv]]
-    set committed [read_file [file join $::root reports ucx_quatro_latch_1 qcrit.csv]]
-    assert {$made eq $committed} "reports/ucx_quatro_latch_1/qcrit.csv differs from the table the gate made now:\n$made"
+    # Equal row by row; a figure may move by at most one bisection step (the
+    # resolution the bench measures to, Qmax / 2^steps), never from a number to none.
+    set made [split [string trim [read_file [file join $::rundir gate qcrit.csv]]] \n]
+    set committed [split [string trim [read_file [file join $::root reports ucx_quatro_latch_1 qcrit.csv]]] \n]
+    source [file join $::root lib ucrux spec.tcl]
+    set step [expr {[ucrux::spec::get qcrit.qmax_fC] / 2.0 ** [ucrux::spec::get qcrit.steps]}]
+    assert {[llength $made] == [llength $committed]} "committed report has [llength $committed] lines, the gate made [llength $made]"
+    foreach m $made c $committed {
+        set mq [lindex [split $m ,] end]; set cq [lindex [split $c ,] end]
+        set same [expr {[join [lrange [split $m ,] 0 end-1] ,] eq [join [lrange [split $c ,] 0 end-1] ,]}]
+        if {$same && [string is double -strict $mq] && [string is double -strict $cq]} {
+            set same [expr {abs($mq - $cq) <= $step * 1.0001}]
+        } elseif {$same} { set same [expr {$mq eq $cq}] }
+        assert {$same} "reports/ucx_quatro_latch_1/qcrit.csv line '$c' differs from the gate's '$m'"
+    }
 }
 
 case bench_qcrit_gate_schematic {

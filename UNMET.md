@@ -24,7 +24,7 @@ every run. No release is cut while it holds a row.
 | row | status | reason |
 |---|---|---|
 | Critical-charge ratio hardened / plain Quatro beside the thesis's about 2x | not built | needs cell 2 |
-| Each cell beside the kit's sg13g2_dlhq_1 / sg13g2_and2_1: area, delay, power, critical charge | not built | no comparison bench yet |
+| Each cell beside the kit's sg13g2_dlhq_1 / sg13g2_and2_1: area, delay, power, critical charge | partly | built for ucx_quatro_latch_1 beside sg13g2_dlhq_1 (reports/ucx_quatro_latch_1/compare.csv); the kit cell is measured on its spice view, which has no wiring parasitics; sg13g2_and2_1 waits for the CVSL cells |
 | Drain spacing limit for SG13G2 | not met | spec spacing.min_um is taken from a 65 nm bulk study ('Intrinsic Vulnerability to Soft Errors and a Mitigation Technique by Layout Optimization on DICE Flip Flops in a 65 nm Bulk Process', section IV.A), not re-derived for SG13G2 |
 | Critical-charge pulse shape | not met | spec qcrit.tau_rise_ps / qcrit.tau_fall_ps are the project's choice; no reference document gives time constants for SG13G2 |
 
