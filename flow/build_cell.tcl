@@ -64,6 +64,21 @@ if {[catch {
     set f [open ${cellname}.pex.tmp]; set text [read $f]; close $f
     set text [regsub -all -line "^(\\.subckt|\\.ends) ${cellname}_flat\\M" $text "\\1 $cellname"]
     if {![regexp -line "^\\.subckt $cellname " $text]} { error "pex netlist has no .subckt $cellname" }
+    # Magic writes the coupling capacitors in hash order, which changes from run to
+    # run; sort them by their node pair and number them again so that two builds of
+    # the same layout give the same netlist.
+    set caps {}; set rest {}
+    foreach line [split $text \n] {
+        if {[regexp {^C\d+ (\S+) (\S+) (.*)$} $line -> a b val]} {
+            lappend caps [list {*}[lsort [list $a $b]] $val]
+        } else { lappend rest $line }
+    }
+    set caps [lsort -index 1 [lsort -index 0 $caps]]
+    set i 0; set clines {}
+    foreach c $caps { lappend clines "C$i [lindex $c 0] [lindex $c 1] [lindex $c 2]"; incr i }
+    set at [lsearch -regexp $rest {^\.ends}]
+    if {$at < 0} { error "pex netlist has no .ends" }
+    set text [join [concat [lrange $rest 0 [expr {$at - 1}]] $clines [lrange $rest $at end]] \n]
     set f [open ${cellname}.pex.spice w]; puts -nonewline $f $text; close $f
     file delete ${cellname}.pex.tmp
 } err]} { fail "$err\n$::errorInfo" }
