@@ -129,3 +129,17 @@ case lef_fail_garbled_line {
     set d [apply_patch [lef_magic_cell [file join $::rundir cell]] lef_garbled.patch]
     expect_fail {FAIL: unparsed LEF line \d+: PWR inside PIN VDD} {*}[lef_gate $d/lefcell.lef $d/lefcell.gds lefcell]
 }
+
+# The real cell's LEF against its GDS: SIZE against the outline, and the set of pins.
+foreach {patch reason} {
+    lef_size_off.patch   {LEF SIZE 8.16 BY 7.56 \(line \d+\) differs from the outline 8.64 x 7.56}
+    lef_pin_dropped.patch {GDS pin Q has no PIN in the LEF}
+} {
+    case lef_cell_fail_[file rootname $patch] [list apply {{patch reason} {
+        set copy [copy_repo [file join $::rundir src] cells/ucx_quatro_latch_1/ucx_quatro_latch_1.lef]
+        apply_patch $copy $patch
+        expect_fail $reason [file join $::root verify lef] \
+            --lef [file join $copy cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
+            --gds [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds] --top ucx_quatro_latch_1 --out $::rundir/lef
+    }} $patch $reason]
+}

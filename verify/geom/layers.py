@@ -17,6 +17,7 @@ LAYERS = {
     "metal2":      ("Metal2.drawing",     10, 0),
     "metal2_pin":  ("Metal2.pin",         10, 2),
     "metal2_text": ("Metal2.text",        10, 25),
+    "outline":     ("prBoundary.boundary", 189, 4),
 }
 
 # Layers whose texts name the net of the metal under them (Magic writes port
@@ -25,6 +26,10 @@ TEXT_LAYERS = {
     "metal1": ("metal1_text", "metal1_pin"),
     "metal2": ("metal2_text", "metal2_pin"),
 }
+
+# Pin shapes: a text on a *.text layer that lies on a *.pin shape of the same
+# metal names a pin of the cell.
+PIN_LAYERS = {"metal1": ("metal1_text", "metal1_pin"), "metal2": ("metal2_text", "metal2_pin")}
 
 # LEF layer name (kit tech LEF) -> the gates' name of the GDS drawing layer.
 LEF_LAYERS = {"Metal1": "metal1", "Via1": "via1", "Metal2": "metal2"}

@@ -4,8 +4,10 @@ LEF pins against the layout. Every RECT (and POLYGON) of every PORT of every
 PIN of MACRO CELL must lie inside the union of the shapes, on the same layer,
 of the nets that carry the pin's name as a text in the GDS top cell (Metal1 or
 Metal2 text). Fails on an empty or unparsable LEF, a LEF without MACRO CELL or
-without pins, a pin whose name is no net in the GDS, and a pin shape off its
-net. With --committed F, the committed LEF must equal the one given by --lef
+without pins, a pin whose name is no net in the GDS, a pin shape off its
+net, a SIZE that differs from the cell outline (prBoundary) in the GDS, and a
+pin of the GDS (a text on a Metal1/Metal2 pin shape) that the LEF lacks, or
+the other way round. With --committed F, the committed LEF must equal the one given by --lef
 (text compare after dropping trailing whitespace of each line and of the file).
 Writes DIR/lef.rpt.
 
@@ -133,7 +135,7 @@ def parse_macro(text, top):
 
 def _parse_macro_body(t, name):
     inside = "MACRO %s" % name
-    pins = {}
+    pins, size = {}, None
     while True:
         lineno = t.line()
         kw = t.next(inside)
@@ -142,7 +144,12 @@ def _parse_macro_body(t, name):
             if end != name:
                 raise Fail("unparsed LEF line %d: END %s inside %s" % (lineno, end, inside))
             break
-        if kw in _SIMPLE_MACRO:
+        if kw == "SIZE":
+            words = t.statement(kw)
+            if len(words) != 3 or words[1] != "BY":
+                raise Fail("unparsed LEF line %d: SIZE %s" % (lineno, " ".join(words)))
+            size = (_number(words[0], lineno), _number(words[2], lineno), lineno)
+        elif kw in _SIMPLE_MACRO:
             t.statement(kw)
         elif kw == "PIN":
             pin = t.next(inside)
@@ -155,7 +162,9 @@ def _parse_macro_body(t, name):
             raise Fail("unparsed LEF line %d: %s inside %s" % (lineno, kw, inside))
     if not pins:
         raise Fail("LEF MACRO %s has no pins" % name)
-    return {"pins": pins}
+    if size is None:
+        raise Fail("LEF MACRO %s has no SIZE" % name)
+    return {"pins": pins, "size": size}
 
 
 def _parse_pin(t, pin):
@@ -298,6 +307,40 @@ def run(argv):
                                                                         off.area() * dbu * dbu))
                 problems.append("pin %s shape %s on %s (LEF line %d) is off its net's shapes (%.4f um2 outside)"
                                 % (pin, where, layer, lineno, off.area() * dbu * dbu))
+
+    # SIZE against the cell outline.
+    w, h, size_line = macro["size"]
+    outline = db.Region(top.begin_shapes_rec(layout.layer(*layers.gds("outline"))))
+    if outline.is_empty():
+        problems.append("the GDS has no outline (%s) in %s" % (layers.LAYERS["outline"][0], args.top))
+    else:
+        box = outline.bbox()
+        ow, oh = box.width() * dbu, box.height() * dbu
+        same = abs(ow - w) < dbu / 2 and abs(oh - h) < dbu / 2
+        lines.append("size LEF %g x %g (line %d), outline %g x %g: %s"
+                     % (w, h, size_line, ow, oh, "equal" if same else "DIFFERENT"))
+        if not same:
+            problems.append("LEF SIZE %g BY %g (line %d) differs from the outline %g x %g in the GDS"
+                            % (w, h, size_line, ow, oh))
+
+    # The set of pins: texts on pin shapes in the GDS against the LEF's PINs.
+    gds_pins = set()
+    for text_layer, pin_layer in layers.PIN_LAYERS.values():
+        pin_shapes = db.Region(top.begin_shapes_rec(layout.layer(*layers.gds(pin_layer)))).merged()
+        it = top.begin_shapes_rec(layout.layer(*layers.gds(text_layer)))
+        while not it.at_end():
+            shape = it.shape()
+            if shape.is_text():
+                pos = it.trans() * shape.text.trans.disp
+                if not pin_shapes.interacting(db.Region(db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1))).is_empty():
+                    gds_pins.add(shape.text.string)
+            it.next()
+    lef_pins = set(macro["pins"])
+    lines.append("pins in the GDS (texts on pin shapes): %s" % " ".join(sorted(gds_pins)))
+    for name in sorted(gds_pins - lef_pins):
+        problems.append("GDS pin %s has no PIN in the LEF" % name)
+    for name in sorted(lef_pins - gds_pins):
+        problems.append("LEF PIN %s is no pin (text on a pin shape) in the GDS" % name)
 
     if args.committed is not None:
         new, old = _normalized_lines(args.lef), _normalized_lines(args.committed)
