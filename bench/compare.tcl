@@ -16,17 +16,18 @@
 #             GATE from high to low; energy per transparent D toggle: supply charge
 #             over one logic.step_ns from the D edge, times VDD (.meas INTEG).
 #   qcrit     least critical charge: the cell's from the qcrit bench's table
-#             (--qcrit-csv, not rerun here); the kit cell's by bisection on its two
-#             storage nodes in both stored states, with the qcrit bench's pulse
-#             shape, Qmax, step count and timing (spec qcrit.*), GATE low and D
-#             opposite, a node at 0 taking a positive pulse and a node at 1 a
-#             negative one, Q unloaded as in the qcrit bench.
+#             (--qcrit-csv, not rerun here); the kit cell's by the qcrit bench's
+#             deck and bisection (bench/qcrit_lib.tcl) on its two storage nodes in
+#             both stored states: pulse shape, Qmax, step count and timing of spec
+#             qcrit.*, GATE low and D opposite, a node at 0 taking a positive pulse
+#             and a node at 1 a negative one, Q unloaded.
 # Both cells see the same stimulus: edges of logic.edge_ps, events logic.step_ns
 # apart, logic.load_fF on Q. The cell netlist is the one given (the extracted
 # netlist with parasitics); the kit cell is its spice view, which has no wiring
 # parasitics. Writes DIR/compare.csv and one folder per corner; nothing outside
 # DIR. Last line: VERDICT compare PASS|FAIL.
 source [file join [file dirname [info script]] compare_csv.tcl]
+source [file join [file dirname [info script]] qcrit_lib.tcl]
 
 namespace eval compare {
     variable script [file normalize [info script]]
@@ -179,85 +180,16 @@ proc compare::leakage {dir corner role instance qval} {
 }
 
 # ---------------------------------------------------------------- kit critical charge
-# One critical-charge run of the reference cell REF (ports PORTS, storage nodes
-# NODES exposed after them) in DIR: D written as DVAL, pulse of CHARGE (C) on NODE
-# with POLARITY. Returns {pre post volts}: levels of NODES before the pulse and at
-# the judge time.
-proc compare::qcrit_run {dir name corner ref ports nodes dval node polarity charge} {
-    set vdd [ucrux::ngspice::vdd $corner]
-    set n ucrux::ngspice::num
-    foreach {k key scale} {tr tau_rise_ps 1e-12 tf tau_fall_ps 1e-12 hold t_hold_ns 1e-9 flip t_flip_d_ns 1e-9
-                           pulse t_pulse_ns 1e-9 judge t_judge_ns 1e-9 step tran_step_ps 1e-12 tmax tran_max_ps 1e-12} {
-        set $k [expr {[ucrux::spec::get qcrit.$key] * $scale}]
-    }
-    set edge [expr {[ucrux::spec::get logic.edge_ps] * 1e-12}]
-    if {!(0 < $tr && $tr < $tf && $hold + $edge < $flip && $flip + $edge < $pulse && $pulse < $judge)} {
-        error "spec qcrit.*: need 0 < tau_rise < tau_fall and t_hold < t_flip_d < t_pulse < t_judge, edges included"
-    }
-    set d0 [expr {$dval * $vdd}]; set d1 [expr {(1 - $dval) * $vdd}]
-    # a node at 0 takes current into it (positive), a node at 1 current out of it
-    set i0 [expr {($polarity eq "pos" ? 1 : -1) * $charge / ($tf - $tr)}]
-    set deck [list "* ucrux-deck bench=compare-qcrit corner=$corner cell=$ref node=$node d=$dval polarity=$polarity charge_fC=[$n [expr {$charge * 1e15}]]" \
-        {*}[ucrux::ngspice::corner_lines $corner] \
-        ".include ../reference.spice" \
-        "VD D 0 [ucrux::ngspice::pwl [list [list 0 $d0] [list $flip $d0] [list [expr {$flip + $edge}] $d1]]]" \
-        "VGATE GATE 0 [ucrux::ngspice::pwl [list [list 0 $vdd] [list $hold $vdd] [list [expr {$hold + $edge}] 0]]]" \
-        "Xdut [join $ports { }] [join $nodes { }] $ref" \
-        "Iinj 0 $node EXP(0 [$n $i0] [$n $pulse] [$n $tr] [$n $pulse] [$n $tf])" \
-        {*}[ucrux::ngspice::control_head] \
-        "tran [$n $step] [$n $judge] 0 [$n $tmax]"]
-    set t_pre [expr {($flip + $edge + $pulse) / 2.0}]
-    set names {}
-    foreach x $nodes {
-        lappend deck "meas tran pre_$x FIND v($x) AT=[$n $t_pre]" "meas tran post_$x FIND v($x) AT=[$n $judge]"
-        lappend names pre_$x post_$x
-    }
-    lappend deck {*}[ucrux::ngspice::control_tail $names]
-    ucrux::ngspice::write_deck [file join $dir $name.cir] $deck
-    set v [ucrux::ngspice::read_results [ucrux::ngspice::run $dir $name.cir] $names]
-    set fracs [ucrux::spec::get qcrit.level_frac]
-    set pre {}; set post {}; set volts {}
-    foreach x $nodes {
-        lappend pre [ucrux::ngspice::level [dict get $v pre_$x] $vdd $fracs]
-        lappend post [ucrux::ngspice::level [dict get $v post_$x] $vdd $fracs]
-        lappend volts "$x [dict get $v pre_$x]->[dict get $v post_$x]"
-    }
-    return [list $pre $post [join $volts {, }]]
-}
-
-# Bisection for one (node, written D) of the reference cell: the least charge seen
-# to upset over qcrit.steps steps in [0, Qmax], or `none`. Returns {stored polarity qcrit_fC}.
-proc compare::qcrit_chain {dir corner ref ports nodes node dval} {
-    set qmax [expr {[ucrux::spec::get qcrit.qmax_fC] * 1e-15}]
-    set steps [ucrux::spec::get qcrit.steps]
-    if {![string is integer -strict $steps] || $steps < 1} { error "spec qcrit.steps must be a positive integer" }
+# Bisection for one (node, written D) of the reference cell T (a ucrux::qcrit
+# target): the qcrit bench's deck and bisection (bench/qcrit_lib.tcl). Returns
+# {stored polarity qcrit_fC}.
+proc compare::qcrit_chain {t node dval} {
     # qint follows D; the other node is its complement
     set state [expr {$dval ? {1 0} : {0 1}}]
-    set stored [lindex $state [lsearch -exact $nodes $node]]
-    set polarity [ucrux::qcrit_csv::polarity_of $stored]
-    set lo 0.0; set hi $qmax; set upset_at_max 0
-    set log [open [file join $dir qcrit_${node}_$stored.txt] w]
-    puts $log "run charge_fC upset node_volts(pre->post)"
-    try {
-        for {set k 0} {$k <= $steps} {incr k} {
-            set q [expr {$k == 0 ? $qmax : ($lo + $hi) / 2.0}]
-            set name [format qcrit_%s_%s_run%02d $node $stored $k]
-            lassign [qcrit_run $dir $name $corner $ref $ports $nodes $dval $node $polarity $q] pre post volts
-            set what "$ref $corner $node $polarity run $k ([ucrux::ngspice::num [expr {$q * 1e15}]] fC)"
-            if {$pre ne $state} { error "$what: storage nodes [join $nodes {,}] read [join $pre {,}] before the pulse, expected [join $state {,}] ($volts)" }
-            if {$post eq $state} { set up 0 } elseif {$post eq [lreverse $state]} { set up 1 } else {
-                error "$what: undecided, storage nodes [join $nodes {,}] read [join $post {,}] at the judge time ($volts)"
-            }
-            puts $log "$name [ucrux::ngspice::num [expr {$q * 1e15}]] $up $volts"
-            if {$k == 0} {
-                if {!$up} { break }
-                set upset_at_max 1
-                continue
-            }
-            if {$up} { set hi $q } else { set lo $q }
-        }
-    } finally { close $log }
-    return [list $stored $polarity [expr {$upset_at_max ? [format %.3f [expr {$hi * 1e15}]] : "none"}]]
+    set stored [lindex $state [lsearch -exact [dict get $t nodes] $node]]
+    set log [file join [dict get $t dir] qcrit_${node}_$stored.txt]
+    set q [ucrux::qcrit::bisect $t $node $state $dval qcrit_${node}_${stored}_run $log]
+    return [list $stored [ucrux::qcrit_csv::polarity_of $stored] $q]
 }
 
 # ---------------------------------------------------------------- one corner
@@ -288,9 +220,10 @@ proc compare::worker {o} {
     }
     if {"qcrit" in $groups} {
         set values {}; set detail [list "node stored_value polarity corner qcrit_fC"]
+        set t [ucrux::qcrit::target compare-qcrit $dir ../reference.spice $ref $rports $rnodes $corner]
         foreach node $rnodes {
             foreach dval {0 1} {
-                lassign [qcrit_chain $dir $corner $ref $rports $rnodes $node $dval] stored pol q
+                lassign [qcrit_chain $t $node $dval] stored pol q
                 lappend values $q
                 lappend detail "$node $stored $pol $corner $q"
                 puts "reference $ref $corner $node stored=$stored $pol: $q"
@@ -354,6 +287,7 @@ proc compare::main {argv} {
         ucrux::kit::tool ngspice
         foreach c $corners { ucrux::ngspice::corner_lines $c }
         compare::stimulus 1.0
+        if {"qcrit" in $groups} { ucrux::qcrit::params }
     }
 
     set out [ucrux::ngspice::make_rundir [dict get $o out]]
@@ -364,24 +298,22 @@ proc compare::main {argv} {
         ucrux::ngspice::copy_netlist $tmp [file join $out reference.spice] $ref $rports $rnodes
         file delete $tmp
         # one worker process per corner, at most $jobs at a time
-        set queue $corners
-        set ::compare::running 0; set ::compare::failures {}
-        while {[llength $queue] || $::compare::running} {
-            while {[llength $queue] && $::compare::running < $jobs} {
-                set c [lindex $queue 0]; set queue [lrange $queue 1 end]
-                set dir [file join $out $c]
-                file mkdir $dir
-                set cmd [list [info nameofexecutable] $::compare::script --worker 1 --cell $cell --corner $c \
-                             --figures $groups --out $dir]
-                set chan [open |[concat $cmd [list 2>@1]] r]
-                fconfigure $chan -blocking 0
-                set ::compare::buf($chan) ""
-                fileevent $chan readable [list compare::collect $chan $c]
-                incr ::compare::running
-            }
-            vwait ::compare::running
+        set tasks {}
+        foreach c $corners {
+            set dir [file join $out $c]
+            file mkdir $dir
+            lappend tasks [list $c [list [info nameofexecutable] $::compare::script --worker 1 --cell $cell --corner $c \
+                                       --figures $groups --out $dir]]
         }
-        if {[llength $::compare::failures]} { error [join $::compare::failures "; "] }
+        set failures {}
+        foreach w [ucrux::bench::workers $tasks $jobs] {
+            lassign $w c ok text
+            foreach line [split [string trimright $text] \n] { if {[string match "reference *" $line]} { puts $line } }
+            if {!$ok || [lindex [split [string trimright $text] \n] end] ne "WORKER-DONE $c"} {
+                lappend failures "$c: [ucrux::bench::reason $text]"
+            }
+        }
+        if {[llength $failures]} { error [join $failures "; "] }
         foreach c $corners {
             set figs [read_figures [file join $out $c figures.txt]]
             foreach fig [ucrux::compare::figure_names $groups] {
@@ -405,21 +337,6 @@ proc compare::main {argv} {
         puts [format "%-22s %-8s %14s %14s %s" [dict get $r figure] [dict get $r corner] [dict get $r a] [dict get $r b] [dict get $r unit]]
     }
     puts "VERDICT compare PASS [llength $rows] rows of $cell beside $ref ([join $corners {, }]) in $csv"
-}
-
-proc compare::collect {chan corner} {
-    append ::compare::buf($chan) [read $chan]
-    if {![eof $chan]} { return }
-    fconfigure $chan -blocking 1
-    set ok [expr {![catch {close $chan}]}]
-    set text $::compare::buf($chan); unset ::compare::buf($chan)
-    foreach line [split [string trimright $text] \n] { if {[string match "reference *" $line]} { puts $line } }
-    set last [lindex [split [string trimright $text] \n] end]
-    if {!$ok || $last ne "WORKER-DONE $corner"} {
-        regsub {^VERDICT \S+ FAIL: } $last {} last
-        lappend ::compare::failures "$corner: $last"
-    }
-    incr ::compare::running -1
 }
 
 # Run only as a command (tests source this file for its procedures).

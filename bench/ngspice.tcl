@@ -246,7 +246,7 @@ proc ucrux::ngspice::write_deck {file lines} {
 }
 
 # ---------------------------------------------------------------- command lines
-namespace eval ucrux::bench {}
+namespace eval ucrux::bench { variable pool }
 
 # Parses ARGV against DEFAULTS (a dict --option -> default; a default of the
 # single word REQUIRED marks a required option). Returns a dict option -> value
@@ -287,6 +287,49 @@ proc ucrux::bench::cell {given} {
     set names [ucrux::spec::get cells.names]
     if {[llength $names] != 1} { error "--cell is required (spec cells.names: $names)" }
     return [lindex $names 0]
+}
+
+# Runs the worker commands of TASKS (a list of {tag command}), at most JOBS at a
+# time, each with its output and errors read together. Returns a list of
+# {tag ok text} in the order of TASKS; ok is 0 when the worker exited non-zero.
+proc ucrux::bench::workers {tasks jobs} {
+    variable pool
+    array unset pool
+    set pool(running) 0
+    set queue $tasks
+    while {[llength $queue] || $pool(running)} {
+        while {[llength $queue] && $pool(running) < $jobs} {
+            lassign [lindex $queue 0] tag cmd
+            set queue [lrange $queue 1 end]
+            set chan [open |[concat $cmd [list 2>@1]] r]
+            fconfigure $chan -blocking 0
+            set pool(text,$tag) ""
+            fileevent $chan readable [list ucrux::bench::Collect $chan $tag]
+            incr pool(running)
+        }
+        vwait ucrux::bench::pool(running)
+    }
+    return [lmap task $tasks {
+        set tag [lindex $task 0]
+        list $tag $pool(ok,$tag) $pool(text,$tag)
+    }]
+}
+
+proc ucrux::bench::Collect {chan tag} {
+    variable pool
+    append pool(text,$tag) [read $chan]
+    if {![eof $chan]} { return }
+    fconfigure $chan -blocking 1
+    set pool(ok,$tag) [expr {![catch {close $chan}]}]
+    incr pool(running) -1
+}
+
+# The reason in the last line of a step's or worker's output TEXT (the line
+# itself, less a leading `VERDICT <gate> FAIL: `).
+proc ucrux::bench::reason {text} {
+    set last [lindex [split [string trimright $text] \n] end]
+    regsub {^VERDICT \S+ FAIL: } $last {} last
+    return $last
 }
 
 # An input file that must exist and be non-empty; returns its normalized path.

@@ -18,11 +18,9 @@ set here [file dirname [file normalize [info script]]]
 # Runs a step; returns its output. Fails unless its last line is `VERDICT <gate> PASS`.
 proc step {gate args} {
     set code [catch {exec {*}$args 2>@1} out]
-    set last [lindex [split [string trimright $out \n] \n] end]
     puts $out
-    if {![regexp "^VERDICT $gate PASS" $last]} {
-        regsub {^VERDICT \S+ FAIL: } $last {} last
-        error "$gate: $last"
+    if {![regexp "^VERDICT $gate PASS" [lindex [split [string trimright $out] \n] end]]} {
+        error "$gate: [ucrux::bench::reason $out]"
     }
     return $out
 }
