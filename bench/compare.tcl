@@ -108,6 +108,21 @@ proc compare::simulate {dir name lines names what} {
     return [ucrux::ngspice::read_results $out $names]
 }
 
+# Deck lines of ROLE (cell or reference) at CORNER up to the analysis: the record
+# (FIGURES), the corner, the run-folder netlist, the D and GATE sources (source
+# texts VD and VGATE), the Q load of the logic bench, the instance line INSTANCE,
+# the head of the .control block.
+proc compare::deck_head {corner role figures vd vgate instance} {
+    return [list "* ucrux-deck bench=compare corner=$corner cell=$role figures=$figures" \
+        {*}[ucrux::ngspice::corner_lines $corner] \
+        ".include ../$role.spice" \
+        "VD D 0 $vd" \
+        "VGATE GATE 0 $vgate" \
+        "Cload Q 0 [ucrux::ngspice::num [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]]" \
+        $instance \
+        {*}[ucrux::ngspice::control_head]]
+}
+
 # Delays and energies of one cell (ROLE: cell or reference) in DIR. INSTANCE is
 # the Xdut line (its nodes are the pin names). Returns a dict figure -> value.
 proc compare::timing {dir corner role instance} {
@@ -115,14 +130,8 @@ proc compare::timing {dir corner role instance} {
     set st [stimulus $vdd]
     set tmax [expr {[ucrux::compare::value compare.tran_max_ps] * 1e-12}]
     set n ucrux::ngspice::num
-    set deck [list "* ucrux-deck bench=compare corner=$corner cell=$role figures=delay,energy" \
-        {*}[ucrux::ngspice::corner_lines $corner] \
-        ".include ../$role.spice" \
-        "VD D 0 [ucrux::ngspice::pwl [dict get $st d]]" \
-        "VGATE GATE 0 [ucrux::ngspice::pwl [dict get $st gate]]" \
-        "Cload Q 0 [$n [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]]" \
-        $instance \
-        {*}[ucrux::ngspice::control_head] \
+    set deck [list {*}[deck_head $corner $role delay,energy [ucrux::ngspice::pwl [dict get $st d]] \
+                           [ucrux::ngspice::pwl [dict get $st gate]] $instance] \
         "tran [$n $tmax] [$n [dict get $st end]] 0 [$n $tmax]" \
         {*}[dict get $st meas] \
         {*}[ucrux::ngspice::control_tail [dict get $st names]]]
@@ -157,14 +166,7 @@ proc compare::leakage {dir corner role instance qval} {
     set steps [ucrux::compare::value compare.leak_sweep_steps]
     if {![string is integer -strict $steps] || $steps < 2} { error "compare.leak_sweep_steps must be an integer of at least 2" }
     set n ucrux::ngspice::num
-    set deck [list "* ucrux-deck bench=compare corner=$corner cell=$role figures=leakage_q$qval" \
-        {*}[ucrux::ngspice::corner_lines $corner] \
-        ".include ../$role.spice" \
-        "VD D 0 DC [$n [expr {$qval * $vdd}]]" \
-        "VGATE GATE 0 DC [$n $vdd]" \
-        "Cload Q 0 [$n [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]]" \
-        $instance \
-        {*}[ucrux::ngspice::control_head] \
+    set deck [list {*}[deck_head $corner $role leakage_q$qval "DC [$n [expr {$qval * $vdd}]]" "DC [$n $vdd]" $instance] \
         "dc VGATE [$n $vdd] 0 [$n [expr {-$vdd / $steps}]]" \
         "meas dc isup FIND i(vsupply) AT=0" \
         "meas dc vq FIND v(q) AT=0" \

@@ -271,7 +271,7 @@ case bench_deckcheck {
 
     foreach {patch reason} {
         bench_spec_slow_temp.patch {slow: \S+: temperature '\.temp 125', spec corners\.slow temp 100}
-        bench_spec_steps.patch {bisection steps, spec qcrit\.steps 11}
+        bench_spec_steps.patch {bisection (typical|slow) X3 [01]: 12 steps, spec qcrit\.steps 11}
         bench_spec_tau_fall.patch {pulse time constants 5e-12/5e-11 s, spec qcrit\.tau_rise_ps/tau_fall_ps give 5e-12/6e-11 s}
     } {
         set copy [copy_repo [file join $::rundir [file rootname $patch]] spec/ucrux.tcl]

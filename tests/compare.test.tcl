@@ -56,19 +56,28 @@ proc compare_qcrit_table {path values {reverse 0}} {
     return $path
 }
 
-# Runs the gate from the repository at ROOT (default: this one) on the fixture.
-proc compare_run_fixture {root out args} {
-    set net [compare_fixture [file join $::rundir fixture.spice]]
+proc compare_lef {} { file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef }
+
+# Writes the fixture netlist (VARIANT of compare_fixture) as NAME, and its
+# critical-charge table as qcrit.csv, into this case's run folder. Returns the
+# gate's input options {--netlist F --lef F --qcrit-csv F}, with the committed LEF.
+proc compare_fixture_inputs {{name fixture.spice} {variant ok}} {
+    set net [compare_fixture [file join $::rundir $name] $variant]
     set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
-    return [run [compare_tclsh] [file join $root bench compare.tcl] --netlist $net \
-                --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
-                --qcrit-csv $q --out $out --corners typical --jobs 1 {*}$args]
+    return [list --netlist $net --lef [compare_lef] --qcrit-csv $q]
 }
 
-proc compare_run_confirm {csv out} {
-    return [run [compare_tclsh] [compare_confirm] --csv $csv --netlist [file join $::rundir fixture.spice] \
-                --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
-                --qcrit-csv [file join $::rundir qcrit.csv] --out $out]
+# Runs the gate from the repository at ROOT (default: this one) on the fixture;
+# ARGS add options or replace these (the last value of an option counts).
+proc compare_run_fixture {root out args} {
+    return [run [compare_tclsh] [file join $root bench compare.tcl] {*}[compare_fixture_inputs] \
+                --out $out --corners typical --jobs 1 {*}$args]
+}
+
+# The repository's confirming decks on report CSV of the fixture (compare_fixture_inputs).
+proc compare_confirm_cmd {csv} {
+    return [list [compare_tclsh] [compare_confirm] --csv $csv --netlist [file join $::rundir fixture.spice] \
+                --lef [compare_lef] --qcrit-csv [file join $::rundir qcrit.csv] --out [file join $::rundir confirm]]
 }
 
 # A copy of the benches (with lib, spec) in this case's run folder, with PATCH applied.
@@ -132,10 +141,7 @@ case compare_bug_least_is_greatest {
     # and the gate run from that copy (critical charge only) fails the confirming decks
     lassign [compare_run_fixture $copy [file join $::rundir gate] --figures qcrit] status out
     assert {$status == 0} "patched gate did not run:\n[tail $out]"
-    expect_fail {MISS qcrit_least_fC typical cell: report 12.5, confirm 11} \
-        {*}[list [compare_tclsh] [compare_confirm] --csv [file join $::rundir gate compare.csv] \
-                --netlist [file join $::rundir fixture.spice] --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
-                --qcrit-csv [file join $::rundir qcrit.csv] --out [file join $::rundir confirm]]
+    expect_fail {MISS qcrit_least_fC typical cell: report 12.5, confirm 11} {*}[compare_confirm_cmd [file join $::rundir gate compare.csv]]
 }
 
 case compare_quatro_table_incomplete {
@@ -230,24 +236,21 @@ case compare_lef_area {
 
 # ---------------------------------------------------------------- bad input: fails, writes nothing
 case compare_fail_bad_arguments {
-    set net [compare_fixture [file join $::rundir fixture.spice]]
-    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
-    set lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef]
+    set in [compare_fixture_inputs]
     set out [file join $::rundir out]
-    set base [list [compare_tclsh] [compare_gate] --netlist $net --lef $lef --qcrit-csv $q --out $out]
+    set base [list [compare_tclsh] [compare_gate] {*}$in --out $out]
     expect_fail {unknown argument '--bogus'} {*}$base --bogus 1
     expect_fail {unknown corner 'nocorner'} {*}$base --corners nocorner
     expect_fail {unknown group 'speed'} {*}$base --figures speed
     expect_fail {--jobs must be 1 or 2} {*}$base --jobs 3
     expect_fail {unknown cell 'nocell'} {*}$base --cell nocell
-    expect_fail {missing required option --out} [compare_tclsh] [compare_gate] --netlist $net --lef $lef --qcrit-csv $q
+    expect_fail {missing required option --out} [compare_tclsh] [compare_gate] {*}$in
     assert {![file exists $out]} "a refused run wrote $out"
 }
 
 case compare_fail_missing_inputs {
-    set net [compare_fixture [file join $::rundir fixture.spice]]
-    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
-    set lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef]
+    set in [compare_fixture_inputs]
+    set net [dict get $in --netlist]; set q [dict get $in --qcrit-csv]; set lef [compare_lef]
     set out [file join $::rundir out]
     write_file [file join $::rundir empty.lef] ""
     write_file [file join $::rundir trunc.spice] [string map {.ends {}} [read_file $net]]
@@ -259,31 +262,25 @@ case compare_fail_missing_inputs {
 }
 
 case compare_fail_garbled_qcrit_table {
-    set net [compare_fixture [file join $::rundir fixture.spice]]
-    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
+    set in [compare_fixture_inputs]
+    set q [dict get $in --qcrit-csv]
     write_file $q [string map {X3,0,pos,typical,12.5 X3,0,pos,typical,12..5} [read_file $q]]
     set out [file join $::rundir out]
-    expect_fail {garbled line 6 in CSV .*12\.\.5} [compare_tclsh] [compare_gate] --netlist $net \
-        --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q --out $out
+    expect_fail {garbled line 6 in CSV .*12\.\.5} [compare_tclsh] [compare_gate] {*}$in --out $out
     assert {![file exists $out]} "a refused run wrote $out"
 }
 
 case compare_fail_pdk_root_unset {
-    set net [compare_fixture [file join $::rundir fixture.spice]]
-    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
     set out [file join $::rundir out]
-    expect_fail {PDK_ROOT is not set} env -u PDK_ROOT [compare_tclsh] [compare_gate] --netlist $net \
-        --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q --out $out
+    expect_fail {PDK_ROOT is not set} env -u PDK_ROOT [compare_tclsh] [compare_gate] {*}[compare_fixture_inputs] --out $out
     assert {![file exists $out]} "a refused run wrote $out"
 }
 
 case compare_fail_ngspice_missing {
-    set net [compare_fixture [file join $::rundir fixture.spice]]
-    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
     set out [file join $::rundir out]
     file mkdir [file join $::rundir emptybin]
     expect_fail {tool not found on PATH: ngspice} env PATH=[file join $::rundir emptybin] [compare_tclsh] [compare_gate] \
-        --netlist $net --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q --out $out
+        {*}[compare_fixture_inputs] --out $out
     assert {![file exists $out]} "a refused run wrote $out"
 }
 
@@ -292,11 +289,12 @@ case compare_fixture_pass {
     lassign [compare_run_fixture $::root [file join $::rundir gate]] status out
     assert {$status == 0 && [regexp -line {^VERDICT compare PASS} $out]} "gate on the fixture:\n[tail $out]"
     set csv [file join $::rundir gate compare.csv]
-    expect_pass {*}[list [compare_tclsh] [compare_confirm] --csv $csv --netlist [file join $::rundir fixture.spice] \
-        --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv [file join $::rundir qcrit.csv] \
-        --out [file join $::rundir confirm]]
-    expect_pass [compare_tclsh] [file join $::root bench compare_deckcheck.tcl] --spec [file join $::root spec ucrux.tcl] \
-        --runs [file join $::rundir gate] --out [file join $::rundir deckcheck] --corners typical
+    expect_pass {*}[compare_confirm_cmd $csv]
+    set dc [expect_pass [compare_tclsh] [file join $::root bench deckcheck.tcl] --spec [file join $::root spec ucrux.tcl] \
+                --runs [file join $::rundir gate] --out [file join $::rundir deckcheck] --corners typical]
+    foreach b {compare compare-qcrit} {
+        assert {[regexp -line "^$b typical: \\d+ decks\$" $dc]} "no $b decks at typical:\n$dc"
+    }
     # the fixture is the kit cell: its simulated figures must equal the kit cell's
     # (the cell and the reference reach the deck by different routes)
     source [file join $::root bench compare_csv.tcl]
@@ -312,11 +310,8 @@ case compare_fixture_pass {
 }
 
 case compare_fixture_q_stuck {
-    set net [compare_fixture [file join $::rundir stuck.spice] q_stuck_low]
-    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
     expect_fail {cell typical: a figure could not be measured: .*delay_d_q_rise} [compare_tclsh] [compare_gate] \
-        --netlist $net --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q \
-        --out [file join $::rundir out] --corners typical --figures delay --jobs 1
+        {*}[compare_fixture_inputs stuck.spice q_stuck_low] --out [file join $::rundir out] --corners typical --figures delay --jobs 1
 }
 
 # ---------------------------------------------------------------- planted bugs the confirming decks catch
@@ -333,9 +328,7 @@ foreach {name patch figures reason} {
         set copy [compare_patched @PATCH@]
         lassign [compare_run_fixture $copy [file join $::rundir gate] --figures @FIG@] status out
         assert {$status == 0 && [regexp -line {^VERDICT compare PASS} $out]} "patched gate did not run:\n[tail $out]"
-        expect_fail {@REASON@} {*}[list [compare_tclsh] [compare_confirm] --csv [file join $::rundir gate compare.csv] \
-            --netlist [file join $::rundir fixture.spice] --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
-            --qcrit-csv [file join $::rundir qcrit.csv] --out [file join $::rundir confirm]]
+        expect_fail {@REASON@} {*}[compare_confirm_cmd [file join $::rundir gate compare.csv]]
     }]
 }
 
@@ -352,8 +345,11 @@ case compare_cell_pass {
     expect_pass [compare_tclsh] [compare_gate] --netlist $net --lef $lef --qcrit-csv $qcsv --out $out --jobs 1
     expect_pass [compare_tclsh] [compare_confirm] --csv [file join $out compare.csv] --netlist $net --lef $lef \
         --qcrit-csv $qcsv --out [file join $::rundir confirm]
-    expect_pass [compare_tclsh] [file join $::root bench compare_deckcheck.tcl] --spec [file join $::root spec ucrux.tcl] \
-        --runs $out --out [file join $::rundir deckcheck]
+    set dc [expect_pass [compare_tclsh] [file join $::root bench deckcheck.tcl] --spec [file join $::root spec ucrux.tcl] \
+                --runs $out --out [file join $::rundir deckcheck]]
+    foreach b {compare compare-qcrit} { foreach c {typical slow} {
+        assert {[regexp -line "^$b $c: \\d+ decks\$" $dc]} "no $b decks at $c:\n$dc"
+    } }
     source [file join $::root bench compare_csv.tcl]
     set ref [ucrux::compare::reference $cell]
     set new [ucrux::compare_csv::read [file join $out compare.csv] $cell $ref 1]
@@ -373,11 +369,8 @@ case compare_cell_pass {
 # One corner that cannot be measured fails the gate while the other corner measures.
 case compare_fail_one_corner {
     set copy [compare_patched compare_spec_slow_supply_low.patch]
-    set net [compare_fixture [file join $::rundir fixture.spice]]
-    set q [compare_qcrit_table [file join $::rundir qcrit.csv] {typical X3 0 12.5 typical X4 0 11 slow X4 0 9.25}]
     set out [expect_fail {(?n)^VERDICT compare FAIL: slow: cell slow: a figure could not be measured} \
-        [compare_tclsh] [file join $copy bench compare.tcl] --netlist $net \
-        --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] --qcrit-csv $q \
+        [compare_tclsh] [file join $copy bench compare.tcl] {*}[compare_fixture_inputs] \
         --out [file join $::rundir gate] --figures delay --jobs 1]
     assert {![regexp {(?n)^VERDICT.*typical:} $out]} "the typical corner failed too:\n[tail $out]"
     assert {[file exists [file join $::rundir gate typical figures.txt]]} "the typical corner was not measured"
@@ -395,16 +388,14 @@ case compare_confirm_one_row_off {
     set off [file join $::rundir off.csv]
     write_file $off "[join $lines \n]\n"
     expect_fail {(?n)^VERDICT compare_confirm FAIL: 1 of 16 figures differ by more than 1(\.0)?%: delay_gate_q_fall_ps slow cell: } \
-        {*}[list [compare_tclsh] [compare_confirm] --csv $off --netlist [file join $::rundir fixture.spice] \
-                --lef [file join $::root cells ucx_quatro_latch_1 ucx_quatro_latch_1.lef] \
-                --qcrit-csv [file join $::rundir qcrit.csv] --out [file join $::rundir confirm]]
+        {*}[compare_confirm_cmd $off]
 }
 
 # ---------------------------------------------------------------- the decks against the spec
 # Decks written by a copy whose spec differs in one value fail the deck check
 # against the repository's spec, for that value only.
 proc compare_deckcheck {runs args} {
-    return [list [compare_tclsh] [file join $::root bench compare_deckcheck.tcl] --spec [file join $::root spec ucrux.tcl] \
+    return [list [compare_tclsh] [file join $::root bench deckcheck.tcl] --spec [file join $::root spec ucrux.tcl] \
                 --runs $runs --out [file join $::rundir deckcheck] {*}$args]
 }
 
@@ -412,9 +403,9 @@ case compare_deckcheck_slow_temp {
     set copy [compare_patched compare_spec_slow_temp.patch]
     lassign [compare_run_fixture $copy [file join $::rundir gate] --figures {delay power} --corners {typical slow}] status out
     assert {$status == 0} "gate from the copy:\n[tail $out]"
-    set out [expect_fail {(?n)^VERDICT compare_deckcheck FAIL: 6 differences from the spec: slow: slow/leakage_cell_q0.cir: temperature '.temp 100', spec corners.slow temp 125} \
+    set out [expect_fail {(?n)^VERDICT deckcheck FAIL: 6 differences from \S+: slow: slow/leakage_cell_q0.cir: temperature '.temp 100', spec corners.slow temp 125} \
         {*}[compare_deckcheck [file join $::rundir gate]]]
-    assert {![regexp {typical: } $out]} "a typical-corner deck was flagged:\n[tail $out]"
+    assert {![regexp -line {^typical: } $out]} "a typical-corner deck was flagged:\n[tail $out]"
 }
 
 case compare_deckcheck_steps {
@@ -434,10 +425,10 @@ case compare_deckcheck_tau_fall {
 
 case compare_deckcheck_fail_inputs {
     file mkdir [file join $::rundir empty]
-    expect_fail {no comparison decks under} {*}[compare_deckcheck [file join $::rundir empty]]
+    expect_fail {no bench decks under} {*}[compare_deckcheck [file join $::rundir empty]]
     expect_fail {run folder not found} {*}[compare_deckcheck [file join $::rundir nothing]]
     # decks of the typical corner only, checked for both corners
     lassign [compare_run_fixture $::root [file join $::rundir gate] --figures delay] status out
     assert {$status == 0} "gate on the fixture:\n[tail $out]"
-    expect_fail {slow: \S+/gate: no comparison deck ran at this corner} {*}[compare_deckcheck [file join $::rundir gate]]
+    expect_fail {slow: bench compare wrote no deck at corner slow} {*}[compare_deckcheck [file join $::rundir gate]]
 }
