@@ -170,8 +170,9 @@ proc ucrux::compare::quatro_least {path corner} {
 }
 
 # ---------------------------------------------------------------- numbers
-# Figures are written with six significant digits.
+# Figures are written with spec compare.report_digits significant digits (the
+# digits beyond them change from build to build).
 proc ucrux::compare::fmt {v} {
     if {$v eq "none"} { return none }
-    return [format %.6g $v]
+    return [format %.[ucrux::spec::get compare.report_digits]g $v]
 }

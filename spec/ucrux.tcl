@@ -158,5 +158,7 @@ def compare.leak_sweep_steps 100 \
     "project choice: leakage is the DC solution at GATE low, reached by sweeping GATE from VDD to 0 in 100 steps so the latch keeps its written state"
 def compare.tran_max_ps 1.0 \
     "project choice: print step and largest internal step of the comparison transients, 1 ps (under 1% of the shortest delay measured, 160 ps)"
+def compare.report_digits 4 \
+    "measured: `make` at commits 5663e4c and 177213a (same layout) gave typical-corner leakage 0.199317 and 0.199335 nA (Magic numbers the extracted nodes differently from run to run, and ngspice's 1 pA abstol lets the fifth digit move); four significant digits keep every figure within 0.05%, under compare.confirm_rel_tol"
 def compare.confirm_rel_tol 0.01 \
     "project choice: the separately written decks agreed within 0.5% on every figure of the first runs (largest: typical-corner leakage, 0.40%); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"

@@ -336,6 +336,16 @@ foreach {name patch figures reason} {
 # The extracted netlist with parasitics, the committed LEF and the qcrit bench's
 # committed table, at every corner; the confirming decks; and the committed
 # report equal to the regenerated one.
+# One unit in the last digit the report writes (spec compare.report_digits) of
+# the larger of X and Y: a committed figure may differ from a regenerated one by
+# that much, since the digit after it moves from build to build.
+proc last_digit_unit {x y} {
+    set m [expr {max(abs($x), abs($y))}]
+    if {$m == 0} { return 0 }
+    set digits [ucrux::spec::get compare.report_digits]
+    return [expr {1.0001 * 10 ** (floor(log10($m)) - $digits + 1)}]
+}
+
 case compare_cell_pass {
     set cell ucx_quatro_latch_1
     set net [built $cell $cell.pex.spice]
@@ -359,7 +369,7 @@ case compare_cell_pass {
         set c [ucrux::compare_csv::row $old [dict get $r figure] [dict get $r corner]]
         foreach k {a b} {
             set x [dict get $r $k]; set y [dict get $c $k]
-            assert {($x eq "none" && $y eq "none") || ($x ne "none" && $y ne "none" && abs($x - $y) <= 1e-4 * abs($x))} \
+            assert {($x eq "none" && $y eq "none") || ($x ne "none" && $y ne "none" && abs($x - $y) <= [last_digit_unit $x $y])} \
                 "committed report [dict get $r figure] [dict get $r corner]: $y, regenerated $x"
         }
     }

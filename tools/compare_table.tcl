@@ -1,0 +1,22 @@
+#!/usr/bin/env tclsh
+# Prints a comparison report (reports/<cell>/compare.csv, written by
+# bench/compare.tcl) as Markdown: one row per figure and corner, the cell, the
+# kit cell it is compared with (spec <cell>.reference), and their ratio.
+#   tclsh tools/compare_table.tcl CELL CSV
+# Read with the report's own strict reader: any row it cannot read, or a figure
+# missing at a corner, is an error.
+source [file join [file dirname [info script]] .. bench compare_csv.tcl]
+if {[llength $argv] != 2} { puts stderr "usage: compare_table.tcl CELL CSV"; exit 2 }
+lassign $argv cell csv
+if {[catch {
+    set ref [ucrux::compare::reference $cell]
+    set rows [ucrux::compare_csv::read $csv $cell $ref 1]
+} err]} { puts stderr "compare_table: $err"; exit 1 }
+puts "| figure | corner | `$cell` | `$ref` | ratio |"
+puts "|---|---|---|---|---|"
+foreach r $rows {
+    dict with r {}
+    set ratio -
+    if {$a ne "none" && $b ne "none"} { set ratio [format %.2f [expr {double($a) / $b}]] }
+    puts "| $figure | $corner | $a | $b | $ratio |"
+}
