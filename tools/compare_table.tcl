@@ -20,3 +20,17 @@ foreach r $rows {
     if {$a ne "none" && $b ne "none"} { set ratio [format %.2f [expr {double($a) / $b}]] }
     puts "| $figure | $corner | $a | $b | $ratio |"
 }
+
+# The range of the ratio per kind of figure (the word before the first `_`).
+set ranges [dict create]
+foreach r $rows {
+    dict with r {}
+    if {$a eq "none" || $b eq "none"} { continue }
+    dict lappend ranges [lindex [split $figure _] 0] [expr {double($a) / $b}]
+}
+puts ""
+dict for {kind ratios} $ranges {
+    set lo [format %.2f [tcl::mathfunc::min {*}$ratios]]
+    set hi [format %.2f [tcl::mathfunc::max {*}$ratios]]
+    puts "Ratio $cell / $ref, $kind: [expr {$lo eq $hi ? $lo : "$lo to $hi"}]."
+}

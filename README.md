@@ -29,17 +29,19 @@ read from `$PDK_ROOT/ihp-sg13g2` (kit paths: `spec/ucrux.tcl`, keys `kit.*`).
 `ucx_quatro_latch_1` (pins `D GATE Q VDD VSS`, in that `.subckt` order) is the
 Quatro-10T storage core of the thesis on radiation-hardening designs for sequential
 and combinational circuits (sections 3.2.4 and 4.1.2): P1-P4 and N1-N4 on the storage
-nodes X1-X4 (X1 and X4 hold D, X2 and X3 its complement), two NMOS write devices that
-pass D onto X4 and its complement onto X3 while GATE is high (the thesis writes onto
-X3 and X4, section 4.1.1), an input inverter making the complement of D and an output
-inverter driving Q from X3. Its folder `cells/ucx_quatro_latch_1/` holds the layout
+nodes X1-X4 (X1 and X4 hold D, X2 and X3 its complement), two transmission gates
+(NW4/PW4, NW3/PW3) that pass D onto X4 and its complement onto X3 while GATE is high
+(the thesis writes through transmission gates onto X3 and X4, section 4.1.1), an
+inverter making GATEB for their PMOS halves, an input inverter making the complement
+of D (DB) and an output inverter driving Q from X3. Its folder `cells/ucx_quatro_latch_1/` holds the layout
 source (`layout.tcl`), the schematic written from the circuit description (`.spice`),
 the Verilog model (`.v`) and the committed LEF. Device sizes and the reason for each
 are in `spec/ucrux.tcl` (`ucx_quatro_latch_1.devices`, `ucx_quatro_latch_1.sizing`).
 
-Floor plan: the bottom row holds X1 (N1/P1), the output inverter, X4 (N3/P3) and the
-write device of X4; the top row X2 (N4/P4), the input inverter, X3 (N2/P2) and the
-write device of X3. The same-value pairs (X1, X4) and (X2, X3), whose joint upset flips
+Floor plan: the bottom row holds X1 (N1/P1), the input inverter, X4 (N3/P3) and the
+transmission gate onto X4; the top row X2 (N4/P4), the output inverter, X3 (N2/P2),
+the transmission gate onto X3 and the GATE inverter. Signals run on Metal1 and
+Metal2; DB crosses from the bottom row to the top one on Metal3. The same-value pairs (X1, X4) and (X2, X3), whose joint upset flips
 a Quatro cell, sit at opposite ends of their rows; X3 and X4 sit side by side as in
 the thesis (section 4.1.1).
 
@@ -108,6 +110,60 @@ plain latch's worst case) upset below it. Case 2 (negative on X1/X2) did not ups
 to Qmax on the extracted netlist. The thesis's 4 fC for its plain Quatro (65 nm,
 1.0 V, a switched 5 fF capacitor) is not comparable with these figures: process,
 supply, device sizes and pulse differ.
+
+## Beside the kit's latch
+
+`ucx_quatro_latch_1` beside the kit's `sg13g2_dlhq_1` (the cell it stands in for, spec
+`ucx_quatro_latch_1.reference`) at each corner: area from the LEF SIZE of each cell;
+D->Q and GATE->Q delays from 50% of VDD on the input to 50% on Q
+(`compare.delay_frac`), with `logic.load_fF` on Q; leakage as the static supply
+current with GATE low, per stored Q; energy per transparent D toggle (supply charge
+over one `logic.step_ns` times VDD); least critical charge, the cell's from the table
+above and the kit cell's from the same deck and bisection on its storage nodes
+(`sg13g2_dlhq_1.storage_nodes`). The cell is simulated on its Magic-extracted netlist
+with parasitic R and C; the kit cell on its spice view, which has no wiring
+parasitics, so the comparison favours the kit cell on delay and energy. The
+comparison is a report: no figure here has a limit.
+
+Produced by `make` (its `views` step runs `bench/compare.tcl` and writes
+`reports/ucx_quatro_latch_1/compare.csv`) at commit 4e2bfee, and printed with
+`tclsh tools/compare_table.tcl ucx_quatro_latch_1 reports/ucx_quatro_latch_1/compare.csv`.
+`make test` checks that a fresh run gives the same report within one unit of its last
+digit, that separately written decks (`bench/compare_confirm.tcl`) give each figure
+within `compare.confirm_rel_tol`, and that this table is that print.
+
+<!-- compare-table begin -->
+| figure | corner | `ucx_quatro_latch_1` | `sg13g2_dlhq_1` | ratio |
+|---|---|---|---|---|
+| area_um2 | - | 65.32 | 30.84 | 2.12 |
+| delay_d_q_rise_ps | typical | 278.5 | 184.7 | 1.51 |
+| delay_d_q_rise_ps | slow | 460.2 | 285.2 | 1.61 |
+| delay_d_q_fall_ps | typical | 261.2 | 160.8 | 1.62 |
+| delay_d_q_fall_ps | slow | 415.3 | 249.7 | 1.66 |
+| delay_gate_q_rise_ps | typical | 257.8 | 163.4 | 1.58 |
+| delay_gate_q_rise_ps | slow | 429.3 | 252.7 | 1.70 |
+| delay_gate_q_fall_ps | typical | 240.4 | 167.2 | 1.44 |
+| delay_gate_q_fall_ps | slow | 383 | 261 | 1.47 |
+| leakage_q0_nA | typical | 0.1993 | 0.276 | 0.72 |
+| leakage_q0_nA | slow | 1.103 | 1.511 | 0.73 |
+| leakage_q1_nA | typical | 0.1843 | 0.2585 | 0.71 |
+| leakage_q1_nA | slow | 1.099 | 1.431 | 0.77 |
+| energy_d_rise_fJ | typical | 77.19 | 22.68 | 3.40 |
+| energy_d_rise_fJ | slow | 68.23 | 18.19 | 3.75 |
+| energy_d_fall_fJ | typical | 147.2 | 19.43 | 7.58 |
+| energy_d_fall_fJ | slow | 128.2 | 15.41 | 8.32 |
+| qcrit_least_fC | typical | 28.55 | 8.569 | 3.33 |
+| qcrit_least_fC | slow | 21.45 | 6.787 | 3.16 |
+
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, area: 2.12.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, delay: 1.44 to 1.70.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, leakage: 0.71 to 0.77.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, energy: 3.40 to 8.32.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, qcrit: 3.16 to 3.33.
+<!-- compare-table end -->
+
+The ratio lines are printed by the same tool from the same report. Where the cell's
+extra energy per D toggle goes inside the cell was not measured.
 
 ## Specification
 
