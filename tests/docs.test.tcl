@@ -9,12 +9,19 @@ proc marked_block {file name} {
     return $block
 }
 
-case docs_readme_qcrit_table_is_the_report {
-    lassign [run tclsh [file join $::root tools qcrit_table.tcl] \
-                 [file join $::root reports ucx_quatro_latch_1 qcrit.csv]] status out
-    assert {$status == 0} "qcrit_table failed:\n$out"
-    set block [marked_block [file join $::root README.md] qcrit-table]
-    assert {[string trim $block] eq [string trim $out]} "README table differs from the print of the committed report"
+# Each README block is the print of its tool on a committed report:
+# block name, the tool (tools/), its arguments (paths under the repository).
+foreach {name block tool args} {
+    docs_readme_qcrit_table_is_the_report   qcrit-table   qcrit_table.tcl   {reports/ucx_quatro_latch_1/qcrit.csv}
+    docs_readme_compare_table_is_the_report compare-table compare_table.tcl {ucx_quatro_latch_1 reports/ucx_quatro_latch_1/compare.csv}
+} {
+    case $name [string map [list @BLOCK@ $block @TOOL@ $tool @ARGS@ $args] {
+        set argv [lmap a {@ARGS@} {expr {[string match */* $a] ? [file join $::root $a] : $a}}]
+        lassign [run tclsh [file join $::root tools @TOOL@] {*}$argv] status out
+        assert {$status == 0} "@TOOL@ failed:\n$out"
+        set block [marked_block [file join $::root README.md] @BLOCK@]
+        assert {[string trim $block] eq [string trim $out]} "README block @BLOCK@ differs from the print of the committed report"
+    }]
 }
 
 case docs_qcrit_table_refuses_a_garbled_report {
@@ -39,13 +46,6 @@ case docs_unmet_cases_are_listed {
 # ---------------------------------------------------------------- the comparison table
 proc compare_table {csv} {
     return [run tclsh [file join $::root tools compare_table.tcl] ucx_quatro_latch_1 $csv]
-}
-
-case docs_readme_compare_table_is_the_report {
-    lassign [compare_table [file join $::root reports ucx_quatro_latch_1 compare.csv]] status out
-    assert {$status == 0} "compare_table failed:\n$out"
-    set block [marked_block [file join $::root README.md] compare-table]
-    assert {[string trim $block] eq [string trim $out]} "README comparison table differs from the print of the committed report"
 }
 
 case docs_compare_table_refuses_a_garbled_report {
