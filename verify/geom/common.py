@@ -152,9 +152,13 @@ def make_out(path):
 
 
 def write_report(out, name, lines):
+    """Writes LINES to OUT/NAME (OUT made if needed) and prints them; returns the path."""
+    make_out(out)
     p = os.path.join(out, name)
     with open(p, "w") as f:
         f.write("\n".join(lines) + "\n")
+    for line in lines:
+        print(line)
     return p
 
 

@@ -357,10 +357,7 @@ def run(argv):
     for msg in problems:
         lines.append("problem %s" % msg)
 
-    common.make_out(args.out)
     rpt = common.write_report(args.out, "lef.rpt", lines)
-    for line in lines:
-        print(line)
     if problems:
         raise Fail("; ".join(problems) + " (report %s)" % rpt)
     return "%d pins, %d pin shapes on their nets%s" % (

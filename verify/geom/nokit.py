@@ -97,10 +97,7 @@ def run(argv):
             lines.append("kit %s EQUAL: %s" % (cell.name, how))
             equal.append((cell.name, how))
 
-    common.make_out(args.out)
     rpt = common.write_report(args.out, "nokit.rpt", lines)
-    for line in lines:
-        print(line)
     if equal:
         raise Fail("%s equals kit cell %s (report %s)" % (
             args.top, "; ".join("%s (%s)" % e for e in equal), rpt))

@@ -152,10 +152,7 @@ def run(argv):
     for msg in problems:
         lines.append("problem %s" % msg)
 
-    common.make_out(args.out)
     rpt = common.write_report(args.out, "spacing.rpt", lines)
-    for line in lines:
-        print(line)
 
     below = [r for r in results if r[4]]
     if problems or below:
