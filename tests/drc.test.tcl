@@ -68,7 +68,7 @@ case drc_pdk_root_unset_fails {
 # A copy of the gate whose spec names the kit `nokit`, which is not installed.
 case drc_kit_not_installed_fails {
     set copy [copy_repo $::rundir/src spec/ucrux.tcl lib/ucrux/spec.tcl lib/ucrux/kit.tcl \
-                  verify/drc verify/lib/common.tcl verify/lib/gds.py verify/lib/drc_report.py]
+                  verify/drc verify/lib/common.tcl verify/lib/gds.py verify/lib/helper.py verify/lib/drc_report.py]
     set spec [read_file $copy/spec/ucrux.tcl]
     assert {[regsub -line {^def kit\.name \S+} $spec {def kit.name nokit} spec] == 1} "spec has no kit.name line"
     write_file $copy/spec/ucrux.tcl $spec

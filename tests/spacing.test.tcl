@@ -63,21 +63,19 @@ case spacing_synth_fail_x2x3_only {
     assert {[regexp -line {^pair X1 X4 \S+ same-value ok$} $out]} "X1-X4 not reported ok:\n$out"
 }
 
-# The least same-value distance, on unequal inputs in both orders.
-case spacing_least_is_x1x4 {
-    set m [spacing_min]
-    set gds [spacing_synth least_a --row X1 X4 [expr {$m + 0.1}] --row X2 X3 [expr {$m + 0.5}]]
-    expect_pass {*}[spacing_gate $gds --top synth]
-    lassign [spacing_least] a b d
-    assert {"$a $b" eq "X1 X4" && abs($d - ($m + 0.1)) < 1e-9} "least: $a $b $d, expected X1 X4 [expr {$m + 0.1}]"
-}
-
-case spacing_least_is_x2x3 {
-    set m [spacing_min]
-    set gds [spacing_synth least_b --row X1 X4 [expr {$m + 0.5}] --row X2 X3 [expr {$m + 0.1}]]
-    expect_pass {*}[spacing_gate $gds --top synth]
-    lassign [spacing_least] a b d
-    assert {"$a $b" eq "X2 X3" && abs($d - ($m + 0.1)) < 1e-9} "least: $a $b $d, expected X2 X3 [expr {$m + 0.1}]"
+# The least same-value distance, on unequal inputs in both orders: the nearer
+# pair 0.1 um beyond the limit, the other 0.5 um.
+foreach {name x14 x23 nearer} {
+    spacing_least_is_x1x4 0.1 0.5 {X1 X4}
+    spacing_least_is_x2x3 0.5 0.1 {X2 X3}
+} {
+    case $name [string map [list @X14@ $x14 @X23@ $x23 @NEARER@ $nearer @NAME@ $name] {
+        set m [spacing_min]
+        set gds [spacing_synth @NAME@ --row X1 X4 [expr {$m + @X14@}] --row X2 X3 [expr {$m + @X23@}]]
+        expect_pass {*}[spacing_gate $gds --top synth]
+        lassign [spacing_least] a b d
+        assert {"$a $b" eq "@NEARER@" && abs($d - ($m + 0.1)) < 1e-9} "least: $a $b $d, expected @NEARER@ [expr {$m + 0.1}]"
+    }]
 }
 
 case spacing_measures_drains_not_sources {

@@ -8,28 +8,19 @@ when the file does not load, names another top cell, or holds no rule
 categories at all (a report that checked nothing).
 """
 import argparse
-import sys
+
+from helper import GateError, run
 
 
-def main():
-    p = argparse.ArgumentParser()
-    p.add_argument("--lyrdb", required=True)
-    p.add_argument("--top", required=True)
-    a = p.parse_args()
-    try:
-        import klayout.rdb as rdb
-    except ImportError as e:
-        print("ERROR: the klayout Python module is missing (%s); set PYTHON_EXE" % e)
-        sys.exit(1)
+def report(a):
+    import klayout.rdb as rdb
     r = rdb.ReportDatabase("")
     try:
         r.load(a.lyrdb)
     except Exception as e:
-        print("ERROR: cannot load DRC report %s: %s" % (a.lyrdb, str(e).strip()))
-        sys.exit(1)
+        raise GateError("cannot load DRC report %s: %s" % (a.lyrdb, str(e).strip()))
     if r.top_cell_name != a.top:
-        print("ERROR: DRC report %s is for cell '%s', not %s" % (a.lyrdb, r.top_cell_name, a.top))
-        sys.exit(1)
+        raise GateError("DRC report %s is for cell '%s', not %s" % (a.lyrdb, r.top_cell_name, a.top))
 
     # Rule categories may nest; an item belongs to its own (leaf) category.
     names = {}
@@ -43,8 +34,7 @@ def main():
     for cat in r.each_category():
         walk(cat, "")
     if not names:
-        print("ERROR: DRC report %s holds no rule categories (nothing was checked)" % a.lyrdb)
-        sys.exit(1)
+        raise GateError("DRC report %s holds no rule categories (nothing was checked)" % a.lyrdb)
 
     counts = {}
     total = 0
@@ -53,11 +43,17 @@ def main():
         counts[name] = counts.get(name, 0) + 1
         total += 1
     if total != r.num_items():
-        print("ERROR: DRC report %s: %d items read, %d declared" % (a.lyrdb, total, r.num_items()))
-        sys.exit(1)
+        raise GateError("DRC report %s: %d items read, %d declared" % (a.lyrdb, total, r.num_items()))
     for name in sorted(counts):
         print("RULE %s %d" % (name, counts[name]))
     print("OK top=%s rules=%d errors=%d" % (r.top_cell_name, len(names), total))
+
+
+def main():
+    p = argparse.ArgumentParser()
+    p.add_argument("--lyrdb", required=True)
+    p.add_argument("--top", required=True)
+    run(report, p.parse_args())
 
 
 if __name__ == "__main__":

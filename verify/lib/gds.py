@@ -19,8 +19,7 @@ import xml.etree.ElementTree as ET
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "lib", "py"))
 
 
-class GateError(Exception):
-    pass
+from helper import GateError, run
 
 
 def kit_layer(name):
@@ -127,14 +126,7 @@ def main():
     pa.add_argument("--out-gds", required=True)
     pa.add_argument("--out-top", required=True)
     a = p.parse_args()
-    try:
-        {"info": cmd_info, "array": cmd_array}[a.cmd](a)
-    except GateError as e:
-        print("ERROR: %s" % e)
-        sys.exit(1)
-    except ImportError as e:
-        print("ERROR: the klayout Python module is missing (%s); set PYTHON_EXE" % e)
-        sys.exit(1)
+    run({"info": cmd_info, "array": cmd_array}[a.cmd], a)
 
 
 if __name__ == "__main__":

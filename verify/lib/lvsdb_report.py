@@ -9,28 +9,20 @@ ERROR (exit 1). This only explains a mismatch; the gate's verdict comes from
 the deck's log.
 """
 import argparse
-import sys
+
+from helper import GateError, run
 
 
-def main():
-    p = argparse.ArgumentParser()
-    p.add_argument("--lvsdb", required=True)
-    a = p.parse_args()
-    try:
-        import klayout.db as db
-    except ImportError as e:
-        print("ERROR: the klayout Python module is missing (%s); set PYTHON_EXE" % e)
-        sys.exit(1)
+def report(a):
+    import klayout.db as db
     lvs = db.LayoutVsSchematic()
     try:
         lvs.read(a.lvsdb)
     except Exception as e:
-        print("ERROR: cannot read LVS database %s: %s" % (a.lvsdb, str(e).strip()))
-        sys.exit(1)
+        raise GateError("cannot read LVS database %s: %s" % (a.lvsdb, str(e).strip()))
     xref = lvs.xref()
     if xref is None:
-        print("ERROR: LVS database %s holds no comparison" % a.lvsdb)
-        sys.exit(1)
+        raise GateError("LVS database %s holds no comparison" % a.lvsdb)
     S = db.NetlistCrossReference
     status_name = {S.Match: "match", S.MatchWithWarning: "match-with-warning",
                    S.Mismatch: "mismatch", S.NoMatch: "no-match", S.Skipped: "skipped"}
@@ -76,6 +68,12 @@ def main():
                 print("PIN layout=%s schematic=%s status=%s" % (nm(p1), nm(p2),
                       "paired-with-other-name" if pp.status() == S.Match else st(pp.status())))
     print("OK circuits=%d unmatched=%d param_diffs=%d" % (circuits, unmatched, param_diffs))
+
+
+def main():
+    p = argparse.ArgumentParser()
+    p.add_argument("--lvsdb", required=True)
+    run(report, p.parse_args())
 
 
 if __name__ == "__main__":
