@@ -40,31 +40,39 @@ def slice.m2_pitch 0.48    "kit tech LEF, LAYER Metal2 PITCH (vertical tracks, O
 def slice.m2_offset 0.0    "kit tech LEF, LAYER Metal2 OFFSET"
 def slice.m2_width 0.20    "kit tech LEF, LAYER Metal2 WIDTH"
 def slice.ring_tap_width 0.30 \
-    "0.16 um contact (kit DRC Cnt_a) with 0.07 um Activ enclosure (Cnt_c) each side; centred on the slice edge so abutted slices share it"
+    "0.16 um contact (kit DRC Cnt_a) with 0.07 um Activ enclosure (Cnt_c) each side"
+def slice.rail_tap {centred} \
+    "the ptap along each VSS rail and the ntap along the VDD rail are centred on the rail as the kit's cells draw theirs (kit sg13g2_stdcell GDS: Activ 0.15 um, Cont 0.08 um and pSD 0.18 um past the VSS edge, contacts at 0.24 + 0.48k um), so a kit row across the rail lays its contacts on the slice's; a strip inside the outline would put its contacts 0.15 um from the kit row's (Cnt.b 0.18 um), or onto them"
 def slice.ring_contact_pitch 0.48 "project choice: one ring contact per CoreSite width"
 def slice.ring_layers {psd psc nsd nsc} \
     "project choice (README, Guard ring): plain Magic tap layers; the ptap/ntap layers write nBuLay around the ntap in GDS and extract ptap1/ntap1 resistors whose w/l a schematic would have to copy from the layout"
-def slice.nwell_margin 0.24 \
-    "kit DRC NW_f: NWell space to the ptap ring (pSD Activ outside NWell)"
-def slice.nwell_y {1.80 5.76} \
-    "NWell bottom and top: 0.31 um (kit DRC NW_d / NW_c) from the N and P Activ edges below, mirrored about the VDD rail"
-def slice.ntap_width 0.30 "as slice.ring_tap_width; the ntap bar is centred on the VDD rail"
-def slice.ntap_inset 0.24 "kit DRC NW_e: NWell enclosure of the ntap"
+def slice.nwell_y {1.75 5.81} \
+    "NWell band bottom and top, lined up with the kit's cells: sg13g2_stdcell GDS, NWell of sg13g2_inv_1, sg13g2_fill_1, sg13g2_dfrbpq_1 and most others starts 1.75 um above the VSS edge (none higher); mirrored about the VDD rail for the top row (7.56 - 1.75)"
+def slice.nwell_past_side 0.24 \
+    "kit sg13g2_stdcell GDS: the NWell of sg13g2_inv_1, sg13g2_fill_1, sg13g2_dfrbpq_1 and most kit cells reaches 0.24 um past their side edges (at most 0.30, sg13g2_slgcp_1)"
+def slice.side_ptap_top 1.30 \
+    "side ptap Activ top: its pSD (to 1.33 um) keeps pSD.b (0.31 um) below the lowest pSD a kit cell draws past its side edge in the NWell band (1.66 um, sg13g2_dfrbp_1), and the Activ keeps NW_f (0.24 um) below the lowest kit NWell beside it (1.595 um, sg13g2_dlhq_1; kit sg13g2_stdcell GDS)"
+def slice.side_ptap_x {0.19 0.49} \
+    "side ptap strip, inside the outline, 0.30 um wide as slice.ring_tap_width: its pSD (0.03 um past Activ) starts 0.16 um in, so two abutted slices keep pSD.b (0.31 um) between their strips, and a kit cell's N+Activ, which comes as close as 0.11 um to its side edge (sg13g2_nand2b_2, sg13g2_o21ai_1, sg13g2_xor2_1; kit sg13g2_stdcell GDS), keeps pSD.d (0.18 um)"
+def slice.side_ntap_x {0.20 0.50} \
+    "side ntap strip, inset from the side edge: a kit cell's pSD reaches up to 0.16 um past its side edge in the NWell band (sg13g2_slgcp_1, sg13g2_buf_8, sg13g2_decap_4; kit sg13g2_stdcell GDS), plus pSD.d1 0.03 um, on the 0.005 um grid with margin; 0.30 um wide as slice.ring_tap_width"
+def slice.side_ntap_bottom 1.99 \
+    "side ntap starts NW_e (0.24 um, kit DRC) above the NWell band's bottom (slice.nwell_y)"
 # Device rows, in the bottom (upright) row; the top row is the mirror image about y = row_height.
 def slice.n_active_bottom 0.50 \
-    "NMOS Activ starts 0.50 um above the slice edge: 0.21 um (Act_b) plus implant clearance from the ptap ring"
-def slice.p_active_bottom 2.50 "PMOS Activ bottom: 0.31 um (NW_c) above the NWell edge plus room for the P gate contacts"
+    "NMOS channel starts 0.50 um above the slice edge: the rail's ptap Activ ends 0.15 um above it, its pSD 0.03 um beyond (pSD.c1), then pSD.j 0.30 um to the NFET gate (kit DRC), plus 0.02 um"
+def slice.p_active_bottom 2.50 \
+    "PMOS Activ bottom: its source/drain Metal1 (0.07 um inside Activ) 0.18 um (M1_b) above the P gate pads (slice.p_gate_y); 0.75 um (more than NW_c 0.31) above the NWell edge"
 def slice.n_active_max_w 0.60 "largest single-finger NMOS W the bottom of a row holds below the N gate contacts"
-def slice.p_active_max_w 0.80 "largest single-finger PMOS W the row holds below the ntap bar"
+def slice.p_active_max_w 0.80 \
+    "largest single-finger PMOS W the row holds: the PFET gate keeps pSD.i (0.30 um) of pSD below the ntap's edge (ntap from 3.63 um, pSD 0.03 um short of it, pSD.d1), so the channel ends at 3.30 um"
 def slice.n_gate_y 1.36 \
     "N gate contact row: pad 0.18 um (M1_b) above the Metal1 of a 0.60 um NMOS (the generator's strip ends 0.07 um inside Activ); cut 0.18 um from Activ (Cnt_f 0.11)"
 def slice.p_gate_y 2.24 "P gate contact row: pad 0.18 um (M1_b) below the PMOS source/drain Metal1"
-def slice.mid_y 1.80 "a Metal1 track midway between the two gate-contact rows (0.19 um from each pad, M1_b 0.18)"
+def slice.mid_y 1.80 "a Metal1 track midway between the two gate-contact rows: a via1 on it (0.21 um Metal1 pad, V1_c) keeps 0.185 um (M1_b 0.18) from the gate pads above and below"
 def slice.pad 0.30 \
     "Metal1 and poly pad around a 0.16 um contact (Cnt_a) or a 0.19 um via1 (V1_a): 0.07 and 0.055 um enclosure"
 def slice.wire 0.20 "Metal1/Metal2/Metal3 wire width used inside slices (kit DRC M1_a 0.16, M2/M3 0.20)"
-def slice.neighbour_gap 0.48 \
-    "one CoreSite: a kit cell whose NWell reaches its edge keeps NW_f (0.24 um) from the slice's ptap ring"
 
 # ---------------------------------------------------------------- corners
 # Each corner: MOS library section, supply (V), temperature (C).
@@ -131,15 +139,16 @@ def ucx_quatro_latch_1.reference sg13g2_dlhq_1 "Ucrux roadmap, The proof (v0.1):
 def ucx_quatro_latch_1.l 0.13 "kit minimum L; the thesis (section 4.1.2) uses the minimum length of its process"
 # Device: {type drain gate source width_um}. Storage devices follow the thesis, section 3.2.4 / 4.1.2.
 def ucx_quatro_latch_1.devices {
-    P1 {pmos X1 X2 VDD 0.50}   N1 {nmos X1 X3 VSS 0.50}
-    P2 {pmos X3 X1 VDD 0.50}   N2 {nmos X3 X4 VSS 0.50}
-    P3 {pmos X4 X2 VDD 0.50}   N3 {nmos X4 X3 VSS 0.50}
-    P4 {pmos X2 X1 VDD 0.50}   N4 {nmos X2 X4 VSS 0.50}
+    P1 {pmos X1 X2 VDD 0.22}   N1 {nmos X1 X3 VSS 0.50}
+    P2 {pmos X3 X1 VDD 0.22}   N2 {nmos X3 X4 VSS 0.50}
+    P3 {pmos X4 X2 VDD 0.22}   N3 {nmos X4 X3 VSS 0.50}
+    P4 {pmos X2 X1 VDD 0.22}   N4 {nmos X2 X4 VSS 0.50}
     NW3 {nmos X3 GATE DB 0.60} PW3 {pmos X3 GATEB DB 0.60}
-    NW4 {nmos X4 GATE D 0.60}  PW4 {pmos X4 GATEB D 0.60}
-    PI {pmos DB D VDD 0.75}    NI {nmos DB D VSS 0.50}
-    PG {pmos GATEB GATE VDD 0.75} NG {nmos GATEB GATE VSS 0.50}
-    PO {pmos Q X3 VDD 0.80}    NO {nmos Q X3 VSS 0.60}
+    NW4 {nmos X4 GATE DBF 0.60} PW4 {pmos X4 GATEB DBF 0.60}
+    PI {pmos DB D VDD 0.65}    NI {nmos DB D VSS 0.50}
+    PB {pmos DBF DB VDD 0.65}  NB {nmos DBF DB VSS 0.50}
+    PG {pmos GATEB GATE VDD 0.65} NG {nmos GATEB GATE VSS 0.50}
+    PO {pmos Q X3 VDD 0.65}    NO {nmos Q X3 VSS 0.60}
 } "sizes: see ucx_quatro_latch_1.sizing"
 def ucx_quatro_latch_1.sizing {
     P1-P4,N1-N4 "equal W, as the thesis (section 4.1.2, case 2) sizes every core device alike so the NMOS (higher mobility) wins each contention; 0.50 um keeps one contact per drain"

@@ -2,27 +2,33 @@
 # Sourced inside Magic by flow/build_cell.tcl, after lib/ucrux/slice.tcl.
 #
 # Floor plan (x grows right; row 0 is the bottom, row 1 the mirrored top row):
-#   row 0:  N1/P1 (X1)   NI/PI (DB = not D)   N3/P3 (X4)   NW4/PW4 (D -> X4)
-#   row 1:  N4/P4 (X2)   NO/PO (Q = not X3)   N2/P2 (X3)   NW3/PW3 (DB -> X3)   NG/PG (GATEB)
+#   row 0:  N1/P1 (X1)   NI/PI (DB = not D)   N3/P3 (X4)   NW4/PW4 (DBF -> X4)   NB/PB (DBF = not DB)
+#   row 1:  N4/P4 (X2)   NO/PO (Q = not X3)   N2/P2 (X3)   NW3/PW3 (DB -> X3)    NG/PG (GATEB)
 # The same-value pairs (X1,X4) and (X2,X3) sit at opposite ends of their row, at
 # least spacing.min_um apart; X3 and X4 sit side by side as in the thesis (4.1.1).
 # Gate lines run along each row on Metal1: row 0 carries X3 (N gates) and X2
 # (P gates), row 1 carries X4 (N gates) and X1 (P gates). Vertical Metal2 spines
 # join each storage node's drains to the gate line of the other row. GATE and
-# GATEB reach the write devices in poly; DB crosses to row 1 on Metal3.
+# GATEB reach the write devices in poly; DB crosses to row 1 on Metal3 and comes
+# back down on Metal2 to the DBF inverter. D and GATE drive transistor gates only.
+# Each signal pin is a Metal2 strip on a Metal2 track with a Via2 landing spot
+# (spec ucx_quatro_latch_1.pin_landings) clear of other-net Metal2.
 
 namespace eval ucx_quatro_latch_1 {
     namespace import ::ucrux::slice::*
     # Columns (um). col_left/col_right place the storage columns; their distance
     # sets the drain spacing of the same-value pairs (checked by verify/spacing).
     variable width      8.64
-    variable col_left   1.12
+    variable col_left   1.15    ;# 0.21 um (Act_b) from the side ntap to a small PMOS's wider Activ
     variable col_mid    2.655   ;# the output inverter's drain (Q) lands on the 2.40 um Metal2 track
     variable col_right  4.205
     variable col_write  5.505
     variable x_gate     6.24    ;# GATE pin, on a Metal2 track
     variable x_gateb    6.72
-    variable col_ginv   7.20
+    variable col_ginv   7.20    ;# GATE inverter (row 1) and DBF inverter (row 0)
+    variable x_d        1.92    ;# D pin, on a Metal2 track
+    variable x_db2      7.68    ;# DB down to the DBF inverter's gate
+    variable d_pin_y    {1.20 2.60} ;# D pin strip, bottom-row y
 }
 
 proc ucx_quatro_latch_1::W {name} {
@@ -33,6 +39,7 @@ proc ucx_quatro_latch_1::W {name} {
 proc ucx_quatro_latch_1::build {} {
     variable width; variable col_left; variable col_mid; variable col_right
     variable col_write; variable x_gate; variable x_gateb; variable col_ginv
+    variable x_d; variable x_db2; variable d_pin_y
     set L [ucrux::spec::get ucx_quatro_latch_1.l]
     begin ucx_quatro_latch_1 $width
 
@@ -42,6 +49,7 @@ proc ucx_quatro_latch_1::build {} {
         NI nmos $col_mid 0 right    PI pmos $col_mid 0 right \
         N3 nmos $col_right 0 right  P3 pmos $col_right 0 right \
         NW4 nmos $col_write 0 left  PW4 pmos $col_write 0 left \
+        NB nmos $col_ginv 0 left    PB pmos $col_ginv 0 left \
         N4 nmos $col_left 1 left    P4 pmos $col_left 1 left \
         NO nmos $col_mid 1 left     PO pmos $col_mid 1 left \
         N2 nmos $col_right 1 right  P2 pmos $col_right 1 right \
@@ -49,13 +57,14 @@ proc ucx_quatro_latch_1::build {} {
         NG nmos $col_ginv 1 left    PG pmos $col_ginv 1 left] {
         device $name $type [W $name] $L $x $row $drain
     }
-    foreach name {N1 P1 NI PI N3 P3 N4 P4 NO PO N2 P2 NG PG} { source_to_rail $name }
+    foreach name {N1 P1 NI PI N3 P3 NB PB N4 P4 NO PO N2 P2 NG PG} { source_to_rail $name }
 
     # --- gate lines (Metal1) and inverter gates
     set yN0 [ry 0 [S n_gate_y]]; set yP0 [ry 0 [S p_gate_y]]; set yM0 [ry 0 [S mid_y]]
     set yN1 [ry 1 [S n_gate_y]]; set yP1 [ry 1 [S p_gate_y]]; set yM1 [ry 1 [S mid_y]]
     foreach name {N1 N3 P1 P3 N4 N2 P4 P2} { gate_contact $name }
     shared_gate NI PI $yM0              ;# input inverter gate (D) on the row-0 middle track
+    shared_gate NB PB $yM0              ;# DBF inverter gate (DB) on the row-0 middle track
     shared_gate NO PO $yM1              ;# output inverter gate (X3) on the row-1 middle track
     shared_gate NG PG $yN1              ;# GATE inverter: its poly meets the GATE poly line
     set xX1 [D N1 drn]; set xX2 [D N4 drn]; set xX3 [D N2 drn]
@@ -64,8 +73,7 @@ proc ucx_quatro_latch_1::build {} {
     hwire metal1 $yP0 $xX2 $col_right     ;# X2: P1, P3 gates
     hwire metal1 $yN1 $col_left $xX4      ;# X4: N4, N2 gates
     hwire metal1 $yP1 $col_left $col_right ;# X1: P4, P2 gates
-    set xD [D NW4 src]
-    hwire metal1 $yM0 $col_mid $xD        ;# D: input inverter gate
+    hwire metal1 $yM0 $x_d $col_mid       ;# D: input inverter gate, from the D pin on its left
     hwire metal1 $yM1 $col_mid $xX3       ;# X3: output inverter gate
 
     # --- GATE and GATEB: the write devices' gates run in poly to contacts on
@@ -82,47 +90,59 @@ proc ucx_quatro_latch_1::build {} {
         set y [D $name y]
         rect metal1 $x_gateb [expr {$y - 0.13}] [D $name drn] [expr {$y + 0.13}]
     }
-    rect metal1 [expr {$x_gateb - 0.13}] [D PG y] [expr {$x_gateb + 0.13}] $yP1
+    rect metal1 [expr {$x_gateb - 0.13}] [via_y PG] [expr {$x_gateb + 0.13}] $yP1
 
     # --- drains joined on Metal1 within a row
     foreach {a b} {N3 NW4 P3 PW4 N2 NW3 P2 PW3} {
-        set ya [D $a y]; set yb [D $b y]
-        rect metal1 [expr {[D $a drn] - 0.13}] [expr {max($ya,$yb) - 0.13}] \
-                    [expr {[D $b drn] + 0.13}] [expr {min($ya,$yb) + 0.13}]
+        strap $a $b [expr {[D $a drn] - 0.13}] [expr {[D $b drn] + 0.13}]
     }
 
     # --- Metal2 spines (a via1 at each listed height)
-    spine $xX1 [list [D N1 y] [D P1 y] $yP1]
-    spine $xX2 [list $yP0 [D P4 y] [D N4 y]]
-    spine $xX3 [list $yN0 [D P2 y] [D N2 y]]
+    spine $xX1 [list [via_y N1] [via_y P1] $yP1]
+    spine $xX2 [list $yP0 [via_y P4] [via_y N4]]
+    spine $xX3 [list $yN0 [via_y P2] [via_y N2]]
     via1_narrow $xX3 $yM1                ;# the output inverter's gate line, between the P2 and N2 gate pads
-    spine $xX4 [list [D N3 y] [D P3 y] $yN1]
+    spine $xX4 [list [via_y N3] [via_y P3] $yN1]
     set xQ [D NO drn]
-    spine $xQ [list [D PO y] [D NO y]]
-    spine $xD [list [D NW4 y] $yM0 [D PW4 y]]
+    spine $xQ [list [via_y PO] [via_y NO]]
+    # D: its pin strip on a Metal2 track, one via1 onto the input inverter's gate line.
+    vwire metal2 $x_d {*}$d_pin_y
+    via1 $x_d $yM0
+    # DBF: the DBF inverter's drains to the sources of NW4/PW4, on Metal1 (a
+    # column at the write devices' sources and one strip per device row).
+    set xDBF [D NW4 src]
+    vwire metal1 $xDBF [D NW4 y] [D PW4 y] 0.26
+    foreach {a b} {NW4 NB PW4 PB} {
+        strap $a $b [expr {$xDBF - 0.13}] [expr {[D $b drn] + 0.13}]
+    }
     spine $x_gate [list $yN0 $yN1]
-    spine $x_gateb [list $yP0 [D PG y] $yP1 [D NG y]]
+    spine $x_gateb [list $yP0 [via_y PG] $yP1 [via_y NG]]
     # DB: input inverter (row 0) up its spine, over on Metal3, down to the row-1 write devices.
     set xDB [D NI drn]; set xDBw [D NW3 src]
-    set yDB [ry 1 0.86]                    ;# Metal3 track for DB; its via2 pads overlap the via1 pads on NW3
-    spine $xDB [list [D NI y] [D PI y]]
-    vwire metal2 $xDB [D PI y] $yDB
+    set yDB [via_y NW3]                      ;# Metal3 track for DB: its via2 stacks on the via1 of NW3's source
+    spine $xDB [list [via_y NI] [via_y PI]]
+    vwire metal2 $xDB [via_y PI] $yDB
     via2 $xDB $yDB
-    spine $xDBw [list [D PW3 y] [D NW3 y]]
+    spine $xDBw [list [via_y PW3] [via_y NW3]]
     via2 $xDBw $yDB
-    hwire metal3 $yDB $xDB $xDBw
+    hwire metal3 $yDB $xDB $x_db2
+    # DB on to the DBF inverter's gate (row 0): down on Metal2, over on the middle track.
+    via2 $x_db2 $yDB
+    vwire metal2 $x_db2 $yM0 $yDB
+    via1 $x_db2 $yM0
+    hwire metal1 $yM0 $col_ginv $x_db2
 
     # --- pins (port order = spec ucx_quatro_latch_1.pins) and node labels
     set h [expr {[S rail_width] / 2.0}]
     set R [S row_height]; set H [S height]
     set w2 [expr {[S wire] / 2.0}]
-    pin D metal2 [expr {$xD - $w2}] [expr {[D NW4 y] - 0.15}] [expr {$xD + $w2}] [expr {[D PW4 y] + 0.15}] 1 input
+    pin D metal2 [expr {$x_d - $w2}] [lindex $d_pin_y 0] [expr {$x_d + $w2}] [lindex $d_pin_y 1] 1 input
     pin GATE metal2 [expr {$x_gate - $w2}] [expr {$yN0 - 0.15}] [expr {$x_gate + $w2}] [expr {$yN1 + 0.15}] 2 input
-    pin Q metal2 [expr {$xQ - $w2}] [expr {[D PO y] - 0.15}] [expr {$xQ + $w2}] [expr {[D NO y] + 0.15}] 3 output
+    pin Q metal2 [expr {$xQ - $w2}] [expr {[via_y PO] - 0.15}] [expr {$xQ + $w2}] [expr {[via_y NO] + 0.15}] 3 output
     pin VDD metal1 0 [expr {$R - $h}] $width [expr {$R + $h}] 4 inout power
     pin VSS metal1 0 [expr {-$h}] $width $h 5 inout ground
     pin VSS metal1 0 [expr {$H - $h}] $width [expr {$H + $h}] 5 inout ground
-    foreach {node dev} {X1 N1 X2 N4 X3 N2 X4 N3 DB NI GATEB NG} {
+    foreach {node dev} {X1 N1 X2 N4 X3 N2 X4 N3 DB NI DBF NB GATEB NG} {
         set x [D $dev drn]; set y [D $dev y]
         pin $node metal1 [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
     }

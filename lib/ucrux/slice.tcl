@@ -12,7 +12,7 @@ namespace eval ucrux::slice {
     variable width 0
     variable devcache [dict create]
     variable devices [dict create]
-    namespace export begin finish device dev D S ry snap rect square hwire vwire \
+    namespace export begin finish device dev D S ry snap rect square hwire vwire strip via_y strap \
         via1 via1_narrow via2 pcont gate_y gate_contact shared_gate source_to_rail pin
 }
 
@@ -114,7 +114,10 @@ proc ucrux::slice::device {name type w l x row drain} {
     }
     set gen [dict get $devcache $key]
     set edge [S [expr {$type eq "nmos" ? "n_active_bottom" : "p_active_bottom"}]]
-    set yc [ry $row [expr {$edge + $w / 2.0}]]
+    # Below 0.30 um the generator draws source/drain Activ 0.30 um tall around the
+    # contacts (0.16 um cut, 0.07 um enclosure, Cnt_c) with the channel centred in it.
+    set h [expr {max($w, 0.30)}]
+    set yc [ry $row [expr {$edge + $h / 2.0}]]
     box values 0 0 0 0
     getcell $gen child 0 0 parent [snap $x] [snap $yc]
     identify $name
@@ -129,6 +132,39 @@ proc ucrux::slice::device {name type w l x row drain} {
 }
 
 proc ucrux::slice::dev {name} { variable devices; return [dict get $devices $name] }
+
+# y range {lo hi} of the source/drain Metal1 strips the generator draws on device
+# NAME: 0.07 um inside Activ, or just the 0.16 um contact on a narrower device.
+proc ucrux::slice::strip {name} {
+    set h [expr {max([D $name w] / 2.0 - 0.07, 0.08)}]
+    set y [D $name y]
+    return [list [expr {$y - $h}] [expr {$y + $h}]]
+}
+
+# Sign (+1/-1) of the direction from device NAME towards its gate-contact row.
+proc ucrux::slice::toward_gates {name} {
+    return [expr {[gate_y $name] > [D $name y] ? 1 : -1}]
+}
+
+# y of a via1 onto device NAME's source/drain strip: its 0.30 um Metal1 pad stays
+# on the strip and 0.18 um (M1_b) from the gate pads of the device's row.
+proc ucrux::slice::via_y {name} {
+    set s [toward_gates $name]
+    set limit [expr {[gate_y $name] - $s * ([S pad] / 2.0 + 0.18 + [S pad] / 2.0)}]
+    set y [D $name y]
+    return [expr {$s > 0 ? min($y, $limit) : max($y, $limit)}]
+}
+
+# Metal1 strap joining the strips of devices A and B (one row) from x X0 to X1:
+# where the strips overlap, at least 0.26 um tall, grown away from the gate pads.
+proc ucrux::slice::strap {a b x0 x1} {
+    lassign [strip $a] alo ahi; lassign [strip $b] blo bhi
+    set lo [expr {max($alo, $blo)}]; set hi [expr {min($ahi, $bhi)}]
+    if {$hi - $lo < 0.26} {
+        if {[toward_gates $a] > 0} { set lo [expr {$hi - 0.26}] } else { set hi [expr {$lo + 0.26}] }
+    }
+    rect metal1 $x0 $lo $x1 $hi
+}
 proc ucrux::slice::D {name key} { variable devices; return [dict get $devices $name $key] }
 
 # y of the gate-contact row on the side of device NAME facing the row's middle.
@@ -169,7 +205,18 @@ proc ucrux::slice::source_to_rail {name} {
 }
 
 # ---------------------------------------------------------------- template
-# Rails, ptap ring, NWell and ntap bar of a slice WIDTH wide; begins the cell.
+# Rails, tap ring and NWell of a slice WIDTH wide; begins the cell.
+#
+# Past the outline the slice draws only what the kit's own cells draw past
+# theirs: the Metal1 rails and the taps along them, centred on the row edges as
+# the kit draws them (slice.rail_tap), and NWell past the side edges
+# (slice.nwell_past_side). Along the side edges the ring lies inside the outline,
+# so an abutted slice or kit cell keeps its own. Ring, in bottom-row coordinates
+# (the top row mirrors it):
+#   ptap  along the VSS rail (centred), and up both side edges (slice.side_ptap_x)
+#         to slice.side_ptap_top
+#   ntap  along the VDD rail (centred), and up both side edges (slice.side_ntap_x)
+#         from slice.side_ntap_bottom, inside the NWell band
 proc ucrux::slice::begin {name width} {
     variable cell $name; variable devcache [dict create]; variable devices [dict create]
     set grid [S width_grid]
@@ -179,39 +226,62 @@ proc ucrux::slice::begin {name width} {
     load $name
     select top cell
     erase
-    set H [S height]; set R [S row_height]; set rw [expr {[S rail_width] / 2.0}]
-    set t [expr {[S ring_tap_width] / 2.0}]
+    set H [S height]; set R [S row_height]
+    set t [S ring_tap_width]
     # Metal1 rails: VSS on both slice edges, VDD on the middle line.
     foreach y [list 0.0 $H] { hwire metal1 $y 0.0 $width [S rail_width] }
     hwire metal1 $R 0.0 $width [S rail_width]
-    # ptap ring, centred on the slice outline, contacts under the VSS rails and,
-    # on the sides, in the two p-type corners only (the VDD rail crosses the middle).
-    hwire psd 0.0 [expr {-$t}] [expr {$width + $t}] [S ring_tap_width]
-    hwire psd $H [expr {-$t}] [expr {$width + $t}] [S ring_tap_width]
-    vwire psd 0.0 [expr {-$t}] [expr {$H + $t}] [S ring_tap_width]
-    vwire psd $width [expr {-$t}] [expr {$H + $t}] [S ring_tap_width]
-    set pitch [S ring_contact_pitch]
-    for {set x [expr {$pitch / 2.0}]} {$x < $width} {set x [expr {$x + $pitch}]} {
-        square psc $x 0.0 0.16
-        square psc $x $H 0.16
-    }
     lassign [S nwell_y] nwb nwt
-    # One side contact 0.40 um from each VSS rail, tied to it by Metal1 (the VDD
-    # rail crosses the ring's sides in the middle, so they carry no Metal1 there).
-    foreach xe [list 0.0 $width] {
-        square psc $xe 0.40 0.16
-        square psc $xe [expr {$H - 0.40}] 0.16
-        vwire metal1 $xe 0.0 0.70 0.30
-        vwire metal1 $xe [expr {$H - 0.70}] $H 0.30
+    set nx [S nwell_past_side]
+    rect nwell [expr {-$nx}] $nwb [expr {$width + $nx}] $nwt
+    foreach row {0 1} {
+        ring_row $row $width
     }
-    # NWell across the middle, NW_f away from the side ring.
-    set inset [expr {$t + [S nwell_margin]}]
-    rect nwell $inset $nwb [expr {$width - $inset}] $nwt
-    # ntap bar under the VDD rail, NW_e inside the NWell.
-    set ti [expr {$inset + [S ntap_inset]}]
-    hwire nsd $R $ti [expr {$width - $ti}] [S ntap_width]
-    for {set x [expr {$ti + 0.24}]} {$x + 0.24 <= $width - $ti} {set x [expr {$x + $pitch}]} {
-        square nsc $x $R 0.16
+    # ntap along the VDD rail, across the whole width (it merges with the kit
+    # cells' own ntap, which also reaches their side edges).
+    hwire nsd $R 0.0 $width $t
+    contact_row nsc $R 0.0 $width
+}
+
+# One row's part of the ring: the ptap along its VSS rail and up both side edges,
+# and the side ntap strips from the NWell band down to the VDD rail's ntap.
+proc ucrux::slice::ring_row {row width} {
+    set t [S ring_tap_width]; set R [S row_height]
+    set ptop [S side_ptap_top]
+    lassign [S side_ptap_x] px0 px1
+    lassign [S side_ntap_x] nx0 nx1
+    set nbot [S side_ntap_bottom]
+    set pitch [S ring_contact_pitch]
+    # ptap along the VSS rail, centred on it, contacts under the rail.
+    hwire psd [ry $row 0.0] 0.0 $width $t
+    contact_row psc [ry $row 0.0] 0.0 $width
+    foreach {x0 x1} [list $px0 $px1 [expr {$width - $px1}] [expr {$width - $px0}]] {
+        # ptap up the side edge, with its own contacts and Metal1 down to the rail.
+        rect psd $x0 [ry $row 0.0] $x1 [ry $row $ptop]
+        set xc [expr {($x0 + $x1) / 2.0}]
+        rect metal1 [expr {$xc - 0.13}] [ry $row 0.0] [expr {$xc + 0.13}] [ry $row [expr {$ptop - 0.07}]]
+        # Contacts from the strip's top down, 0.18 um (Cnt_b) above the rail's.
+        for {set y [expr {$ptop - 0.15}]} {$y - 0.08 >= 0.08 + 0.18} {set y [expr {$y - $pitch}]} {
+            square psc $xc [ry $row $y] 0.16
+        }
+    }
+    foreach {x0 x1} [list $nx0 $nx1 [expr {$width - $nx1}] [expr {$width - $nx0}]] {
+        # ntap up the side edge, inset so a kit cell's pSD beside it keeps pSD.d1.
+        rect nsd $x0 [ry $row $nbot] $x1 [ry $row $R]
+        rect metal1 $x0 [ry $row [expr {$nbot + 0.07}]] $x1 [ry $row $R]
+        set xc [expr {($x0 + $x1) / 2.0}]
+        for {set y [expr {$R - $t / 2.0 - $pitch}]} {$y - 0.08 - 0.07 >= $nbot} {set y [expr {$y - $pitch}]} {
+            square nsc $xc [ry $row $y] 0.16
+        }
+    }
+}
+
+# Contacts of LAYER (0.16 um) along a tap strip at height Y, one per
+# slice.ring_contact_pitch, centred in each pitch cell between X0 and X1.
+proc ucrux::slice::contact_row {layer y x0 x1} {
+    set pitch [S ring_contact_pitch]
+    for {set x [expr {$x0 + $pitch / 2.0}]} {$x + $pitch / 2.0 <= $x1 + 1e-6} {set x [expr {$x + $pitch}]} {
+        square $layer $x $y 0.16
     }
 }
 
