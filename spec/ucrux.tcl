@@ -115,8 +115,20 @@ def spacing.min_um 2.6 \
 
 # ---------------------------------------------------------------- LVS
 def lvs.netgen_mos_tolerance 0.01 "kit netgen setup: MOS W and L compared within 1% (relative)"
+def lvs.klayout_w_min_change 1e-6 \
+    "run at commit 7030c22: verify/lvs --tool klayout --gds build/ucx_quatro_latch_1/ucx_quatro_latch_1.gds --schematic S --top ucx_quatro_latch_1 --out D, S the schematic with XNG's w=0.50u written as w=<W>u (8 to 10 digits, read without rounding: the deck's custom_reader.lvs sets W = w*m*1e6), bisecting the relative change geometrically from 3e-7 (passed) to 3e-4 (failed): W 0.500000499 (+9.98e-7) passed, 0.500000505 (+1.01e-6) failed; W 0.499999501 (-9.98e-7) passed, 0.499999495 (-1.01e-6) failed; on XPO (0.80 um) +0.98e-6 passed and +1.02e-6 failed, so the limit is relative, not absolute"
+# W cases sit a fraction lvs.w_case_margin of the tolerance past it (must fail) or inside it (must pass).
+def lvs.w_case_margin 0.1 "project choice: 'just past' or 'just inside' a tool's W tolerance is 10% of that tolerance beyond or within it"
+def lvs.netgen_fault_w_factor {0.989 1.011} \
+    "1 -/+ lvs.netgen_mos_tolerance x (1 + lvs.w_case_margin): 1.1% off, just past netgen's 1% (run at 7030c22: 0.4945 and 0.5055 um failed, 0.49495 and 0.50505 failed, 0.49505 and 0.50495 passed)"
+def lvs.netgen_inside_w_factor {0.991 1.009} \
+    "1 -/+ lvs.netgen_mos_tolerance x (1 - lvs.w_case_margin): 0.9% off, just inside netgen's 1% (run at 7030c22: 0.4955 and 0.5045 um passed)"
+def lvs.klayout_fault_w_factor {0.9999989 1.0000011} \
+    "1 -/+ lvs.klayout_w_min_change x (1 + lvs.w_case_margin): just past the KLayout deck's limit (run at 7030c22: 0.49999945 and 0.50000055 um failed)"
+def lvs.klayout_inside_w_factor {0.9999991 1.0000009} \
+    "1 -/+ lvs.klayout_w_min_change x (1 - lvs.w_case_margin): just inside the KLayout deck's limit (run at 7030c22: 0.49999955 and 0.50000045 um passed)"
 def lvs.fault_w_factor {0.985 1.015} \
-    "project choice: 1.5% off, just past the netgen setup's 1% (a W just past the tolerance, below and above)"
+    "project choice: 1.5% off, past the netgen setup's 1% and the KLayout deck's lvs.klayout_w_min_change (below and above)"
 
 # ---------------------------------------------------------------- cells
 def cells.names {ucx_quatro_latch_1} "issue 'Spine': the first cell"

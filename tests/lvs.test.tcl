@@ -52,28 +52,82 @@ case lvs_netgen_from_gds_passes {
     assert {[regexp -line {^TIME magic-extract } $out]} "Magic did not run:\n$out"
 }
 
-# The W patches move N1 by exactly the spec's fault factors (lvs.fault_w_factor).
-case lvs_w_patches_follow_spec {
-    source [file join $::root lib ucrux spec.tcl]
-    lassign [ucrux::spec::get lvs.fault_w_factor] below above
-    set w0 [lvs_device_w [lvs_schematic] N1]
-    foreach {patch factor} [list lvs_w_below.patch $below lvs_w_above.patch $above] {
-        file delete -force [file join $::rundir src]
-        set w [lvs_device_w [lvs_schematic_copy $patch] N1]
-        assert {abs($w - $w0 * $factor) < 1e-9} "$patch: N1 W $w is not $w0 x $factor"
+# W cases: each patch changes the W of one device, the GATE inverter's NMOS NG
+# (drawn 0.50 um), in a hunk of that one line and no context, so it applies
+# while the other lines of the schematic change. Rows: {patch spec-key index},
+# index 0 of a factor pair lowers W, 1 raises it.
+proc lvs_w_device {} { return NG }
+proc lvs_w_cases {} {
+    return {
+        lvs_w_below.patch                lvs.fault_w_factor          0
+        lvs_w_above.patch                lvs.fault_w_factor          1
+        lvs_w_netgen_past_below.patch    lvs.netgen_fault_w_factor   0
+        lvs_w_netgen_past_above.patch    lvs.netgen_fault_w_factor   1
+        lvs_w_netgen_inside_below.patch  lvs.netgen_inside_w_factor  0
+        lvs_w_netgen_inside_above.patch  lvs.netgen_inside_w_factor  1
+        lvs_w_klayout_past_below.patch   lvs.klayout_fault_w_factor  0
+        lvs_w_klayout_past_above.patch   lvs.klayout_fault_w_factor  1
+        lvs_w_klayout_inside_below.patch lvs.klayout_inside_w_factor 0
+        lvs_w_klayout_inside_above.patch lvs.klayout_inside_w_factor 1
     }
-    # Both lie outside netgen's tolerance (spec lvs.netgen_mos_tolerance).
-    set tol [ucrux::spec::get lvs.netgen_mos_tolerance]
-    assert {abs($above - 1) > $tol && abs(1 - $below) > $tol} "fault factors $below/$above lie inside the tolerance $tol"
 }
 
-# Must-fail cases: {name patch klayout-reason netgen-reason}.
+# Each W patch is one line of NG out, the same line with W times its spec factor in.
+case lvs_w_patches_follow_spec {
+    source [file join $::root lib ucrux spec.tcl]
+    set dev [lvs_w_device]
+    set w0 [lvs_device_w [lvs_schematic] $dev]
+    set original [split [read_file [lvs_schematic]] \n]
+    foreach {patch key index} [lvs_w_cases] {
+        set factor [lindex [ucrux::spec::get $key] $index]
+        # Below the first line: the two file names, one zero-context hunk, one line out, one in.
+        set body [lrange [split [string trim [read_file [file join $::root tests cases $patch]]] \n] 1 end]
+        assert {[llength $body] == 5 && [regexp {^@@ -\d+ \+\d+ @@$} [lindex $body 2]]} \
+            "$patch: not one hunk of one line with no context:\n[join $body \n]"
+        assert {[regexp "^-X$dev\\s" [lindex $body 3]] && [regexp "^\\+X$dev\\s" [lindex $body 4]]} \
+            "$patch: its hunk does not change the line of X$dev"
+        file delete -force [file join $::rundir src]
+        set copy [lvs_schematic_copy $patch]
+        set w [lvs_device_w $copy $dev]
+        assert {abs($w - $w0 * $factor) < 1e-9} "$patch: $dev W $w is not $w0 x $factor"
+        set changed {}
+        foreach a $original b [split [read_file $copy] \n] { if {$a ne $b} { lappend changed $b } }
+        assert {[llength $changed] == 1} "$patch changed [llength $changed] lines, not one: $changed"
+    }
+}
+
+# The factors sit the spec's margin past or inside each tool's tolerance, on both
+# sides; the 1.5% pair lies past both tolerances.
+case lvs_w_factors_follow_tolerances {
+    source [file join $::root lib ucrux spec.tcl]
+    set margin [ucrux::spec::get lvs.w_case_margin]
+    foreach {key tolkey scale} {
+        lvs.netgen_fault_w_factor   lvs.netgen_mos_tolerance  1
+        lvs.netgen_inside_w_factor  lvs.netgen_mos_tolerance  -1
+        lvs.klayout_fault_w_factor  lvs.klayout_w_min_change  1
+        lvs.klayout_inside_w_factor lvs.klayout_w_min_change  -1
+    } {
+        set tol [ucrux::spec::get $tolkey]
+        set want [expr {$tol * (1 + $scale * $margin)}]
+        lassign [ucrux::spec::get $key] below above
+        foreach change [list [expr {1 - $below}] [expr {$above - 1}]] {
+            assert {abs($change - $want) < 1e-9 * $want} "$key: a change of $change is not $tolkey $tol x (1 [expr {$scale > 0 ? "+" : "-"}] $margin)"
+        }
+    }
+    lassign [ucrux::spec::get lvs.fault_w_factor] below above
+    foreach tolkey {lvs.netgen_mos_tolerance lvs.klayout_w_min_change} {
+        set tol [ucrux::spec::get $tolkey]
+        assert {$above - 1 > $tol && 1 - $below > $tol} "lvs.fault_w_factor $below/$above lies inside $tolkey $tol"
+    }
+}
+
+# Must-fail cases on both tools: {name patch klayout-reason netgen-reason}.
 foreach {name patch klayout_reason netgen_reason} {
     w_above       lvs_w_above.patch
-        {klayout: Netlists don't match.*DEVICE .*schematic=N1 .*W layout 0\.5 schematic 0\.5075 \(\+1\.50%\)}
+        {klayout: Netlists don't match.*DEVICE .*schematic=NG .*W layout 0\.5 schematic 0\.5075 \(\+1\.5%\)}
         {netgen: Property errors were found: W circuit1: 5e-07\s+circuit2: 5\.075e-07}
     w_below       lvs_w_below.patch
-        {klayout: Netlists don't match.*DEVICE .*schematic=N1 .*W layout 0\.5 schematic 0\.4925 \(-1\.50%\)}
+        {klayout: Netlists don't match.*DEVICE .*schematic=NG .*W layout 0\.5 schematic 0\.4925 \(-1\.5%\)}
         {netgen: Property errors were found: W circuit1: 5e-07\s+circuit2: 4\.925e-07}
     ports_swapped lvs_ports_swapped.patch
         {port order of \.subckt ucx_quatro_latch_1 is 'Q GATE D VDD VSS', the interface says 'D GATE Q VDD VSS'}
@@ -94,6 +148,41 @@ foreach {name patch klayout_reason netgen_reason} {
             expect_fail $reason {*}[lvs_args $tool [lvs_schematic_copy $patch]]
         }} $tool $patch $reason]
     }
+}
+
+# W just past one tool's tolerance fails that tool: {name tool patch reason}. The
+# changes inside netgen's 1% lie far past the KLayout deck's limit, so the deck
+# fails them too.
+foreach {name tool patch reason} {
+    w_netgen_past_above  netgen  lvs_w_netgen_past_above.patch
+        {netgen: Property errors were found: W circuit1: 5e-07\s+circuit2: 5\.055e-07\s+\(delta=1\.09%, cutoff=1%\)}
+    w_netgen_past_below  netgen  lvs_w_netgen_past_below.patch
+        {netgen: Property errors were found: W circuit1: 5e-07\s+circuit2: 4\.945e-07\s+\(delta=1\.11%, cutoff=1%\)}
+    w_klayout_past_above klayout lvs_w_klayout_past_above.patch
+        {klayout: Netlists don't match.*DEVICE .*schematic=NG .*W layout 0\.5 schematic 0\.50000055 \(\+0\.00011%\)}
+    w_klayout_past_below klayout lvs_w_klayout_past_below.patch
+        {klayout: Netlists don't match.*DEVICE .*schematic=NG .*W layout 0\.5 schematic 0\.49999945 \(-0\.00011%\)}
+    w_netgen_inside_above klayout lvs_w_netgen_inside_above.patch
+        {klayout: Netlists don't match.*DEVICE .*schematic=NG .*W layout 0\.5 schematic 0\.5045 \(\+0\.9%\)}
+    w_netgen_inside_below klayout lvs_w_netgen_inside_below.patch
+        {klayout: Netlists don't match.*DEVICE .*schematic=NG .*W layout 0\.5 schematic 0\.4955 \(-0\.9%\)}
+} {
+    case lvs_${name}_fails_$tool [list apply {{tool patch reason} {
+        expect_fail $reason {*}[lvs_args $tool [lvs_schematic_copy $patch]]
+    }} $tool $patch $reason]
+}
+
+# Controls that document each tool's limit: W just inside its tolerance passes it.
+foreach {name tool patch verdict} {
+    w_netgen_inside_above  netgen  lvs_w_netgen_inside_above.patch  {netgen: Circuits match uniquely}
+    w_netgen_inside_below  netgen  lvs_w_netgen_inside_below.patch  {netgen: Circuits match uniquely}
+    w_klayout_inside_above klayout lvs_w_klayout_inside_above.patch {klayout: Netlists match}
+    w_klayout_inside_below klayout lvs_w_klayout_inside_below.patch {klayout: Netlists match}
+} {
+    case lvs_${name}_passes_$tool [list apply {{tool patch verdict} {
+        set out [expect_pass {*}[lvs_args $tool [lvs_schematic_copy $patch]]]
+        assert {[regexp -line "^VERDICT lvs PASS $verdict" $out]} "no '$verdict' line:\n$out"
+    }} $tool $patch $verdict]
 }
 
 # The same port check on the unpatched schematic against another order given

@@ -47,7 +47,9 @@ def report(a):
                 for par in ("W", "L"):
                     v1, v2 = d1.parameter(par), d2.parameter(par)
                     if abs(v1 - v2) > 1e-9 * max(abs(v1), abs(v2), 1e-12):
-                        diffs.append("%s layout %.6g schematic %.6g (%+.2f%%)" % (par, v1, v2, 100.0 * (v2 - v1) / v1))
+                        # Nine digits and a relative change in %g: the deck reports changes down to
+                        # 1e-6 (spec lvs.klayout_w_min_change), which %.6g and %.2f would print as equal.
+                        diffs.append("%s layout %.9g schematic %.9g (%+.3g%%)" % (par, v1, v2, 100.0 * (v2 - v1) / v1))
             if dp.status() == S.Match and not diffs:
                 continue
             unmatched += 1
