@@ -162,3 +162,15 @@ def compare.report_digits 4 \
     "measured: `make` at commits 5663e4c and 177213a (same layout) gave typical-corner leakage 0.199317 and 0.199335 nA (Magic numbers the extracted nodes differently from run to run, and ngspice's 1 pA abstol lets the fifth digit move); four significant digits keep every figure within 0.05%, under compare.confirm_rel_tol"
 def compare.confirm_rel_tol 0.01 \
     "project choice: the separately written decks agreed within 0.5% on every figure of the first runs (largest: typical-corner leakage, 0.40%); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"
+
+# ---------------------------------------------------------------- pin access (verify/pins)
+# Metal2 tracks, via pads and spacing are read from the tech LEF (kit.tech_lef);
+# slice.m2_pitch / slice.m2_offset stay for drawing code and verify/pins fails when
+# they differ from the tech LEF's Metal2 PITCH / OFFSET.
+def pins.supplies {VDD VSS} "README, Cells: VDD/VSS are the supply pins (Metal1 rails); every other pin is a signal pin"
+def pins.ways_out {m3-left m3-right m2-down m2-up} \
+    "issue 5, item 3: 'a way out from it (an open end, or room for Metal3)'. m3-left/m3-right: a Metal3 wire of the tech LEF's Metal3 WIDTH, centred on the cut, from the cut centre to the left/right edge of the cell outline (Metal3 runs HORIZONTAL); m2-down/m2-up: the same on Metal2 to the bottom/top edge (Metal2 runs VERTICAL: an open end of the pin). A way is open when its wire keeps the tech LEF spacing (SPACINGTABLE, last column) from every other-net shape of its layer"
+def pins.track_tol_um 0.001 \
+    "issue 5 brief: pin centre on OFFSET + k*PITCH of the tech LEF's Metal2 within 1 nm (a fifth of the kit grid, so one grid step off fails)"
+def ucx_quatro_latch_1.pin_landings {D {5.76 2.10} GATE {6.24 2.94} Q {2.40 5.46}} \
+    "Via2 cut centre of each signal pin, um: on the pin's Metal2 track and on a Metal3 track (tech LEF Metal3 PITCH 0.42: 5, 7 and 13 pitches), between the pin's Via1 pads; chosen for the layout of commit 7030c22"

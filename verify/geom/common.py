@@ -168,14 +168,15 @@ def um(dbu_value, dbu):
 
 class Connectivity:
     """Nets of a cell (flattened in place) through Activ (split by GatPoly into source/drain pieces),
-    GatPoly, Cont, Metal1, Via1 and Metal2, flattened from TOP down.
+    GatPoly, Cont, Metal1, Via1 and Metal2 (with to_metal3: on through Via2 and Metal3),
+    flattened from TOP down.
 
     The kit's LVS deck connects source/drain diffusion, poly, Cont, Metal1, Via1
     and Metal2 the same way (general connections); wells, taps and higher metals
     are left out because no check here needs them.
     """
 
-    def __init__(self, layout, top):
+    def __init__(self, layout, top, to_metal3=False):
         import klayout.db as db
         self.db = db
         self.layout = layout
@@ -188,16 +189,17 @@ class Connectivity:
         top.flatten(True)
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.regions = {}
-        for name in ("activ", "gatpoly", "cont", "metal1", "via1", "metal2"):
+        upper = ("via2", "metal3") if to_metal3 else ()
+        for name in ("activ", "gatpoly", "cont", "metal1", "via1", "metal2") + upper:
             self.regions[name] = self.l2n.make_polygon_layer(self._index(name), name)
         # Source/drain pieces: Activ minus GatPoly, as the kit's LVS deck derives them.
         sd = self.regions["activ"] - self.regions["gatpoly"]
         self.l2n.register(sd, "sd")
         self.regions["sd"] = sd
-        for name in ("sd", "gatpoly", "cont", "metal1", "via1", "metal2"):
+        for name in ("sd", "gatpoly", "cont", "metal1", "via1", "metal2") + upper:
             self.l2n.connect(self.regions[name])
         for a, b in (("sd", "cont"), ("gatpoly", "cont"), ("cont", "metal1"),
-                     ("metal1", "via1"), ("via1", "metal2")):
+                     ("metal1", "via1"), ("via1", "metal2")) + ((("metal2", "via2"), ("via2", "metal3")) if upper else ()):
             self.l2n.connect(self.regions[a], self.regions[b])
         self.l2n.extract_netlist()
         self.circuit = self.l2n.netlist().circuit_by_name(top.name)

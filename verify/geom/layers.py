@@ -17,6 +17,8 @@ LAYERS = {
     "metal2":      ("Metal2.drawing",     10, 0),
     "metal2_pin":  ("Metal2.pin",         10, 2),
     "metal2_text": ("Metal2.text",        10, 25),
+    "via2":        ("Via2.drawing",       29, 0),
+    "metal3":      ("Metal3.drawing",     30, 0),
     "outline":     ("prBoundary.boundary", 189, 4),
 }
 

@@ -135,7 +135,7 @@ def parse_macro(text, top):
 
 def _parse_macro_body(t, name):
     inside = "MACRO %s" % name
-    pins, size = {}, None
+    pins, size, obs = {}, None, []
     while True:
         lineno = t.line()
         kw = t.next(inside)
@@ -157,14 +157,14 @@ def _parse_macro_body(t, name):
                 raise Fail("LEF MACRO %s defines PIN %s twice" % (name, pin))
             pins[pin] = _parse_pin(t, pin)
         elif kw == "OBS":
-            _parse_geometry(t, "OBS of %s" % name, obs=True)
+            obs += _parse_geometry(t, "OBS of %s" % name, obs=True)
         else:
             raise Fail("unparsed LEF line %d: %s inside %s" % (lineno, kw, inside))
     if not pins:
         raise Fail("LEF MACRO %s has no pins" % name)
     if size is None:
         raise Fail("LEF MACRO %s has no SIZE" % name)
-    return {"pins": pins, "size": size}
+    return {"pins": pins, "size": size, "obs": obs}
 
 
 def _parse_pin(t, pin):

@@ -70,6 +70,7 @@ deliberate test bug).
 | drain spacing | `verify/spacing` | drains of the same-value pairs at least `spacing.min_um` apart in the GDS |
 | LEF | `verify/lef` | committed LEF equals the rebuilt one; every pin rectangle lies on a shape of its net |
 | no kit cell | `verify/nokit` | XOR of Activ, GatPoly and Metal1 against every kit standard cell finds no equal cell |
+| pin access | `verify/pins [--lef F]` | every signal pin on a Metal2 track of the kit tech LEF, and a Via2 of the kit's smallest definitions landing at the spot the spec names (`<cell>.pin_landings`) with the kit's spacing to other-net Metal2/Metal3 and a way out (`pins.ways_out`); with `--lef`, also against the LEF's OBS |
 
 ## Critical charge
 

@@ -45,4 +45,6 @@ every run. No release is cut while it holds a row.
 | SDC, derates, limits and corner-RC pairs compared with the spec | not built | no SDC or RC corners yet (the block flow is v0.2) |
 
 ## Failing test cases
-None.
+| row | status | reason |
+|---|---|---|
+| `pins_cells_pass` (verify/pins on ucx_quatro_latch_1 with its built LEF) | not met | no signal pin lands the kit's Via2 in the LEF view: Magic's `lef write -hide` draws OBS 0.21 um from each 0.20 um pin and the kit's smallest Via2 has a 0.21 um wide Metal2 pad (0.205 um left); waits for the slice v2 layout and LEF |
