@@ -193,5 +193,5 @@ def pins.ways_out {m3-left m3-right m2-down m2-up} \
     "issue 5, item 3: 'a way out from it (an open end, or room for Metal3)'. m3-left/m3-right: a Metal3 wire of the tech LEF's Metal3 WIDTH, centred on the cut, from the cut centre to the left/right edge of the cell outline (Metal3 runs HORIZONTAL); m2-down/m2-up: the same on Metal2 to the bottom/top edge (Metal2 runs VERTICAL: an open end of the pin). A way is open when its wire keeps the tech LEF spacing (SPACINGTABLE, last column) from every other-net shape of its layer"
 def pins.track_tol_um 0.001 \
     "issue 5 brief: pin centre on OFFSET + k*PITCH of the tech LEF's Metal2 within 1 nm (a fifth of the kit grid, so one grid step off fails)"
-def ucx_quatro_latch_1.pin_landings {D {5.76 2.10} GATE {6.24 2.94} Q {2.40 5.46}} \
-    "Via2 cut centre of each signal pin, um: on the pin's Metal2 track and on a Metal3 track (tech LEF Metal3 PITCH 0.42: 5, 7 and 13 pitches), between the pin's Via1 pads; chosen for the layout of commit 7030c22"
+def ucx_quatro_latch_1.pin_landings {D {1.92 2.52} GATE {6.24 1.68} Q {2.40 5.04}} \
+    "Via2 cut centre of each signal pin, um: on the pin's Metal2 track (4, 13 and 5 pitches of 0.48) and on a Metal3 track (6, 4 and 12 pitches of 0.42, tech LEF), where no other-net Metal2 comes within 0.215 um of the pin's edge (cells/ucx_quatro_latch_1/layout.tcl, slice v2)"

@@ -28,7 +28,7 @@ namespace eval ucx_quatro_latch_1 {
     variable col_ginv   7.20    ;# GATE inverter (row 1) and DBF inverter (row 0)
     variable x_d        1.92    ;# D pin, on a Metal2 track
     variable x_db2      7.68    ;# DB down to the DBF inverter's gate
-    variable d_pin_y    {1.20 2.60} ;# D pin strip, bottom-row y
+    variable d_pin_y    {1.20 2.90} ;# D pin strip, bottom-row y
 }
 
 proc ucx_quatro_latch_1::W {name} {
