@@ -3,7 +3,8 @@
 Open, radiation-hardened storage cells and hardened gates for the IHP SG13G2 kit,
 with the benches that measure them. Every cell is a *slice*: one full-custom column
 7.56 um high (two 3.78 um rows, so two sg13g2_stdcell rows sit beside it), its width
-on the 0.48 um grid, VDD/VSS on Metal1, pins on Metal2, a ptap ring around it. Devices
+on the 0.48 um grid, VDD/VSS on Metal1, pins on Metal2, a tap ring around it, and a
+double-height site of its own so that placers keep it on row pairs. Devices
 are the kit's 1.2 V `sg13_lv_nmos` / `sg13_lv_pmos`, placed by Magic's device
 generators from the project's own Tcl procedures (`lib/ucrux/slice.tcl`).
 
@@ -30,28 +31,42 @@ read from `$PDK_ROOT/ihp-sg13g2` (kit paths: `spec/ucrux.tcl`, keys `kit.*`).
 Quatro-10T storage core of the thesis on radiation-hardening designs for sequential
 and combinational circuits (sections 3.2.4 and 4.1.2): P1-P4 and N1-N4 on the storage
 nodes X1-X4 (X1 and X4 hold D, X2 and X3 its complement), two transmission gates
-(NW4/PW4, NW3/PW3) that pass D onto X4 and its complement onto X3 while GATE is high
-(the thesis writes through transmission gates onto X3 and X4, section 4.1.1), an
-inverter making GATEB for their PMOS halves, an input inverter making the complement
-of D (DB) and an output inverter driving Q from X3. Its folder `cells/ucx_quatro_latch_1/` holds the layout
+(NW4/PW4, NW3/PW3) that pass the buffered D (DBF) onto X4 and its complement (DB) onto
+X3 while GATE is high (the thesis writes through transmission gates onto X3 and X4,
+section 4.1.1), an inverter making GATEB for their PMOS halves, two inverters in
+series making DB and DBF from D, and an output inverter driving Q from X3. D and
+GATE drive transistor gates only, so a driving cell sees a gate load, not the write
+path. Its folder `cells/ucx_quatro_latch_1/` holds the layout
 source (`layout.tcl`), the schematic written from the circuit description (`.spice`),
 the Verilog model (`.v`) and the committed LEF. Device sizes and the reason for each
 are in `spec/ucrux.tcl` (`ucx_quatro_latch_1.devices`, `ucx_quatro_latch_1.sizing`).
 
-Floor plan: the bottom row holds X1 (N1/P1), the input inverter, X4 (N3/P3) and the
-transmission gate onto X4; the top row X2 (N4/P4), the output inverter, X3 (N2/P2),
-the transmission gate onto X3 and the GATE inverter. Signals run on Metal1 and
-Metal2; DB crosses from the bottom row to the top one on Metal3. The same-value pairs (X1, X4) and (X2, X3), whose joint upset flips
+Floor plan: the bottom row holds X1 (N1/P1), the input inverter, X4 (N3/P3), the
+transmission gate onto X4 and the DBF inverter; the top row X2 (N4/P4), the output
+inverter, X3 (N2/P2), the transmission gate onto X3 and the GATE inverter. Signals
+run on Metal1 and Metal2; DB crosses from the bottom row to the top one on Metal3 and
+comes back down on Metal2 to the DBF inverter. Each signal pin is a Metal2 strip on a
+Metal2 track of the kit's tech LEF, with a Via2 landing spot (spec
+`ucx_quatro_latch_1.pin_landings`) that keeps the kit's Metal2 spacing from every
+other-net shape and has a way out on Metal3 or Metal2 (`verify/pins`). The same-value pairs (X1, X4) and (X2, X3), whose joint upset flips
 a Quatro cell, sit at opposite ends of their rows; X3 and X4 sit side by side as in
 the thesis (section 4.1.1).
 
-Guard ring: a ptap ring centred on the slice outline (so abutted slices share it),
-tied to VSS under both rails and near each corner, and an ntap bar along the VDD
-rail. It is drawn with Magic's plain tap layers (`psd`/`psc`, `nsd`/`nsc`), not the
-`ptap`/`ntap` layers that extract as ptap1/ntap1: those write nBuLay around the ntap in
-GDS, and ptap1/ntap1 are resistor devices whose w/l a schematic would have to copy
-from the layout. A kit cell whose NWell reaches its edge needs one CoreSite between
-it and a slice (kit DRC NW_f).
+Tap ring (`lib/ucrux/slice.tcl`, numbers in spec `slice.*`): ptap along both VSS
+rails and up both side edges in the substrate bands, ntap along the VDD rail and up
+both side edges in the NWell band, each strip with its own contacts. On the side
+edges the ring lies inside the outline, inset so that an abutted slice or kit cell
+keeps its own taps (spec `slice.side_ptap_x`, `slice.side_ntap_x`, with the kit cells
+that set each number). Along the rails the taps are centred on the rail as the kit's
+cells draw theirs, so a kit row across the rail lays its contacts on the slice's
+(spec `slice.rail_tap`; a row of UNMET.md). The gaps where the ptap meets the NWell
+band are the kit's NW_f and NW_e. The NWell band lines up with the kit cells' (spec
+`slice.nwell_y`) and reaches past the side edges as theirs do, so the wells merge when
+they abut. The ring is drawn with Magic's plain tap layers (`psd`/`psc`, `nsd`/`nsc`),
+not the `ptap`/`ntap` layers that extract as ptap1/ntap1: those write nBuLay around
+the ntap in GDS, and ptap1/ntap1 are resistor devices whose w/l a schematic would have
+to copy from the layout (a row of UNMET.md). A slice abuts kit cells on both sides
+with no gap: `verify/drc --abut` checks it with the kit's DRC deck.
 
 ## Gates
 
