@@ -9,21 +9,34 @@
 # Figures (units in the names; see ucrux::compare::figures):
 #   area      LEF SIZE of the cell (--lef) and of the kit cell (kit stdcell LEF).
 #   delay     D->Q rise and fall with GATE high; GATE->Q rise and fall with D set
-#             before GATE rises; from compare.delay_frac of VDD on the input to the
-#             same fraction on Q (ngspice .meas).
-#   power     leakage: the static supply current (DC solution) with GATE low and
-#             D at the stored value, one row per stored Q, reached by a DC sweep of
-#             GATE from high to low; energy per transparent D toggle: supply charge
-#             over one logic.step_ns from the D edge, times VDD (.meas INTEG).
+#             before GATE rises; at the cell's pins, as Liberty measures: from
+#             compare.delay_frac of VDD on the D or GATE pin (the driver's output)
+#             to the same fraction on Q (ngspice .meas).
+#   power     leakage: the cell's static supply current (DC solution) with GATE
+#             low and D at the stored value, one row per stored Q, reached by a DC
+#             sweep of GATE from high to low; a cell-only figure: D and GATE are
+#             held by DC sources on the pins (at DC a driver's output is its rail;
+#             through a driver the sweep's GATE step flipped the kit latch's DC
+#             solution), so no driver leakage is in it; energy per
+#             transparent D toggle: the charge of every supply, the cell's and the
+#             drivers', over one logic.step_ns from the D edge, times VDD (.meas
+#             INTEG of each supply source, summed).
 #   qcrit     least critical charge: the cell's from the qcrit bench's table
 #             (--qcrit-csv, not rerun here); the kit cell's by the qcrit bench's
 #             deck and bisection (bench/qcrit_lib.tcl) on its two storage nodes in
 #             both stored states: pulse shape, Qmax, step count and timing of spec
 #             qcrit.*, GATE low and D opposite, a node at 0 taking a positive pulse
 #             and a node at 1 a negative one, Q unloaded.
-# Both cells see the same stimulus: edges of logic.edge_ps, events logic.step_ns
-# apart, logic.load_fF on Q. The cell netlist is the one given (the extracted
-# netlist with parasitics); the kit cell is its spice view, which has no wiring
+# Both cells see the same stimulus: D and GATE each driven by an instance of the
+# kit cell spec compare.driver (sg13g2_buf_1, from the kit's spice view) whose
+# input takes a PWL source with edges of logic.edge_ps, events logic.step_ns
+# apart; logic.load_fF on Q. The drivers' supply is the source Vdriver (node
+# VDD_DRV), the cell's Vsupply (node VDD); the stimulus sources' charge (the
+# drivers' input gates) is not counted. The critical-charge decks drive D and
+# GATE from ideal sources (the qcrit bench's deck, latch holding), as do the
+# leakage decks. The cell
+# netlist is the one given (the extracted netlist with parasitics; any netlist
+# with pins D GATE Q VDD VSS); the kit cell is its spice view, which has no wiring
 # parasitics. Writes DIR/compare.csv and one folder per corner; nothing outside
 # DIR. Last line: VERDICT compare PASS|FAIL.
 source [file join [file dirname [info script]] compare_csv.tcl]
@@ -87,10 +100,14 @@ proc compare::stimulus {vdd} {
         lappend meas "meas tran $name TRIG v($in) VAL=[$n $half] TD=[$n $td] $dir=1 TARG v(q) VAL=[$n $half] TD=[$n $td] $qdir=1"
         lappend names $name
     }
-    foreach {name tag} {qsup_d_rise d_rise qsup_d_fall d_fall} {
+    # one integral per supply source (compare::supplies) and D edge
+    foreach tag {d_rise d_fall} {
         set t0 [dict get $at $tag]
-        lappend meas "meas tran $name INTEG i(vsupply) FROM=[$n $t0] TO=[$n [expr {$t0 + $s}]]"
-        lappend names $name
+        foreach src [supplies] {
+            set name q_${src}_$tag
+            lappend meas "meas tran $name INTEG i($src) FROM=[$n $t0] TO=[$n [expr {$t0 + $s}]]"
+            lappend names $name
+        }
     }
     foreach c $checks {
         lassign $c name tc
@@ -108,16 +125,30 @@ proc compare::simulate {dir name lines names what} {
     return [ucrux::ngspice::read_results $out $names]
 }
 
+# The supply sources of a comparison deck: the cell's (of the corner lines) and
+# the drivers'. Energy integrates each; leakage reads the cell's only.
+proc compare::supplies {} { return {vsupply vdriver} }
+
 # Deck lines of ROLE (cell or reference) at CORNER up to the analysis: the record
 # (FIGURES), the corner, the run-folder netlist, the D and GATE sources (source
 # texts VD and VGATE), the Q load of the logic bench, the instance line INSTANCE,
-# the head of the .control block.
-proc compare::deck_head {corner role figures vd vgate instance} {
-    return [list "* ucrux-deck bench=compare corner=$corner cell=$role figures=$figures" \
-        {*}[ucrux::ngspice::corner_lines $corner] \
-        ".include ../$role.spice" \
-        "VD D 0 $vd" \
-        "VGATE GATE 0 $vgate" \
+# the head of the .control block. With DRIVEN 1 the sources feed the drivers'
+# inputs (nodes D_STIM, GATE_STIM) and the drivers, supplied by Vdriver, drive
+# the D and GATE pins; with DRIVEN 0 the sources sit on the pins.
+proc compare::deck_head {corner role figures vd vgate instance driven} {
+    set lines [list "* ucrux-deck bench=compare corner=$corner cell=$role figures=$figures" \
+        {*}[ucrux::ngspice::corner_lines $corner] ".include ../$role.spice"]
+    if {$driven} {
+        set drv [ucrux::compare::driver]
+        lappend lines ".include ../driver.spice" \
+            "Vdriver VDD_DRV 0 DC [ucrux::ngspice::num [ucrux::ngspice::vdd $corner]]" \
+            "VD D_STIM 0 $vd" "VGATE GATE_STIM 0 $vgate" \
+            [ucrux::compare::driver_line $drv Xdrv_d D_STIM D VDD_DRV] \
+            [ucrux::compare::driver_line $drv Xdrv_gate GATE_STIM GATE VDD_DRV]
+    } else {
+        lappend lines "VD D 0 $vd" "VGATE GATE 0 $vgate"
+    }
+    return [list {*}$lines \
         "Cload Q 0 [ucrux::ngspice::num [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]]" \
         $instance \
         {*}[ucrux::ngspice::control_head]]
@@ -131,7 +162,7 @@ proc compare::timing {dir corner role instance} {
     set tmax [expr {[ucrux::compare::value compare.tran_max_ps] * 1e-12}]
     set n ucrux::ngspice::num
     set deck [list {*}[deck_head $corner $role delay,energy [ucrux::ngspice::pwl [dict get $st d]] \
-                           [ucrux::ngspice::pwl [dict get $st gate]] $instance] \
+                           [ucrux::ngspice::pwl [dict get $st gate]] $instance 1] \
         "tran [$n $tmax] [$n [dict get $st end]] 0 [$n $tmax]" \
         {*}[dict get $st meas] \
         {*}[ucrux::ngspice::control_tail [dict get $st names]]]
@@ -148,9 +179,12 @@ proc compare::timing {dir corner role instance} {
     foreach k {delay_d_q_rise delay_d_q_fall delay_gate_q_rise delay_gate_q_fall} {
         dict set r ${k}_ps [expr {[dict get $v $k] * 1e12}]
     }
-    # the supply source's current flows into its + node: the cell draws -i(vsupply)
-    dict set r energy_d_rise_fJ [expr {-[dict get $v qsup_d_rise] * $vdd * 1e15}]
-    dict set r energy_d_fall_fJ [expr {-[dict get $v qsup_d_fall] * $vdd * 1e15}]
+    # a source's current flows into its + node: the circuit draws -i(source) from it
+    foreach tag {d_rise d_fall} {
+        set q 0.0
+        foreach src [supplies] { set q [expr {$q - [dict get $v q_${src}_$tag]}] }
+        dict set r energy_${tag}_fJ [expr {$q * $vdd * 1e15}]
+    }
     dict for {k x} $r {
         if {!($x > 0)} { error "$role $corner: $k measured as $x (not positive)" }
     }
@@ -166,7 +200,7 @@ proc compare::leakage {dir corner role instance qval} {
     set steps [ucrux::compare::value compare.leak_sweep_steps]
     if {![string is integer -strict $steps] || $steps < 2} { error "compare.leak_sweep_steps must be an integer of at least 2" }
     set n ucrux::ngspice::num
-    set deck [list {*}[deck_head $corner $role leakage_q$qval "DC [$n [expr {$qval * $vdd}]]" "DC [$n $vdd]" $instance] \
+    set deck [list {*}[deck_head $corner $role leakage_q$qval "DC [$n [expr {$qval * $vdd}]]" "DC [$n $vdd]" $instance 0] \
         "dc VGATE [$n $vdd] 0 [$n [expr {-$vdd / $steps}]]" \
         "meas dc isup FIND i(vsupply) AT=0" \
         "meas dc vq FIND v(q) AT=0" \
@@ -286,6 +320,7 @@ proc compare::main {argv} {
         foreach x $rnodes {
             if {[string toupper $x] ni [dict get $kinfo nodes]} { error "kit cell $ref has no node $x (spec $ref.storage_nodes)" }
         }
+        ucrux::compare::driver
         ucrux::kit::tool ngspice
         foreach c $corners { ucrux::ngspice::corner_lines $c }
         compare::stimulus 1.0
@@ -299,6 +334,7 @@ proc compare::main {argv} {
         set rports [ucrux::compare::copy_kit_cell $ref $cell $tmp]
         ucrux::ngspice::copy_netlist $tmp [file join $out reference.spice] $ref $rports $rnodes
         file delete $tmp
+        ucrux::compare::copy_kit_subckt [dict get [ucrux::compare::driver] cell] [file join $out driver.spice]
         # one worker process per corner, at most $jobs at a time
         set tasks {}
         foreach c $corners {

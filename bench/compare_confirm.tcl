@@ -9,12 +9,18 @@
 #   delays   one short transient per arc, each from its own operating point with
 #            only the events that arc needs (the report runs one sequence of all);
 #            the waveforms are written with wrdata and the crossings found here
-#            by linear interpolation.
-#   energy   the D-edge transients of the delays; the supply current from wrdata,
-#            integrated here by the trapezoid rule over one logic.step_ns.
+#            by linear interpolation, on the cell's D or GATE pin and on Q.
+#   energy   the D-edge transients of the delays, where one supply source feeds
+#            the cell and both drivers (the report sums two sources); its
+#            current from wrdata, integrated here by the trapezoid rule over one
+#            logic.step_ns.
 #   leakage  two operating points: GATE high with D at the stored value gives the
 #            storage-node voltages, which seed a .nodeset for the operating point
-#            with GATE low (not the report's DC sweep).
+#            with GATE low (not the report's DC sweep); D and GATE come through
+#            the drivers, which have a supply of their own (the report holds the
+#            pins with DC sources), and the cell's supply current is the figure.
+# D and GATE of both cells come through the kit cell spec compare.driver, whose
+# inputs take the PWL or DC sources.
 #   qcrit    the cell's least from the qcrit table, taken here by sorting; the
 #            kit cell's by simulation: no upset at confirm factor 0.9 of the
 #            reported least on any storage node and state, an upset at 1.1 on at
@@ -120,15 +126,37 @@ proc confirm::integral {w col t0 t1} {
 }
 
 # ---------------------------------------------------------------- the cells
-# Deck lines that make a cell: {include-line instance-line hierarchical-prefix}.
-# The cell: its netlist included unchanged, pins in spec order. The kit cell: the
-# kit's whole spice view included, ports in the order its .subckt line gives.
+# Deck lines that make a cell: {include-lines instance-line}. The kit's whole
+# spice view is included in every deck (it holds the drivers). The cell: its
+# netlist included unchanged, pins in spec order. The kit cell: ports in the
+# order its .subckt line gives.
 proc confirm::cell_lines {ctx role} {
     dict with ctx {}
+    set inc [list ".include \"$kit_spice\""]
     if {$role eq "cell"} {
-        return [list ".include \"$netlist\"" "Xdut [join [ucrux::spec::get $cell.pins] { }] $cell"]
+        return [list [linsert $inc end ".include \"$netlist\""] "Xdut [join [ucrux::spec::get $cell.pins] { }] $cell"]
     }
-    return [list ".include \"$kit_spice\"" "Xdut [join $kit_ports { }] $ref"]
+    return [list $inc "Xdut [join $kit_ports { }] $ref"]
+}
+
+# The two driver instances: sources' nodes d_src and g_src onto the pins D and
+# GATE, supplied from node SUPPLY. The driver's ports come from its .subckt line.
+proc confirm::drivers {ctx supply} {
+    set drv [ucrux::spec::get compare.driver]
+    set ports [subckt_ports [dict get $ctx kit_spice] [dict get $drv cell]]
+    set lines {}
+    foreach {name src pin} {Xbuf_d d_src D Xbuf_g g_src GATE} {
+        set nodes {}
+        foreach p $ports {
+            switch -- [string toupper $p] [list \
+                [string toupper [dict get $drv input]] { lappend nodes $src } \
+                [string toupper [dict get $drv output]] { lappend nodes $pin } \
+                VDD { lappend nodes $supply } VSS { lappend nodes VSS } \
+                default { error "driver [dict get $drv cell]: unexpected port $p" }]
+        }
+        lappend lines "$name [join $nodes { }] [dict get $drv cell]"
+    }
+    return $lines
 }
 
 # The .subckt port list of NAME in FILE, read from its one .subckt line.
@@ -181,8 +209,8 @@ proc confirm::arc {ctx dir role corner arc} {
     set indir [expr {$arc eq "d_fall" ? "down" : "up"}]
     lassign [cell_lines $ctx $role] inc inst
     set name ${role}_$arc
-    set deck [concat [list "* ucrux confirm deck: $role $corner $arc"] [corner_lines $corner] [list $inc \
-        "Vd_in D 0 $vd" "Vg_in GATE 0 $vg" "Cq Q 0 $load" $inst] \
+    set deck [concat [list "* ucrux confirm deck: $role $corner $arc"] [corner_lines $corner] $inc \
+        [list "Vd_in d_src 0 $vd" "Vg_in g_src 0 $vg"] [drivers $ctx VDD] [list "Cq Q 0 $load" $inst] \
         [control [list "tran $tmax $stop 0 $tmax" "wrdata $name.wave v(d) v(gate) v(q) i(vdd_supply)"]]]
     ngspice $dir $name $deck
     set w [wave [file join $dir $name.wave] {d gate q isup}]
@@ -204,17 +232,18 @@ proc confirm::leakage {ctx dir role corner qval} {
     set nodes [expr {$role eq "cell" ? [ucrux::spec::get qcrit.nodes] : [ucrux::compare::reference_nodes [dict get $ctx ref]]}]
     lassign [cell_lines $ctx $role] inc inst
     set hier [lmap x $nodes { string tolower "xdut.$x" }]
-    set base [concat [corner_lines $corner] [list $inc "Vd_in D 0 DC [expr {$qval * $vdd}]" "Cq Q 0 [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]" $inst]]
+    set base [concat [corner_lines $corner] $inc [list "Vdd_drivers VDRV 0 DC $vdd" "Vd_in d_src 0 DC [expr {$qval * $vdd}]"] \
+        [drivers $ctx VDRV] [list "Cq Q 0 [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]" $inst]]
     # 1: transparent, Q = D: the storage-node voltages of this state
     set name1 ${role}_leak_q${qval}_open
     set out [ngspice $dir $name1 [concat [list "* ucrux confirm deck: $role $corner state seed"] $base \
-        [list "Vg_in GATE 0 DC $vdd"] [control [list op "print [join [lmap h $hier { string cat v( $h ) }] { }]"]]]]
+        [list "Vg_in g_src 0 DC $vdd"] [control [list op "print [join [lmap h $hier { string cat v( $h ) }] { }]"]]]]
     set seed {}
     foreach h $hier { lappend seed "v($h)=[printed $out v($h) $name1]" }
     # 2: GATE low, the state seeded by .nodeset
     set name2 ${role}_leak_q$qval
     set out [ngspice $dir $name2 [concat [list "* ucrux confirm deck: $role $corner leakage"] $base \
-        [list "Vg_in GATE 0 DC 0" ".nodeset [join $seed { }]"] [control [list op "print v(q) i(vdd_supply)"]]]]
+        [list "Vg_in g_src 0 DC 0" ".nodeset [join $seed { }]"] [control [list op "print v(q) i(vdd_supply)"]]]]
     set vq [printed $out v(q) $name2]
     set lo [lindex [ucrux::spec::get logic.level_frac] 0]; set hi [lindex [ucrux::spec::get logic.level_frac] 1]
     if {($qval && $vq < $hi * $vdd) || (!$qval && $vq > $lo * $vdd)} { error "$role $corner: holding Q=$qval with GATE low, Q is $vq V" }
@@ -248,7 +277,7 @@ proc confirm::upset {ctx dir corner node dval charge_fc tag} {
     set a [expr {$dval * $vdd}]; set b [expr {(1 - $dval) * $vdd}]
     lassign [cell_lines $ctx reference] inc inst
     set name kit_${node}_d${dval}_$tag
-    set deck [concat [list "* ucrux confirm deck: $ref $corner $node D=$dval $charge_fc fC"] [corner_lines $corner] [list $inc \
+    set deck [concat [list "* ucrux confirm deck: $ref $corner $node D=$dval $charge_fc fC"] [corner_lines $corner] $inc [list \
         "Vd_in D 0 PWL(0 $a $flip $a [expr {$flip+$e}] $b)" \
         "Vg_in GATE 0 PWL(0 $vdd $hold $vdd [expr {$hold+$e}] 0)" $inst \
         "Istrike xdut.$node 0 EXP(0 $amp $pulse $tr $pulse $tf)"] \

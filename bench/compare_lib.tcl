@@ -78,13 +78,43 @@ proc ucrux::compare::kit_spice {} {
 # Writes the one .subckt REF of the kit's spice view to DST (a run-folder copy)
 # and returns its port list. The ports must be the pins of CELL (in any order).
 proc ucrux::compare::copy_kit_cell {ref cell dst} {
-    set src [kit_spice]
-    set info [ucrux::ngspice::read_subckt $src $ref]
-    set ports [dict get $info ports]
+    set ports [dict get [ucrux::ngspice::read_subckt [kit_spice] $ref] ports]
     set pins [ucrux::spec::get $cell.pins]
     if {[lsort [string toupper $ports]] ne [lsort [string toupper $pins]]} {
         error "kit cell $ref has ports '$ports'; $cell has pins '$pins' (they must be the same names)"
     }
+    return [copy_kit_subckt $ref $dst]
+}
+
+# ---------------------------------------------------------------- input drivers
+# The kit cell that drives D and GATE of both cells (spec compare.driver): a dict
+# {cell input output ports}, ports in the kit's .subckt order. Its ports must be
+# its input, its output, VDD and VSS.
+proc ucrux::compare::driver {} {
+    set d [value compare.driver]
+    foreach k {cell input output} { if {![dict exists $d $k]} { error "spec compare.driver has no '$k'" } }
+    set ports [dict get [ucrux::ngspice::read_subckt [kit_spice] [dict get $d cell]] ports]
+    set want [list [dict get $d input] [dict get $d output] VDD VSS]
+    if {[lsort [string toupper $ports]] ne [lsort [string toupper $want]]} {
+        error "kit cell [dict get $d cell] has ports '$ports'; spec compare.driver needs '$want'"
+    }
+    dict set d ports $ports
+    return $d
+}
+
+# Instance line NAME of driver DRV (ucrux::compare::driver) from node IN to node
+# OUT, supplied from node SUPPLY (and VSS).
+proc ucrux::compare::driver_line {drv name in out supply} {
+    set map [dict create [string toupper [dict get $drv input]] $in [string toupper [dict get $drv output]] $out VDD $supply VSS VSS]
+    set nodes [lmap p [dict get $drv ports] { dict get $map [string toupper $p] }]
+    return "$name [join $nodes { }] [dict get $drv cell]"
+}
+
+# Writes the one .subckt NAME of the kit's spice view to DST; returns its ports.
+proc ucrux::compare::copy_kit_subckt {ref dst} {
+    set src [kit_spice]
+    set info [ucrux::ngspice::read_subckt $src $ref]
+    set ports [dict get $info ports]
     set out {}; set inside 0
     foreach raw [split [dict get $info text] \n] {
         set w [regexp -all -inline {\S+} $raw]

@@ -16,8 +16,15 @@
 #   confirm:       the charge is the factor of spec qcrit.confirm times the
 #                  reported figure (or Qmax, or 0 for a baseline).
 #   compare:       delay and energy decks: Q load, print and largest step
-#                  (compare.tran_max_ps); leakage decks: the DC sweep of GATE from
-#                  the supply to 0 in compare.leak_sweep_steps steps.
+#                  (compare.tran_max_ps); the D and GATE pins of the cell's
+#                  function (spec <cell>.function) each driven by one instance
+#                  of the kit cell spec compare.driver, its output on the pin,
+#                  its input on a stimulus source, its VDD on a supply source at
+#                  the corner's supply, no source on the pin itself; each energy
+#                  window (INTEG) one logic.step_ns long and integrating every
+#                  supply source of the deck (every DC source at the supply).
+#                  Leakage decks: the DC sweep of GATE from the supply to 0 in
+#                  compare.leak_sweep_steps steps.
 # Per bisection (qcrit, compare-qcrit: one struck node and stored value in one
 # folder): the first run at qcrit.qmax_fC, then either no further run and the
 # result `none`, or exactly qcrit.steps runs starting at Qmax/2. Every bench
@@ -251,6 +258,137 @@ proc deckcheck::check_compare {d} {
     q_load $d
     set want [spec compare.tran_max_ps 1e-12]
     if {![same $step $want] || ![same $tmax $want]} { complain $deck $corner "print/largest step $step/$tmax s, compare.tran_max_ps gives $want s" }
+    check_drivers $d
+    check_energy_windows $d
+}
+
+# Element lines of a deck (before its .control block), each as a list of words.
+proc deckcheck::elements {lines} {
+    set end [lsearch -exact $lines .control]
+    if {$end < 0} { set end [llength $lines] }
+    set out {}
+    foreach l [lrange $lines 0 [expr {$end - 1}]] {
+        if {[regexp {^\s*[*.]} $l] || [string trim $l] eq ""} { continue }
+        lappend out [regexp -all -inline {\S+} $l]
+    }
+    return $out
+}
+
+# Supply sources of a deck: the DC voltage sources at the corner's supply, as
+# {name node}.
+proc deckcheck::supply_sources {d} {
+    dict with d {}
+    set out {}
+    foreach w [elements $lines] {
+        if {[string match -nocase V* [lindex $w 0]] && [llength $w] == 5 && [string equal -nocase [lindex $w 3] DC]
+            && [same [lindex $w 4] $vdd] && [lindex $w 2] eq "0"} {
+            lappend out [list [string tolower [lindex $w 0]] [string toupper [lindex $w 1]]]
+        }
+    }
+    return $out
+}
+
+# The D and GATE pins every cell's function names (spec <cell>.function).
+proc deckcheck::driven_pins {} {
+    set pins {}
+    foreach cell [ucrux::spec::get cells.names] {
+        lassign [ucrux::spec::get $cell.function] kind level dpin gpin
+        lappend pins [string toupper $dpin] [string toupper $gpin]
+    }
+    return [lsort -unique $pins]
+}
+
+# The driver of spec compare.driver and its ports (from the kit's spice view),
+# read once: {cell input output ports}, or "" after a complaint.
+proc deckcheck::driver {d} {
+    variable driver
+    if {![info exists driver]} {
+        if {[catch {
+            set drv [ucrux::spec::get compare.driver]
+            set ports [dict get [ucrux::ngspice::read_subckt [ucrux::kit::path stdcell_spice] [dict get $drv cell]] ports]
+            dict set drv ports [string toupper $ports]
+            dict set drv input [string toupper [dict get $drv input]]
+            dict set drv output [string toupper [dict get $drv output]]
+            set driver $drv
+        } msg]} {
+            complain [dict get $d deck] [dict get $d corner] "spec compare.driver: $msg"
+            return ""
+        }
+    }
+    return $driver
+}
+
+# Each driven pin: no source on it, one instance besides the cell (Xdut) on it,
+# of the spec's driver, with its output on the pin, its input on a stimulus
+# source and its VDD on a supply source.
+proc deckcheck::check_drivers {d} {
+    dict with d {}
+    set drv [driver $d]
+    if {$drv eq ""} { return }
+    set want [dict get $drv cell]
+    set elems [elements $lines]
+    set supplies [lmap s [supply_sources $d] { lindex $s 1 }]
+    foreach pin [driven_pins] {
+        set srcs {}; set insts {}
+        foreach w $elems {
+            set name [lindex $w 0]
+            if {[string match -nocase V* $name]} {
+                if {[string toupper [lindex $w 1]] eq $pin || [string toupper [lindex $w 2]] eq $pin} { lappend srcs $name }
+            } elseif {[string match -nocase X* $name] && ![string match -nocase Xdut* $name]} {
+                set words [lsearch -all -inline -not -glob [lrange $w 1 end] *=*]
+                if {$pin in [string toupper [lrange $words 0 end-1]]} { lappend insts $words }
+            }
+        }
+        if {[llength $srcs]} {
+            complain $deck $corner "pin $pin is driven by source [join $srcs ,] directly, not through spec compare.driver $want"
+        }
+        if {![llength $insts]} { complain $deck $corner "pin $pin has no driver (spec compare.driver $want)"; continue }
+        if {[llength $insts] > 1} { complain $deck $corner "pin $pin is on [llength $insts] instances besides the cell, expected one driver"; continue }
+        set words [lindex $insts 0]
+        set sub [lindex $words end]
+        if {![string equal -nocase $sub $want]} { complain $deck $corner "pin $pin is driven by $sub, spec compare.driver $want"; continue }
+        set nodes [string toupper [lrange $words 0 end-1]]
+        if {[llength $nodes] != [llength [dict get $drv ports]]} {
+            complain $deck $corner "driver $want of pin $pin has [llength $nodes] nodes, its ports are [dict get $drv ports]"; continue
+        }
+        set at [dict create]
+        foreach p [dict get $drv ports] n $nodes { dict set at $p $n }
+        if {[dict get $at [dict get $drv output]] ne $pin} {
+            complain $deck $corner "driver $want on pin $pin has its output [dict get $drv output] on [dict get $at [dict get $drv output]]"
+        }
+        set in [dict get $at [dict get $drv input]]
+        set stim 0
+        foreach w $elems {
+            if {[string match -nocase V* [lindex $w 0]] && [string toupper [lindex $w 1]] eq $in && [lindex $w 2] eq "0"} { set stim 1 }
+        }
+        if {!$stim} { complain $deck $corner "driver $want of pin $pin: its input node $in has no stimulus source" }
+        if {![dict exists $at VDD] || [dict get $at VDD] ni $supplies || ![dict exists $at VSS] || [dict get $at VSS] ne "VSS"} {
+            complain $deck $corner "driver $want of pin $pin is not supplied from a supply source at $vdd V and VSS"
+        }
+    }
+}
+
+# Energy windows: INTEG measures grouped by their FROM/TO; each window one
+# logic.step_ns long and integrating the current of every supply source.
+proc deckcheck::check_energy_windows {d} {
+    dict with d {}
+    set supplies [lsort [lmap s [supply_sources $d] { lindex $s 0 }]]
+    set windows [dict create]
+    foreach l [lsearch -all -inline -regexp -nocase $lines {^meas\s+tran\s+\S+\s+INTEG\s}] {
+        if {![regexp -nocase {^meas\s+tran\s+\S+\s+INTEG\s+i\((\S+)\)\s+FROM=(\S+)\s+TO=(\S+)\s*$} $l -> src from to]} {
+            complain $deck $corner "unreadable energy measure '$l'"; continue
+        }
+        dict lappend windows [list $from $to] [string tolower $src]
+    }
+    if {![dict size $windows]} { complain $deck $corner "no energy measure (meas tran ... INTEG)"; return }
+    set step [spec logic.step_ns 1e-9]
+    dict for {w srcs} $windows {
+        lassign $w from to
+        if {![same [expr {$to - $from}] $step]} { complain $deck $corner "energy window $from-$to s, spec logic.step_ns gives $step s" }
+        if {[lsort $srcs] ne $supplies} {
+            complain $deck $corner "energy window $from-$to s integrates i([join [lsort $srcs] {), i(}]); the deck's supply sources are [join $supplies {, }]"
+        }
+    }
 }
 
 # ---------------------------------------------------------------- one deck

@@ -160,5 +160,9 @@ def compare.tran_max_ps 1.0 \
     "project choice: print step and largest internal step of the comparison transients, 1 ps (under 1% of the shortest delay measured, 160 ps)"
 def compare.report_digits 4 \
     "measured: `make` at commits 5663e4c and 177213a (same layout) gave typical-corner leakage 0.199317 and 0.199335 nA (Magic numbers the extracted nodes differently from run to run, and ngspice's 1 pA abstol lets the fifth digit move); four significant digits keep every figure within 0.05%, under compare.confirm_rel_tol"
+def compare.driver {cell sg13g2_buf_1 input A output X} \
+    "issue 'Slice v2', item 5: D and GATE of both cells are driven through the kit's sg13g2_buf_1; input and output pin names from the kit sg13g2_stdcell spice view (.subckt sg13g2_buf_1 X A VDD VSS)"
+def compare.targets {energy {max 2.0} delay_d_q {max 1.3} area {max 2.0} qcrit {min 3.0}} \
+    "issue 'Slice v2', item 5: ratio cell / kit cell at each corner, energy per D toggle at most 2x, D->Q delay at most 1.3x, area at most 2x, least critical charge at least 3x; a target's ratio is the worst over the report's figures named KEY_* (a miss is a row of UNMET.md)"
 def compare.confirm_rel_tol 0.01 \
     "project choice: the separately written decks agreed within 0.5% on every figure of the first runs (largest: typical-corner leakage, 0.40%); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"

@@ -1,7 +1,8 @@
 # The comparison gate (bench/compare.tcl) and its confirming decks
 # (bench/compare_confirm.tcl): the cell beside the kit's sg13g2_dlhq_1.
 #
-# Simulation cases run one ngspice at a time (--jobs 1). Besides the real design,
+# Simulation cases run one ngspice at a time (--jobs 1). Both benches drive D and
+# GATE through the kit cell spec compare.driver in the delay and energy decks. Besides the real design,
 # they use a fixture written at test time into the case's run folder: the kit's
 # sg13g2_dlhq_1 netlist renamed as the project cell, with its pins in the
 # project's order and its storage nodes named X4 (qint) and X3 (qint_b), plus X1
@@ -323,6 +324,7 @@ foreach {name patch figures reason} {
     compare_bug_energy_double    compare_energy_double.patch    power {MISS energy_d_rise_fJ typical cell}
     compare_bug_leakage_swapped  compare_leakage_swapped.patch  power {MISS leakage_q0_nA typical cell}
     compare_bug_area_width_twice compare_area_width_twice.patch area  {MISS area_um2 - cell}
+    compare_bug_energy_cell_supply_only compare_energy_cell_supply_only.patch power {MISS energy_d_rise_fJ typical cell}
 } {
     case $name [string map [list @PATCH@ $patch @FIG@ $figures @REASON@ $reason] {
         set copy [compare_patched @PATCH@]
@@ -441,4 +443,39 @@ case compare_deckcheck_fail_inputs {
     lassign [compare_run_fixture $::root [file join $::rundir gate] --figures delay] status out
     assert {$status == 0} "gate on the fixture:\n[tail $out]"
     expect_fail {slow: bench compare wrote no deck at corner slow} {*}[compare_deckcheck [file join $::rundir gate]]
+}
+
+# The drivers: decks written by a copy whose spec names another driver (one value
+# changed) fail the deck check against the repository's spec on every driven pin
+# of both delay/energy decks, and only there.
+case compare_deckcheck_driver {
+    set copy [compare_patched compare_spec_driver.patch]
+    lassign [compare_run_fixture $copy [file join $::rundir gate] --figures delay] status out
+    assert {$status == 0} "gate from the copy:\n[tail $out]"
+    set out [expect_fail {(?n)^VERDICT deckcheck FAIL: 4 differences from \S+: typical: typical/timing_cell.cir: pin D is driven by sg13g2_buf_2, spec compare.driver sg13g2_buf_1} \
+        {*}[compare_deckcheck [file join $::rundir gate] --corners typical]]
+    assert {[regexp -all -line {^typical: \S+: pin (D|GATE) is driven by sg13g2_buf_2, spec compare.driver sg13g2_buf_1$} $out] == 4} \
+        "not every driven pin was flagged:\n[tail $out]"
+}
+
+# A copy that wires GATE to its source without a driver: the deck check names
+# GATE in both delay/energy decks and passes D.
+case compare_deckcheck_no_gate_driver {
+    set copy [compare_patched compare_no_gate_driver.patch]
+    lassign [compare_run_fixture $copy [file join $::rundir gate] --figures delay] status out
+    assert {$status == 0} "gate from the copy:\n[tail $out]"
+    set out [expect_fail {(?n)^VERDICT deckcheck FAIL: 2 differences from \S+: typical: typical/timing_cell.cir: pin GATE has no driver \(spec compare.driver sg13g2_buf_1\)} \
+        {*}[compare_deckcheck [file join $::rundir gate] --corners typical]]
+    assert {![regexp -line {pin D } $out]} "pin D was flagged:\n[tail $out]"
+}
+
+# A copy whose energies leave out the drivers' supply: the deck check names the
+# energy windows (the confirming decks' miss is case compare_bug_energy_cell_supply_only).
+case compare_deckcheck_energy_supplies {
+    set copy [compare_patched compare_energy_cell_supply_only.patch]
+    lassign [compare_run_fixture $copy [file join $::rundir gate] --figures power] status out
+    assert {$status == 0} "gate from the copy:\n[tail $out]"
+    set out [expect_fail {energy window 2e-09-4e-09 s integrates i\(vsupply\); the deck's supply sources are vdriver, vsupply} \
+        {*}[compare_deckcheck [file join $::rundir gate] --corners typical]]
+    assert {[regexp -all -line {^typical: \S+: energy window \S+ s integrates i\(vsupply\);} $out] == 4} "not both windows of both decks were flagged:\n[tail $out]"
 }
