@@ -206,3 +206,38 @@ proc ucrux::compare::fmt {v} {
     if {$v eq "none"} { return none }
     return [format %.[ucrux::spec::get compare.report_digits]g $v]
 }
+
+# ---------------------------------------------------------------- targets
+# The targets of spec compare.targets judged on report ROWS (dicts {figure corner
+# a b}): one dict {target sense limit corner ratio figure met} per target and spec
+# corner. A target KEY covers the figures named KEY_* (the area row, which has no
+# corner, counts at every corner); its ratio is the worst a / b among them: the
+# greatest for a `max` target, the least for a `min` one. A ratio that cannot be
+# formed (a critical charge `none`) is `none` and not met.
+proc ucrux::compare::judge_targets {rows} {
+    set out {}
+    dict for {key t} [value compare.targets] {
+        lassign $t sense limit
+        if {$sense ni {max min} || [llength $t] != 2 || ![string is double -strict $limit] || !($limit > 0)} {
+            error "spec compare.targets $key: '$t' is not {max|min LIMIT}"
+        }
+        set figs [lsearch -all -inline -glob [figure_names] ${key}_*]
+        if {![llength $figs]} { error "spec compare.targets $key: no figure of the report is named ${key}_*" }
+        foreach corner [ucrux::spec::get corners.names] {
+            set worst ""; set wfig ""
+            foreach r $rows {
+                if {[dict get $r figure] ni $figs || [dict get $r corner] ni [list $corner -]} { continue }
+                set a [dict get $r a]; set b [dict get $r b]
+                if {$a eq "none" || $b eq "none"} { set worst none; set wfig [dict get $r figure]; break }
+                set ratio [expr {double($a) / $b}]
+                if {$worst eq "" || ($sense eq "max" && $ratio > $worst) || ($sense eq "min" && $ratio < $worst)} {
+                    set worst $ratio; set wfig [dict get $r figure]
+                }
+            }
+            if {$worst eq ""} { error "target $key: the report has no row [join $figs {, }] at corner $corner" }
+            set met [expr {$worst ne "none" && ($sense eq "max" ? $worst <= $limit : $worst >= $limit)}]
+            lappend out [dict create target $key sense $sense limit $limit corner $corner ratio $worst figure $wfig met $met]
+        }
+    }
+    return $out
+}

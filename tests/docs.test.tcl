@@ -80,3 +80,107 @@ case docs_compare_table_ratio_range_both_orders {
             "delay range wrong with $first first and $last last:\n$out"
     }
 }
+
+# ---------------------------------------------------------------- the comparison's targets
+# The targets (spec compare.targets) the comparison table prints as not met for
+# report CSV: a list of {target corner ratio}.
+proc compare_missed_targets {csv} {
+    lassign [compare_table $csv] status out
+    if {$status != 0} { fail "compare_table failed on $csv:\n$out" }
+    set missed {}
+    foreach {- key corner ratio} [regexp -all -inline -line {^Target (\S+), ratio at (?:most|least) \S+, (\S+): not met, ratio (\S+) } $out] {
+        lappend missed [list $key $corner $ratio]
+    }
+    return $missed
+}
+
+# The missed targets of MISSED with no row in UNMET file UNMET: a table row
+# (a line starting with `|`) naming `compare.targets KEY` and `CORNER RATIO`.
+proc compare_unlisted_targets {missed unmet} {
+    set rows [lsearch -all -inline -glob [split [read_file $unmet] \n] |*]
+    set unlisted {}
+    foreach m $missed {
+        lassign $m key corner ratio
+        set found 0
+        foreach r $rows {
+            if {[regexp "compare\\.targets $key\\M" $r] && [regexp "\\m$corner [string map {. \\.} $ratio]\\M" $r]} { set found 1 }
+        }
+        if {!$found} { lappend unlisted $m }
+    }
+    return $unlisted
+}
+
+case docs_compare_targets_missed_are_unmet {
+    set missed [compare_missed_targets [file join $::root reports ucx_quatro_latch_1 compare.csv]]
+    set unlisted [compare_unlisted_targets $missed [file join $::root UNMET.md]]
+    assert {![llength $unlisted]} "targets not met in the committed report with no row in UNMET.md (compare.targets KEY, CORNER RATIO): $unlisted"
+}
+
+# A copy of UNMET.md without the row of one missed target: the check names it.
+case docs_compare_targets_unmet_row_removed {
+    set missed [compare_missed_targets [file join $::root reports ucx_quatro_latch_1 compare.csv]]
+    assert {[llength $missed]} "the committed report meets every target: this case needs a missed one"
+    lassign [lindex $missed 0] key corner ratio
+    set lines [split [read_file [file join $::root UNMET.md]] \n]
+    set kept [lsearch -all -inline -not -regexp $lines "^\\|.*compare\\.targets $key\\M"]
+    assert {[llength $kept] == [llength $lines] - 1} "UNMET.md has not exactly one row for compare.targets $key"
+    set copy [file join $::rundir UNMET.md]
+    write_file $copy [join $kept \n]
+    set unlisted [compare_unlisted_targets $missed $copy]
+    assert {[llength $unlisted] && [lsearch -index 0 -all -inline -not $unlisted $key] eq ""} \
+        "removing the $key row gave unlisted '$unlisted', expected the $key target only"
+}
+
+# The sense of each target on unequal inputs in both orders: a ratio just above a
+# `max` limit is a miss and just below is met (the worst of rise and fall counts,
+# whichever holds it); for the `min` target of the critical charge the reverse; a
+# ratio equal to its limit is met.
+case docs_compare_target_sense_both_orders {
+    set lines [split [string trim [read_file [file join $::root reports ucx_quatro_latch_1 compare.csv]]] \n]
+    # {rise fall} ratios of energy per corner, qcrit ratio per corner; two orders
+    foreach {order energy_typ energy_slow qcrit_typ qcrit_slow want} {
+        1 {2.01 1.99} {1.98 1.99} 3.01 2.99
+          {energy typical {not met} 2.01 energy slow met 1.99 qcrit typical met 3.01 qcrit slow {not met} 2.99}
+        2 {1.99 2.01} {1.99 1.98} 2.99 3.01
+          {energy typical {not met} 2.01 energy slow met 1.99 qcrit typical {not met} 2.99 qcrit slow met 3.01}
+        3 {2.00 1.50} {1.50 2.00} 3.00 3.00
+          {energy typical met 2.00 energy slow met 2.00 qcrit typical met 3.00 qcrit slow met 3.00}
+    } {
+        set copy {}
+        foreach l $lines {
+            lassign [split $l ,] fig corner a b unit
+            set r ""
+            switch -glob -- $fig,$corner {
+                energy_d_rise_fJ,typical { set r [lindex $energy_typ 0] }
+                energy_d_fall_fJ,typical { set r [lindex $energy_typ 1] }
+                energy_d_rise_fJ,slow    { set r [lindex $energy_slow 0] }
+                energy_d_fall_fJ,slow    { set r [lindex $energy_slow 1] }
+                qcrit_least_fC,typical   { set r $qcrit_typ }
+                qcrit_least_fC,slow      { set r $qcrit_slow }
+            }
+            lappend copy [expr {$r eq "" ? $l : [join [list $fig $corner [expr {100 * $r}] 100 $unit] ,]}]
+        }
+        set csv [file join $::rundir compare_$order.csv]
+        write_file $csv "[join $copy \n]\n"
+        lassign [compare_table $csv] status out
+        assert {$status == 0} "compare_table failed:\n$out"
+        foreach {key corner verdict ratio} $want {
+            assert {[regexp -line "^Target $key, ratio at (most|least) \\S+, $corner: $verdict, ratio $ratio " $out]} \
+                "order $order: expected $key $corner $verdict with ratio $ratio:\n$out"
+        }
+    }
+    # a `min` target over several figures takes the least, in both orders
+    source [file join $::root bench compare_csv.tcl]
+    ucrux::spec::get compare.targets
+    dict set ucrux::spec::values compare.targets {energy {min 2.0}}
+    foreach {rise fall} {201 199 199 201} {
+        set rows [list [dict create figure energy_d_rise_fJ corner typical a $rise b 100] \
+                       [dict create figure energy_d_fall_fJ corner typical a $fall b 100] \
+                       [dict create figure energy_d_rise_fJ corner slow a 250 b 100] \
+                       [dict create figure energy_d_fall_fJ corner slow a 240 b 100]]
+        set t [lindex [ucrux::compare::judge_targets $rows] 0]
+        assert {[dict get $t met] == 0 && abs([dict get $t ratio] - 1.99) < 1e-9} "min target with rise $rise, fall $fall: $t"
+        set t [lindex [ucrux::compare::judge_targets $rows] 1]
+        assert {[dict get $t met] == 1 && abs([dict get $t ratio] - 2.4) < 1e-9} "min target at slow: $t"
+    }
+}

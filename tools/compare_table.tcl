@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # Prints a comparison report (reports/<cell>/compare.csv, written by
 # bench/compare.tcl) as Markdown: one row per figure and corner, the cell, the
-# kit cell it is compared with (spec <cell>.reference), and their ratio.
+# kit cell it is compared with (spec <cell>.reference), and their ratio; then the
+# ratio range per kind of figure; then one line per target of spec
+# compare.targets and corner, met or not met, with the worst ratio
+# (ucrux::compare::judge_targets).
 #   tclsh tools/compare_table.tcl CELL CSV
 # Read with the report's own strict reader: any row it cannot read, or a figure
 # missing at a corner, is an error.
@@ -11,6 +14,7 @@ lassign $argv cell csv
 if {[catch {
     set ref [ucrux::compare::reference $cell]
     set rows [ucrux::compare_csv::read $csv $cell $ref 1]
+    set targets [ucrux::compare::judge_targets $rows]
 } err]} { puts stderr "compare_table: $err"; exit 1 }
 puts "| figure | corner | `$cell` | `$ref` | ratio |"
 puts "|---|---|---|---|---|"
@@ -32,5 +36,14 @@ puts ""
 dict for {kind ratios} $ranges {
     set lo [format %.2f [tcl::mathfunc::min {*}$ratios]]
     set hi [format %.2f [tcl::mathfunc::max {*}$ratios]]
-    puts "Ratio $cell / $ref, $kind: [expr {$lo eq $hi ? $lo : "$lo to $hi"}]."
+    # (not through expr, which would print 3.00 as 3.0)
+    puts "Ratio $cell / $ref, $kind: [if {$lo eq $hi} { set lo } else { string cat $lo " to " $hi }]."
+}
+
+puts ""
+foreach t $targets {
+    dict with t {}
+    set bound [expr {$sense eq "max" ? "at most" : "at least"}]
+    set r [if {$ratio eq "none"} { set ratio } else { format %.2f $ratio }]
+    puts "Target $target, ratio $bound $limit, $corner: [if {$met} { set - met } else { set - {not met} }], ratio $r ($figure)."
 }

@@ -114,16 +114,25 @@ supply, device sizes and pulse differ.
 ## Beside the kit's latch
 
 `ucx_quatro_latch_1` beside the kit's `sg13g2_dlhq_1` (the cell it stands in for, spec
-`ucx_quatro_latch_1.reference`) at each corner: area from the LEF SIZE of each cell;
-D->Q and GATE->Q delays from 50% of VDD on the input to 50% on Q
-(`compare.delay_frac`), with `logic.load_fF` on Q; leakage as the static supply
-current with GATE low, per stored Q; energy per transparent D toggle (supply charge
-over one `logic.step_ns` times VDD); least critical charge, the cell's from the table
-above and the kit cell's from the same deck and bisection on its storage nodes
-(`sg13g2_dlhq_1.storage_nodes`). The cell is simulated on its Magic-extracted netlist
-with parasitic R and C; the kit cell on its spice view, which has no wiring
-parasitics, so the comparison favours the kit cell on delay and energy. The
-comparison is a report: no figure here has a limit.
+`ucx_quatro_latch_1.reference`) at each corner. In the delay and energy runs, D and
+GATE of both cells are driven each through an instance of the kit's `sg13g2_buf_1`
+(spec `compare.driver`, from the kit's spice view), whose input takes the stimulus;
+`logic.load_fF` on Q. Area from the LEF SIZE of each cell; D->Q and GATE->Q delays
+at the cell's pins, as Liberty measures them: from 50% of VDD on the D or GATE pin
+(the driver's output) to 50% on Q (`compare.delay_frac`); energy per transparent D
+toggle: the charge of every supply, the cell's and both drivers', over one
+`logic.step_ns` from the D edge, times VDD; leakage: the cell's own static supply
+current with GATE low, per stored Q, with D and GATE held by DC sources on the pins
+(no driver leakage in it); least critical charge, the cell's from the table above
+and the kit cell's from the same deck and bisection on its storage nodes
+(`sg13g2_dlhq_1.storage_nodes`), both with D and GATE on ideal sources, latch
+holding. The cell is simulated on its Magic-extracted netlist with parasitic R and
+C; the kit cell on its spice view, which has no wiring parasitics, so the
+comparison favours the kit cell on delay and energy. The targets of issue 5, item 5
+(spec `compare.targets`: energy per D toggle, D->Q delay, area, least critical
+charge, each judged on the worst ratio of its figures at each corner) are printed
+with their limits below the ratios; a target not met is a row of UNMET.md with the
+measured ratio (a docs test checks that), not a failure of the tests.
 
 Produced by `make` (its `views` step runs `bench/compare.tcl` and writes
 `reports/ucx_quatro_latch_1/compare.csv`) at commit 4e2bfee, and printed with
@@ -162,7 +171,7 @@ Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, energy: 3.40 to 8.32.
 Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, qcrit: 3.16 to 3.33.
 <!-- compare-table end -->
 
-The ratio lines are printed by the same tool from the same report. Where the cell's
+The ratio and target lines are printed by the same tool from the same report. Where the cell's
 extra energy per D toggle goes inside the cell was not measured.
 
 ## Specification

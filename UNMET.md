@@ -25,6 +25,9 @@ every run. No release is cut while it holds a row.
 |---|---|---|
 | Critical-charge ratio hardened / plain Quatro beside the thesis's about 2x | not built | needs cell 2 |
 | Each cell beside the kit's sg13g2_dlhq_1 / sg13g2_and2_1: area, delay, power, critical charge | partly | built for ucx_quatro_latch_1 beside sg13g2_dlhq_1 (reports/ucx_quatro_latch_1/compare.csv); the kit cell is measured on its spice view, which has no wiring parasitics; sg13g2_and2_1 waits for the CVSL cells |
+| Beside sg13g2_dlhq_1: energy per D toggle at most 2x (spec compare.targets energy) | not met | worst ratio typical 7.58, slow 8.32 (energy_d_fall_fJ) in the committed reports/ucx_quatro_latch_1/compare.csv, measured with D and GATE on ideal sources; issue 5 traces most of the cell's supply charge to contention in the storage core; the redraw and resizing of issue 5 are not done |
+| Beside sg13g2_dlhq_1: D->Q delay at most 1.3x (spec compare.targets delay_d_q) | not met | worst ratio typical 1.62, slow 1.66 (delay_d_q_fall_ps) in the committed report, measured with D and GATE on ideal sources; the redraw of issue 5 is not done |
+| Beside sg13g2_dlhq_1: area at most 2x (spec compare.targets area) | not met | ratio typical 2.12, slow 2.12 (area_um2, 65.32 against 30.84 um2): every device in its own Activ island; the redraw of issue 5 is not done |
 | Drain spacing limit for SG13G2 | not met | spec spacing.min_um is taken from a 65 nm bulk study ('Intrinsic Vulnerability to Soft Errors and a Mitigation Technique by Layout Optimization on DICE Flip Flops in a 65 nm Bulk Process', section IV.A), not re-derived for SG13G2 |
 | Critical-charge pulse shape | not met | spec qcrit.tau_rise_ps / qcrit.tau_fall_ps are the project's choice; no reference document gives time constants for SG13G2 |
 
