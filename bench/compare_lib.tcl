@@ -78,13 +78,43 @@ proc ucrux::compare::kit_spice {} {
 # Writes the one .subckt REF of the kit's spice view to DST (a run-folder copy)
 # and returns its port list. The ports must be the pins of CELL (in any order).
 proc ucrux::compare::copy_kit_cell {ref cell dst} {
-    set src [kit_spice]
-    set info [ucrux::ngspice::read_subckt $src $ref]
-    set ports [dict get $info ports]
+    set ports [dict get [ucrux::ngspice::read_subckt [kit_spice] $ref] ports]
     set pins [ucrux::spec::get $cell.pins]
     if {[lsort [string toupper $ports]] ne [lsort [string toupper $pins]]} {
         error "kit cell $ref has ports '$ports'; $cell has pins '$pins' (they must be the same names)"
     }
+    return [copy_kit_subckt $ref $dst]
+}
+
+# ---------------------------------------------------------------- input drivers
+# The kit cell that drives D and GATE of both cells (spec compare.driver): a dict
+# {cell input output ports}, ports in the kit's .subckt order. Its ports must be
+# its input, its output, VDD and VSS.
+proc ucrux::compare::driver {} {
+    set d [value compare.driver]
+    foreach k {cell input output} { if {![dict exists $d $k]} { error "spec compare.driver has no '$k'" } }
+    set ports [dict get [ucrux::ngspice::read_subckt [kit_spice] [dict get $d cell]] ports]
+    set want [list [dict get $d input] [dict get $d output] VDD VSS]
+    if {[lsort [string toupper $ports]] ne [lsort [string toupper $want]]} {
+        error "kit cell [dict get $d cell] has ports '$ports'; spec compare.driver needs '$want'"
+    }
+    dict set d ports $ports
+    return $d
+}
+
+# Instance line NAME of driver DRV (ucrux::compare::driver) from node IN to node
+# OUT, supplied from node SUPPLY (and VSS).
+proc ucrux::compare::driver_line {drv name in out supply} {
+    set map [dict create [string toupper [dict get $drv input]] $in [string toupper [dict get $drv output]] $out VDD $supply VSS VSS]
+    set nodes [lmap p [dict get $drv ports] { dict get $map [string toupper $p] }]
+    return "$name [join $nodes { }] [dict get $drv cell]"
+}
+
+# Writes the one .subckt NAME of the kit's spice view to DST; returns its ports.
+proc ucrux::compare::copy_kit_subckt {ref dst} {
+    set src [kit_spice]
+    set info [ucrux::ngspice::read_subckt $src $ref]
+    set ports [dict get $info ports]
     set out {}; set inside 0
     foreach raw [split [dict get $info text] \n] {
         set w [regexp -all -inline {\S+} $raw]
@@ -175,4 +205,39 @@ proc ucrux::compare::quatro_least {path corner} {
 proc ucrux::compare::fmt {v} {
     if {$v eq "none"} { return none }
     return [format %.[ucrux::spec::get compare.report_digits]g $v]
+}
+
+# ---------------------------------------------------------------- targets
+# The targets of spec compare.targets judged on report ROWS (dicts {figure corner
+# a b}): one dict {target sense limit corner ratio figure met} per target and spec
+# corner. A target KEY covers the figures named KEY_* (the area row, which has no
+# corner, counts at every corner); its ratio is the worst a / b among them: the
+# greatest for a `max` target, the least for a `min` one. A ratio that cannot be
+# formed (a critical charge `none`) is `none` and not met.
+proc ucrux::compare::judge_targets {rows} {
+    set out {}
+    dict for {key t} [value compare.targets] {
+        lassign $t sense limit
+        if {$sense ni {max min} || [llength $t] != 2 || ![string is double -strict $limit] || !($limit > 0)} {
+            error "spec compare.targets $key: '$t' is not {max|min LIMIT}"
+        }
+        set figs [lsearch -all -inline -glob [figure_names] ${key}_*]
+        if {![llength $figs]} { error "spec compare.targets $key: no figure of the report is named ${key}_*" }
+        foreach corner [ucrux::spec::get corners.names] {
+            set worst ""; set wfig ""
+            foreach r $rows {
+                if {[dict get $r figure] ni $figs || [dict get $r corner] ni [list $corner -]} { continue }
+                set a [dict get $r a]; set b [dict get $r b]
+                if {$a eq "none" || $b eq "none"} { set worst none; set wfig [dict get $r figure]; break }
+                set ratio [expr {double($a) / $b}]
+                if {$worst eq "" || ($sense eq "max" && $ratio > $worst) || ($sense eq "min" && $ratio < $worst)} {
+                    set worst $ratio; set wfig [dict get $r figure]
+                }
+            }
+            if {$worst eq ""} { error "target $key: the report has no row [join $figs {, }] at corner $corner" }
+            set met [expr {$worst ne "none" && ($sense eq "max" ? $worst <= $limit : $worst >= $limit)}]
+            lappend out [dict create target $key sense $sense limit $limit corner $corner ratio $worst figure $wfig met $met]
+        }
+    }
+    return $out
 }
