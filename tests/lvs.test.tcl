@@ -135,8 +135,8 @@ foreach {name patch klayout_reason netgen_reason} {
     d_gate_swapped lvs_d_gate_swapped.patch
         {klayout: Netlists don't match.*PIN layout=(D|GATE) schematic=(GATE|D) }
         {netgen: (Netlists do not match|failed pin matching)}
-    x1_cut        lvs_x1_cut.patch
-        {klayout: Netlists don't match.*NET .*schematic=X1(_CUT)? }
+    gateb_cut     lvs_gateb_cut.patch
+        {klayout: Netlists don't match.*NET .*schematic=GATEB(_CUT)? }
         {netgen: Netlists do not match}
     truncated     lvs_truncated.patch
         {schematic: .*\.subckt ucx_quatro_latch_1 \(line \d+\) has no \.ends: truncated netlist}
