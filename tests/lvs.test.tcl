@@ -150,6 +150,14 @@ foreach {name patch klayout_reason netgen_reason} {
     }
 }
 
+# Control of lvs_d_gate_swapped: the same subcircuit hierarchy with D and GATE in
+# place passes both tools, so that case fails on the swap, not on the hierarchy.
+foreach tool {klayout netgen} {
+    case lvs_core_wrapped_passes_$tool [list apply {{tool} {
+        expect_pass {*}[lvs_args $tool [lvs_schematic_copy lvs_core_wrapped.patch]]
+    }} $tool]
+}
+
 # W just past one tool's tolerance fails that tool: {name tool patch reason}. The
 # changes inside netgen's 1% lie far past the KLayout deck's limit, so the deck
 # fails them too.
