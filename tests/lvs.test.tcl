@@ -135,8 +135,8 @@ foreach {name patch klayout_reason netgen_reason} {
     d_gate_swapped lvs_d_gate_swapped.patch
         {klayout: Netlists don't match.*PIN layout=(D|GATE) schematic=(GATE|D) }
         {netgen: (Netlists do not match|failed pin matching)}
-    x1_cut        lvs_x1_cut.patch
-        {klayout: Netlists don't match.*NET .*schematic=X1(_CUT)? }
+    gateb_cut     lvs_gateb_cut.patch
+        {klayout: Netlists don't match.*NET .*schematic=GATEB(_CUT)? }
         {netgen: Netlists do not match}
     truncated     lvs_truncated.patch
         {schematic: .*\.subckt ucx_quatro_latch_1 \(line \d+\) has no \.ends: truncated netlist}
@@ -148,6 +148,14 @@ foreach {name patch klayout_reason netgen_reason} {
             expect_fail $reason {*}[lvs_args $tool [lvs_schematic_copy $patch]]
         }} $tool $patch $reason]
     }
+}
+
+# Control of lvs_d_gate_swapped: the same subcircuit hierarchy with D and GATE in
+# place passes both tools, so that case fails on the swap, not on the hierarchy.
+foreach tool {klayout netgen} {
+    case lvs_core_wrapped_passes_$tool [list apply {{tool} {
+        expect_pass {*}[lvs_args $tool [lvs_schematic_copy lvs_core_wrapped.patch]]
+    }} $tool]
 }
 
 # W just past one tool's tolerance fails that tool: {name tool patch reason}. The
