@@ -162,3 +162,24 @@ def compare.report_digits 4 \
     "measured: `make` at commits 5663e4c and 177213a (same layout) gave typical-corner leakage 0.199317 and 0.199335 nA (Magic numbers the extracted nodes differently from run to run, and ngspice's 1 pA abstol lets the fifth digit move); four significant digits keep every figure within 0.05%, under compare.confirm_rel_tol"
 def compare.confirm_rel_tol 0.01 \
     "project choice: the separately written decks agreed within 0.5% on every figure of the first runs (largest: typical-corner leakage, 0.40%); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"
+
+# ---------------------------------------------------------------- sizing sweep (bench/sizing.tcl)
+# Device groups whose W the sweep sets together (all devices of a group get the one W).
+def sizing.groups {core_p {P1 P2 P3 P4} core_n {N1 N2 N3 N4} write {NW3 PW3 NW4 PW4} inv_n {NI NB} inv_p {PI PB}} \
+    "issue 5, item 5: core PMOS, core NMOS, write transmission gates (N and P equal), the two input inverters of the slice v2 circuit"
+# Grid: axes {groups values ...}; an axis over several groups takes one tuple per value.
+def sizing.grid {
+    {core_p} {0.15 0.22 0.30 0.50}
+    {core_n} {0.30 0.50}
+    {write} {0.30 0.45 0.60}
+    {inv_n inv_p} {{0.30 0.45} {0.50 0.75}}
+} "issue 5, item 5 (start grid): core PMOS {0.15 0.22 0.30 0.50}, core NMOS {0.30 0.50}, write gates {0.30 0.45 0.60}, input inverters at two sizes"
+def sizing.targets {energy 2.0 delay 1.3 area 2.0 qcrit 3.0} \
+    "issue 5, item 5: energy per D toggle at most 2x, D->Q delay at most 1.3x, area at most 2x, least critical charge at least 3x the kit latch's"
+def sizing.driver sg13g2_buf_1 "issue 5, item 5: D and GATE of both cells driven through the kit's sg13g2_buf_1 (kit spice view)"
+def sizing.write_pulse_ps {typical 80 slow 121} \
+    "kit Liberty sg13g2_stdcell_typ_1p20V_25C / _slow_1p08V_125C, cell sg13g2_dlhq_1, pin GATE, min_pulse_width at the first slew index (0.0186 ns): 0.0798 and 0.1215 ns, rounded up; the margin write of the sweep is a GATE pulse this wide"
+def sizing.tran_max_ps 5 \
+    "measured: bench/sizing.tcl timing deck, point core_p=0.22 core_n=0.50 write=0.60 inv 0.50/0.75, typical: 5 ps against 1 ps moved the D->Q delays by 0.03% and the supply charges by 0.1%, and ran 5x faster"
+def sizing.qcrit_shared_groups {inv_n inv_p} \
+    "the critical-charge deck holds GATE low, so the write gates are off and the input inverters drive only their sources: points differing only in these groups share one critical-charge measurement (the sweep's pruning)"
