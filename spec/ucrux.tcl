@@ -183,3 +183,5 @@ def sizing.tran_max_ps 5 \
     "measured: bench/sizing.tcl timing deck, point core_p=0.22 core_n=0.50 write=0.60 inv 0.50/0.75, typical: 5 ps against 1 ps moved the D->Q delays by 0.03% and the supply charges by 0.1%, and ran 5x faster"
 def sizing.qcrit_shared_groups {inv_n inv_p} \
     "the critical-charge deck holds GATE low, so the write gates are off and the input inverters drive only their sources: points differing only in these groups share one critical-charge measurement (the sweep's pruning)"
+def ucx_quatro_latch_1.sizing_choice {core_p 0.15 core_n 0.50 write 0.30 inv_n 0.50 inv_p 0.75} \
+    "proposal, measured: tclsh bench/sizing.tcl --netlist <slice v2 schematic> --out build/sizing/full1 --report reports/ucx_quatro_latch_1/sizing.csv (commit d4e2657 plus the failed-toggle fix), point p08: no point wrote with margin, p08 meets energy at both corners and has the greatest least critical charge among those"
