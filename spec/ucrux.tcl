@@ -151,16 +151,16 @@ def ucx_quatro_latch_1.reference sg13g2_dlhq_1 "Ucrux roadmap, The proof (v0.1):
 def ucx_quatro_latch_1.l 0.13 "kit minimum L; the thesis (section 4.1.2) uses the minimum length of its process"
 # Device: {type drain gate source width_um}. Storage devices follow the thesis, section 3.2.4 / 4.1.2.
 def ucx_quatro_latch_1.devices {
-    P1 {pmos X1 X2 VDD 0.22}   N1 {nmos X1 X3 VSS 0.50}
-    P2 {pmos X3 X1 VDD 0.22}   N2 {nmos X3 X4 VSS 0.50}
-    P3 {pmos X4 X2 VDD 0.22}   N3 {nmos X4 X3 VSS 0.50}
-    P4 {pmos X2 X1 VDD 0.22}   N4 {nmos X2 X4 VSS 0.50}
-    NW3 {nmos X3 GATE DB 0.60} PW3 {pmos X3 GATEB DB 0.60}
-    NW4 {nmos X4 GATE DBF 0.60} PW4 {pmos X4 GATEB DBF 0.60}
-    PI {pmos DB D VDD 0.65}    NI {nmos DB D VSS 0.50}
-    PB {pmos DBF DB VDD 0.65}  NB {nmos DBF DB VSS 0.50}
-    PG {pmos GATEB GATE VDD 0.65} NG {nmos GATEB GATE VSS 0.50}
-    PO {pmos Q X3 VDD 0.65}    NO {nmos Q X3 VSS 0.60}
+    P1 {pmos X1 X2 VDD 0.15}   N1 {nmos X1 X3 VSS 0.50}
+    P2 {pmos X3 X1 VDD 0.15}   N2 {nmos X3 X4 VSS 0.50}
+    P3 {pmos X4 X2 VDD 0.15}   N3 {nmos X4 X3 VSS 0.50}
+    P4 {pmos X2 X1 VDD 0.15}   N4 {nmos X2 X4 VSS 0.50}
+    NW3 {nmos X3 GATE DB 0.30} PW3 {pmos X3 GATEB DB 0.30}
+    NW4 {nmos X4 GATE DBF 0.30} PW4 {pmos X4 GATEB DBF 0.30}
+    PI {pmos DB D VDD 0.75}    NI {nmos DB D VSS 0.50}
+    PB {pmos DBF DB VDD 0.75}  NB {nmos DBF DB VSS 0.50}
+    PG {pmos GATEB GATE VDD 0.75} NG {nmos GATEB GATE VSS 0.50}
+    PO {pmos Q X3 VDD 0.80}    NO {nmos Q X3 VSS 0.60}
 } "sizes: see ucx_quatro_latch_1.sizing"
 def ucx_quatro_latch_1.sizing {
     P1-P4,N1-N4 "equal W, as the thesis (section 4.1.2, case 2) sizes every core device alike so the NMOS (higher mobility) wins each contention; 0.50 um keeps one contact per drain"
