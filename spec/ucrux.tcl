@@ -162,3 +162,21 @@ def compare.report_digits 4 \
     "measured: `make` at commits 5663e4c and 177213a (same layout) gave typical-corner leakage 0.199317 and 0.199335 nA (Magic numbers the extracted nodes differently from run to run, and ngspice's 1 pA abstol lets the fifth digit move); four significant digits keep every figure within 0.05%, under compare.confirm_rel_tol"
 def compare.confirm_rel_tol 0.01 \
     "project choice: the separately written decks agreed within 0.5% on every figure of the first runs (largest: typical-corner leakage, 0.40%); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"
+
+# ---------------------------------------------------------------- site, LEF and abutment (issue 5, items 2 and 6)
+def slice.outside_allowance {
+    Activ.drawing  {left 0 right 0 bottom 0.15 top 0.15}
+    Cont.drawing   {left 0 right 0 bottom 0.08 top 0.08}
+    Metal1.drawing {left 0 right 0.005 bottom 0.22 top 0.22}
+    Metal1.pin     {left 0 right 0 bottom 0.22 top 0.22}
+    NWell.drawing  {left 0.3 right 0.3 bottom 0 top 0.39}
+    pSD.drawing    {left 0.3 right 0.3 bottom 0.18 top 0}
+} "read from the kit's sg13g2_stdcell GDS (kit.stdcell_gds, 84 cells) by tools/kit_outline_extents.py: the most any kit cell draws each layer past its prBoundary outline (texts left out), per side of the upright cell (bottom: its VSS edge, top: its VDD edge), um; a layer not listed is drawn past no kit cell's outline. Largest sides: NWell left sg13g2_slgcp_1, right sg13g2_dlhq_1; pSD left/right sg13g2_ebufn_2; Metal1 right sg13g2_nor3_2; the rest every cell. A slice's bottom and top edges are both VSS edges, so verify/outside holds both to the bottom figure"
+def abut.neighbours {sg13g2_dfrbpq_1 sg13g2_inv_1 sg13g2_fill_1 sg13g2_dlhq_1 sg13g2_slgcp_1 sg13g2_ebufn_2} \
+    "issue 5 item 6: sg13g2_dfrbpq_1, sg13g2_inv_1 (NWell 0.24 um past each side, as every kit cell) and sg13g2_fill_1; added from tools/kit_outline_extents.py on the kit's sg13g2_stdcell GDS, the cells whose layers reach farthest past their sides: sg13g2_dlhq_1 (NWell 0.30 right, 0.25 left, from y = 1.595), sg13g2_slgcp_1 (NWell and pSD 0.30 each side), sg13g2_ebufn_2 (pSD 0.30 each side)"
+def abut.slice_orients {R0 MX} \
+    "issue 5 item 6: the slice at R0 and at MX (a double-height slice has VSS at its bottom and top in both)"
+def abut.filler sg13g2_fill_1 \
+    "kit sg13g2_stdcell: the one-CoreSite filler; pads the rows above and below the slice in the abutment layout to their length"
+def abut.site_gap 5.04 \
+    "project choice: empty space between the arrangements of one abutment layout (four rows each), almost three times the kit's largest spacing rule between unrelated shapes below latch-up distances (NW_b1 1.8 um, sg13g2_tech_default.json), so that no two arrangements interact"

@@ -118,3 +118,148 @@ case drc_array_abutment_fault_fails {
     expect_fail {sg13g2_dlhq_1_array_1x2: \d+ DRC error\(s\): .*NW\.} [drc_gate] --gds $kit_gds \
         --top sg13g2_dlhq_1 --out $::rundir/drc --array 1x2
 }
+
+# ---------------------------------------------------------------- abutment with kit cells (--abut)
+# What the kit's cells draw past their outline, read again from the kit GDS,
+# equals spec slice.outside_allowance (tools/kit_outline_extents.py).
+case drc_kit_outline_extents_match_spec {
+    source [file join $::root lib ucrux spec.tcl]
+    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    lassign [run $py [file join $::root tools kit_outline_extents.py]] status out
+    assert {$status == 0 && [regexp -line {^OK cells=([0-9]+)} $out -> ncells] && $ncells > 0} "extents tool:\n$out"
+    set read {}
+    foreach {- name l r b t} [regexp -all -inline -line {^LAYER (\S+) left (\S+) right (\S+) bottom (\S+) top (\S+) cells} $out] {
+        dict set read $name [list left $l right $r bottom $b top $t]
+    }
+    set spec [ucrux::spec::get slice.outside_allowance]
+    assert {[lsort [dict keys $read]] eq [lsort [dict keys $spec]]} \
+        "layers past the kit's outlines [lsort [dict keys $read]], spec [lsort [dict keys $spec]]"
+    dict for {name sides} $spec {
+        foreach side {left right bottom top} {
+            set want [dict get $sides $side]; set got [dict get $read $name $side]
+            assert {abs($want - $got) < 1e-9} "$name $side: kit GDS $got um, spec $want um"
+        }
+    }
+}
+
+# The stand-in slice: sg13g2_dlhq_1 below and mirrored above (tests/cases/drc_abut_standin.py).
+proc abut_standin {dir} {
+    source [file join $::root lib ucrux kit.tcl]
+    source [file join $::root lib ucrux spec.tcl]
+    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    file mkdir $dir
+    lassign [run $py [file join $::root tests cases drc_abut_standin.py] --kit-gds [ucrux::kit::path stdcell_gds] \
+                 --cell sg13g2_dlhq_1 --out-gds $dir/standin.gds --top standin_slice \
+                 --row-height [ucrux::spec::get slice.row_height]] status out
+    assert {$status == 0} "stand-in:\n$out"
+    return $dir/standin.gds
+}
+
+proc abut_python {} {
+    expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}
+}
+
+# The pass path, before the slice template is redrawn: kit cells only.
+case drc_abut_standin_passes {
+    set gds [abut_standin $::rundir/in]
+    set out [expect_pass [drc_gate] --gds $gds --top standin_slice --out $::rundir/drc --abut]
+    source [file join $::root lib ucrux spec.tcl]
+    set n [expr {[llength [ucrux::spec::get abut.slice_orients]] * [llength [ucrux::spec::get abut.neighbours]]}]
+    assert {[regexp -line "abut OK arrangements=$n " $out]} "not $n arrangements:\n$out"
+    assert {[regexp -line {^drc: VERDICT outside PASS} $out]} "outside check did not pass:\n$out"
+    assert {[regexp -line {^VERDICT drc PASS standin_slice_abut: 0 errors} $out]} "pass line:\n$out"
+}
+
+case drc_abut_cell_passes -unmet "slice v2 ring not landed yet" {
+    expect_pass [drc_gate] --gds [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds] \
+        --top ucx_quatro_latch_1 --out $::rundir/drc --abut
+}
+
+# A ring one grid step (spec kit.grid) past the right edge, beside a kit cell
+# (tests/cases/drc_abut_grow_side.py). The kit deck alone does not see it (the
+# grown Activ merges with the neighbour's tap); verify/outside does.
+proc abut_grow_fails {gds top} {
+    source [file join $::root lib ucrux spec.tcl]
+    lassign [run [abut_python] [file join $::root tests cases drc_abut_grow_side.py] --gds $gds --top $top \
+                 --grid [ucrux::spec::get kit.grid] --out-gds $::rundir/grown.gds] status text
+    assert {$status == 0 && [regexp -line {^OK grown=[1-9]} $text]} "damage script:\n$text"
+    expect_fail {outside the outline: Activ\.drawing reaches 0\.005 um past the right edge of \S+ outline; kit cells draw it at most 0\.000 um past their right side \(} \
+        [drc_gate] --gds $::rundir/grown.gds --top $top --out $::rundir/drc --abut
+}
+
+case drc_abut_standin_ring_past_side_fails {
+    abut_grow_fails [abut_standin $::rundir/in] standin_slice
+}
+
+case drc_abut_cell_ring_past_side_fails -unmet "slice v2 ring not landed yet" {
+    abut_grow_fails [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds] ucx_quatro_latch_1
+}
+
+# One kit cell moved one grid step onto the slice (tests/cases/drc_abut_overlap.py
+# on the gate's own plan): the gate names the overlap, and the kit deck finds
+# the merged taps' contacts too close (CntB.a1).
+case drc_abut_overlap_fails {
+    source [file join $::root lib ucrux spec.tcl]
+    source [file join $::root lib ucrux kit.tcl]
+    set gds [abut_standin $::rundir/in]
+    lassign [run [abut_python] [file join $::root verify lib gds.py] abut --gds $gds --top standin_slice \
+                 --kit-gds [ucrux::kit::path stdcell_gds] --neighbours [ucrux::spec::get abut.neighbours] \
+                 --filler [ucrux::spec::get abut.filler] --orients [ucrux::spec::get abut.slice_orients] \
+                 --row-height [ucrux::spec::get slice.row_height] --gap [ucrux::spec::get abut.site_gap] \
+                 --out-gds $::rundir/plan.gds --out-top plan --plan-out $::rundir/plan.json] status text
+    assert {$status == 0} "plan:\n$text"
+    lassign [run [abut_python] [file join $::root tests cases drc_abut_overlap.py] --plan $::rundir/plan.json \
+                 --site R0/sg13g2_inv_1 --grid [ucrux::spec::get kit.grid] --out $::rundir/overlap.json] status text
+    assert {$status == 0 && [regexp -line {^OK moved=sg13g2_inv_1} $text]} "damage script:\n$text"
+    expect_fail {arrangement: R0/sg13g2_inv_1 sg13g2_inv_1 R0 at \(\S+ \S+ \S+ \S+\) overlaps the slice by 0\.005 x 3\.780 um; \d+ DRC error\(s\): CntB\.a1=} \
+        [drc_gate] --gds $gds --top standin_slice --out $::rundir/drc --abut --arrangement $::rundir/overlap.json
+}
+
+case drc_abut_garbled_arrangement_fails {
+    set gds [abut_standin $::rundir/in]
+    # A plan cut off inside its first placement.
+    write_file $::rundir/garbled.json "\x7b\"placements\": \[\x7b\"site\": \"R0/x\", \"cell\": "
+    expect_fail {gds-abut: ERROR: cannot read the arrangement plan} \
+        [drc_gate] --gds $gds --top standin_slice --out $::rundir/drc --abut --arrangement $::rundir/garbled.json
+}
+
+case drc_abut_bad_arguments_fail {
+    set gds [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds]
+    expect_fail {bad arguments: --array and --abut exclude each other} \
+        [drc_gate] --gds $gds --top ucx_quatro_latch_1 --out $::rundir/a --abut --array 2x2
+    expect_fail {bad arguments: --arrangement needs --abut} \
+        [drc_gate] --gds $gds --top ucx_quatro_latch_1 --out $::rundir/b --arrangement $gds
+    expect_fail {arrangement not found} \
+        [drc_gate] --gds $gds --top ucx_quatro_latch_1 --out $::rundir/c --abut --arrangement $::rundir/none.json
+    foreach d {a b c} { assert {![file exists $::rundir/$d]} "bad arguments wrote $::rundir/$d" }
+}
+
+# verify/outside alone: within the allowance at its limit (the stand-in's NWell
+# reaches 0.30 um past its right side, the most any kit cell does), and its inputs.
+case drc_outside_standin_passes {
+    set out [expect_pass [file join $::root verify outside] --gds [abut_standin $::rundir/in] --top standin_slice --out $::rundir/o]
+    assert {[regexp -line {^layer NWell.drawing right 0.300 um past the outline, kit cells 0.300 um \(their right side\): within$} $out]} \
+        "NWell at its limit not reported:\n$out"
+}
+
+case drc_outside_cell_within_allowance -unmet "slice v2 ring not landed yet" {
+    expect_pass [file join $::root verify outside] --gds [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds] \
+        --top ucx_quatro_latch_1 --out $::rundir/o
+}
+
+case drc_outside_missing_gds_fails {
+    expect_fail {FAIL: GDS missing} [file join $::root verify outside] --gds $::rundir/none.gds --top x --out $::rundir/o
+}
+
+case drc_outside_truncated_gds_fails {
+    set f [open [abut_standin $::rundir/in] rb]; set bytes [read $f]; close $f
+    set g [open $::rundir/cut.gds wb]; puts -nonewline $g [string range $bytes 0 [expr {[string length $bytes] / 2}]]; close $g
+    expect_fail {FAIL: cannot read GDS} [file join $::root verify outside] --gds $::rundir/cut.gds --top standin_slice --out $::rundir/o
+}
+
+# A kit cell alone is one row high, not a slice: the side mapping would not hold.
+case drc_outside_single_row_fails {
+    source [file join $::root lib ucrux kit.tcl]
+    expect_fail {FAIL: outline of sg13g2_inv_1 is 3.780 um high, not spec slice.height 7.56 um} \
+        [file join $::root verify outside] --gds [ucrux::kit::path stdcell_gds] --top sg13g2_inv_1 --out $::rundir/o
+}
