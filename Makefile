@@ -1,10 +1,11 @@
 # Ucrux: `make` builds every cell into build/<cell>/ and writes its committed views
-# (cells/<cell>/<cell>.lef, reports/<cell>/qcrit.csv); `make test` rebuilds into
+# (cells/<cell>/<cell>.lef, cells/<site>.lef, reports/<cell>/qcrit.csv); `make test` rebuilds into
 # build/ only and runs every gate with its must-fail cases (tests/run.tcl), ending
 # with the line `N passed, N failed`. The committed views are compared with the
 # rebuilt ones by the tests, so `make test` never writes them.
 SHELL := /bin/bash
 CELLS := $(shell tclsh tools/spec.tcl get cells.names)
+SITE := $(shell tclsh tools/spec.tcl get slice.site)
 JOBS ?= $(shell nproc)
 
 .PHONY: all build views test clean $(CELLS:%=build-%)
@@ -16,20 +17,22 @@ build: $(CELLS:%=build-%)
 $(CELLS:%=build-%): build-%:
 	flow/build_cell $* cells/$* build/$*
 
-# Committed views: the LEF; the critical-charge report measured on the extracted
-# netlist at every corner (bench/qcrit_gate.tcl writes it only after the table is
+# Committed views: the LEF, and the library LEF defining the slices' site (spec
+# slice.site; every cell's build writes the same file); the critical-charge
+# report measured on the extracted netlist at every corner (bench/qcrit_gate.tcl writes it only after the table is
 # measured, confirmed and its decks checked against the spec); the comparison with
 # the kit cell the spec names (<cell>.reference).
 views: build
 	@set -e -o pipefail; for c in $(CELLS); do \
 	    cp build/$$c/$$c.lef cells/$$c/$$c.lef; \
+	    cp build/$$c/$(SITE).lef cells/$(SITE).lef; \
 	    mkdir -p reports/$$c; \
 	    tclsh bench/qcrit_gate.tcl --netlist build/$$c/$$c.pex.spice --cell $$c \
 	        --out build/$$c/qcrit --report reports/$$c/qcrit.csv | tail -n 1; \
 	    tclsh bench/compare.tcl --netlist build/$$c/$$c.pex.spice --lef build/$$c/$$c.lef \
 	        --qcrit-csv reports/$$c/qcrit.csv --out build/$$c/compare | tail -n 1; \
 	    cp build/$$c/compare/compare.csv reports/$$c/compare.csv; \
-	    echo "views: cells/$$c/$$c.lef reports/$$c/qcrit.csv reports/$$c/compare.csv"; \
+	    echo "views: cells/$$c/$$c.lef cells/$(SITE).lef reports/$$c/qcrit.csv reports/$$c/compare.csv"; \
 	done
 
 test: build

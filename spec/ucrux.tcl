@@ -179,4 +179,12 @@ def abut.slice_orients {R0 MX} \
 def abut.filler sg13g2_fill_1 \
     "kit sg13g2_stdcell: the one-CoreSite filler; pads the rows above and below the slice in the abutment layout to their length"
 def abut.site_gap 5.04 \
-    "project choice: empty space between the arrangements of one abutment layout (four rows each), almost three times the kit's largest spacing rule between unrelated shapes below latch-up distances (NW_b1 1.8 um, sg13g2_tech_default.json), so that no two arrangements interact"
+    "project choice: empty space between the arrangements of one abutment layout (four rows each), almost three times the largest NWell spacing of the kit (NW_b1 1.8 um, sg13g2_tech_default.json), so that no two arrangements interact"
+def slice.site ucx_slice_site \
+    "issue 5 item 2: a double-height site of the project's own (slice.width_grid x slice.height, CLASS CORE, SYMMETRY Y), named by every slice macro. With SITE CoreSite, OpenROAD's detailed placement put slices on odd rows (VSS on VDD followpins); this site given to initialize_floorplan -additional_sites put every slice on an even row pair (toolchain notes, OpenROAD). Defined once, in the committed library LEF cells/<slice.site>.lef (written by flow/build_cell.tcl from this spec, compared by the LEF gate): a definition in each cell LEF would be read once per cell by a flow that reads every cell LEF, and the macro LEFs stay what Magic writes"
+def slice.site_symmetry Y \
+    "issue 5 item 2 (as the kit's CoreSite, sg13g2_stdcell.lef): a slice row pair may be flipped about the y axis only"
+def slice.macro_symmetry {X Y} \
+    "a slice may be placed flipped about either axis: MX keeps VSS at its bottom and top (issue 5 item 6), MY swaps its sides (as the kit's cells, SYMMETRY X Y)"
+def slice.lef_write_options {} \
+    "Magic lef write options (flow/build_cell.tcl): none. Plain lef write gives each pin all of its net's shapes and OBS the cell's other shapes as drawn, so a router sees the free Metal2/Metal3 the cell really has beside each pin. The LEF committed at 7030c22 was written with -hide: its OBS covered each layer as blocks (GatPoly the whole outline, Metal1 all but the rails, Metal2 the cell's Metal2 area up to 0.21 um from each pin), which hides that free space. -pinonly was tried on the same cell: it wrote the top VSS rail inside the outline as OBS (only the bottom rail's label became the pin), so it is not used. Every PIN and OBS RECT is then clipped to SIZE (issue 5 item 2: pins and OBS inside SIZE); the rails' halves outside the outline (the kit's LEF writes RECT 0 -0.22 ...) are not written, as the abutting row's own rail covers them"

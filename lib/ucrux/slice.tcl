@@ -229,11 +229,13 @@ proc ucrux::slice::pin {name layer x1 y1 x2 y2 {index ""} {class ""} {use signal
 }
 
 # Outline, LEF properties, and save. The outline is the slice box, rails centred on it.
+# The macro names the project's double-height site (spec slice.site; its
+# definition is the library LEF flow/build_cell.tcl writes).
 proc ucrux::slice::finish {} {
     variable cell; variable width
     select top cell
     property FIXED_BBOX "0 0 [snap $width] [snap [S height]]"
     property LEFclass CORE
-    property LEFsite CoreSite
-    property LEFsymmetry "X Y"
+    property LEFsite [S site]
+    property LEFsymmetry [S macro_symmetry]
 }

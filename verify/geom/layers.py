@@ -32,7 +32,7 @@ TEXT_LAYERS = {
 PIN_LAYERS = {"metal1": ("metal1_text", "metal1_pin"), "metal2": ("metal2_text", "metal2_pin")}
 
 # LEF layer name (kit tech LEF) -> the gates' name of the GDS drawing layer.
-LEF_LAYERS = {"Metal1": "metal1", "Via1": "via1", "Metal2": "metal2"}
+LEF_LAYERS = {"GatPoly": "gatpoly", "Metal1": "metal1", "Via1": "via1", "Metal2": "metal2"}
 
 # The layers the no-kit-cell XOR compares.
 XOR_LAYERS = ("activ", "gatpoly", "metal1")

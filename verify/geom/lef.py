@@ -1,4 +1,4 @@
-"""verify/lef --lef F --gds F --top CELL --out DIR [--committed F]
+"""verify/lef --lef F --gds F --top CELL --out DIR [--committed F] [--site-lef F [--committed-site F]]
 
 LEF pins against the layout. Every RECT (and POLYGON) of every PORT of every
 PIN of MACRO CELL must lie inside the union of the shapes, on the same layer,
@@ -9,6 +9,16 @@ net, a SIZE that differs from the cell outline (prBoundary) in the GDS, and a
 pin of the GDS (a text on a Metal1/Metal2 pin shape) that the LEF lacks, or
 the other way round. With --committed F, the committed LEF must equal the one given by --lef
 (text compare after dropping trailing whitespace of each line and of the file).
+
+A CELL in spec cells.names is a slice, and is held to the slice's LEF form too:
+the MACRO names SITE spec slice.site and SYMMETRY spec slice.macro_symmetry;
+that site is defined exactly once in the LEFs read (--lef, and --site-lef,
+the library LEF that flow/build_cell.tcl writes), with CLASS CORE, SYMMETRY
+spec slice.site_symmetry and SIZE spec slice.width_grid BY spec slice.height;
+the MACRO SIZE is a whole number of sites wide and one site high; every PIN
+and OBS RECT or POLYGON lies inside SIZE. With --committed-site F, the
+committed site LEF must equal the one given by --site-lef. Other cells (the
+kit's, test cells) are not checked for these.
 Writes DIR/lef.rpt.
 
 LEF coordinates are read as layout coordinates: Magic writes pin geometry in
@@ -32,8 +42,9 @@ _SIMPLE_TOP = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE",
                "USEMINSPACING", "FIXEDMASK"}
 _KEYWORD_BLOCKS = {"PROPERTYDEFINITIONS", "UNITS"}
 _NAMED_BLOCKS = {"SITE", "MACRO"}
-_SIMPLE_MACRO = {"CLASS", "FOREIGN", "ORIGIN", "SIZE", "SYMMETRY", "SITE", "PROPERTY",
+_SIMPLE_MACRO = {"CLASS", "FOREIGN", "ORIGIN", "PROPERTY",
                  "SOURCE", "EEQ", "LEQ", "POWER", "FIXEDMASK"}
+_SIMPLE_SITE = {"ROWPATTERN"}
 _SIMPLE_PIN = {"DIRECTION", "USE", "SHAPE", "NETEXPR", "MUSTJOIN", "TAPERRULE",
                "SUPPLYSENSITIVITY", "GROUNDSENSITIVITY", "PROPERTY"}
 
@@ -94,13 +105,21 @@ def _number(tok, lineno):
 
 
 def parse_macro(text, top):
-    """MACRO TOP of a LEF text: {'pins': {name: [(layer, [(x, y), ...], lineno), ...]}}."""
+    """MACRO TOP of a LEF text: {'pins': {name: [(layer, kind, [(x, y), ...], lineno), ...]},
+    'obs': [...], 'size': (w, h, lineno), 'sites': [(name, lineno)], 'symmetry': ([words], lineno)}."""
+    macro, _ = parse_library(text, top)
+    return macro
+
+
+def parse_library(text, top):
+    """(MACRO TOP or None if TOP is None, {site name: [definition, ...]}) of a LEF text.
+    A site definition is {'class', 'symmetry', 'size': (w, h), 'lineno'}."""
     if not text.strip():
         raise Fail("LEF is empty")
     t = Tokens(text)
     if t.at_end():
         raise Fail("LEF holds no statements")
-    macro, ended = None, False
+    macro, ended, sites = None, False, {}
     while not t.at_end():
         lineno = t.line()
         kw = t.next("the library")
@@ -122,20 +141,46 @@ def parse_macro(text, top):
                 if macro is not None:
                     raise Fail("LEF defines MACRO %s twice" % top)
                 macro = _parse_macro_body(t, name)
+            elif kw == "SITE":
+                sites.setdefault(name, []).append(_parse_site_body(t, name, lineno))
             else:
                 t.skip_block(name, "%s %s" % (kw, name))
         else:
             raise Fail("unparsed LEF line %d: %s" % (lineno, kw))
     if not ended:
         raise Fail("LEF is truncated: no END LIBRARY")
-    if macro is None:
+    if macro is None and top is not None:
         raise Fail("LEF has no MACRO %s" % top)
-    return macro
+    return macro, sites
+
+
+def _parse_site_body(t, name, lineno):
+    inside = "SITE %s" % name
+    site = {"class": None, "symmetry": [], "size": None, "lineno": lineno}
+    while True:
+        line = t.line()
+        kw = t.next(inside)
+        if kw == "END":
+            end = t.next(inside)
+            if end != name:
+                raise Fail("unparsed LEF line %d: END %s inside %s" % (line, end, inside))
+            return site
+        words = t.statement(inside)
+        if kw == "CLASS":
+            site["class"] = " ".join(words)
+        elif kw == "SYMMETRY":
+            site["symmetry"] = words
+        elif kw == "SIZE":
+            if len(words) != 3 or words[1] != "BY":
+                raise Fail("unparsed LEF line %d: SIZE %s" % (line, " ".join(words)))
+            site["size"] = (_number(words[0], line), _number(words[2], line))
+        elif kw not in _SIMPLE_SITE:
+            raise Fail("unparsed LEF line %d: %s inside %s" % (line, kw, inside))
 
 
 def _parse_macro_body(t, name):
     inside = "MACRO %s" % name
-    pins, size = {}, None
+    pins, size, obs, sites, symmetry = {}, None, [], [], None
     while True:
         lineno = t.line()
         kw = t.next(inside)
@@ -149,6 +194,13 @@ def _parse_macro_body(t, name):
             if len(words) != 3 or words[1] != "BY":
                 raise Fail("unparsed LEF line %d: SIZE %s" % (lineno, " ".join(words)))
             size = (_number(words[0], lineno), _number(words[2], lineno), lineno)
+        elif kw == "SITE":
+            words = t.statement(kw)
+            if not words:
+                raise Fail("unparsed LEF line %d: SITE without a name" % lineno)
+            sites.append((words[0], lineno))
+        elif kw == "SYMMETRY":
+            symmetry = (t.statement(kw), lineno)
         elif kw in _SIMPLE_MACRO:
             t.statement(kw)
         elif kw == "PIN":
@@ -157,14 +209,14 @@ def _parse_macro_body(t, name):
                 raise Fail("LEF MACRO %s defines PIN %s twice" % (name, pin))
             pins[pin] = _parse_pin(t, pin)
         elif kw == "OBS":
-            _parse_geometry(t, "OBS of %s" % name, obs=True)
+            obs += _parse_geometry(t, "OBS of %s" % name, obs=True)
         else:
             raise Fail("unparsed LEF line %d: %s inside %s" % (lineno, kw, inside))
     if not pins:
         raise Fail("LEF MACRO %s has no pins" % name)
     if size is None:
         raise Fail("LEF MACRO %s has no SIZE" % name)
-    return {"pins": pins, "size": size}
+    return {"pins": pins, "size": size, "obs": obs, "sites": sites, "symmetry": symmetry}
 
 
 def _parse_pin(t, pin):
@@ -261,13 +313,27 @@ def run(argv):
     p.add_argument("--gds", required=True)
     p.add_argument("--top", required=True)
     p.add_argument("--committed")
+    p.add_argument("--site-lef")
+    p.add_argument("--committed-site")
     args = common.parse_args(p, argv)
     if args.committed is not None:
         common.input_file(args.committed, "committed LEF")
+    if args.committed_site is not None and args.site_lef is None:
+        raise Fail("bad arguments: --committed-site needs --site-lef")
+    for path, what in ((args.site_lef, "site LEF"), (args.committed_site, "committed site LEF")):
+        if path is not None:
+            common.input_file(path, what)
 
     common.input_file(args.lef, "LEF")
     with open(args.lef, errors="replace") as f:
-        macro = parse_macro(f.read(), args.top)
+        macro, sites = parse_library(f.read(), args.top)
+    site_defs = [(name, d, args.lef) for name, ds in sites.items() for d in ds]
+    if args.site_lef is not None:
+        with open(args.site_lef, errors="replace") as f:
+            _, more = parse_library(f.read(), None)
+        if not more:
+            raise Fail("site LEF %s defines no SITE" % args.site_lef)
+        site_defs += [(name, d, args.site_lef) for name, ds in more.items() for d in ds]
 
     import klayout.db as db
     layout, top = common.load_gds(args.gds, args.top)
@@ -342,16 +408,25 @@ def run(argv):
     for name in sorted(lef_pins - gds_pins):
         problems.append("LEF PIN %s is no pin (text on a pin shape) in the GDS" % name)
 
-    if args.committed is not None:
-        new, old = _normalized_lines(args.lef), _normalized_lines(args.committed)
+    is_slice = args.top in common.tcl_list(common.spec("cells.names"))
+    if is_slice:
+        _slice_form(macro, site_defs, dbu, lines, problems)
+    else:
+        lines.append("site: %s is not a slice of spec cells.names; its site and SIZE bounds are not checked" % args.top)
+
+    for what, regenerated, committed in (("LEF", args.lef, args.committed),
+                                         ("site LEF", args.site_lef, args.committed_site)):
+        if committed is None:
+            continue
+        new, old = _normalized_lines(regenerated), _normalized_lines(committed)
         if new == old:
-            lines.append("committed %s equals the regenerated LEF" % os.path.abspath(args.committed))
+            lines.append("committed %s equals the regenerated %s" % (os.path.abspath(committed), what))
         else:
             n = next((i for i, (a, b) in enumerate(zip(new, old)) if a != b), min(len(new), len(old)))
             got = old[n] if n < len(old) else "<end of file>"
             want = new[n] if n < len(new) else "<end of file>"
-            msg = ("committed LEF %s differs from the regenerated one at line %d: committed %r, regenerated %r"
-                   % (args.committed, n + 1, got.strip(), want.strip()))
+            msg = ("committed %s %s differs from the regenerated one at line %d: committed %r, regenerated %r"
+                   % (what, committed, n + 1, got.strip(), want.strip()))
             lines.append(msg)
             problems.append(msg)
     for msg in problems:
@@ -360,8 +435,75 @@ def run(argv):
     rpt = common.write_report(args.out, "lef.rpt", lines)
     if problems:
         raise Fail("; ".join(problems) + " (report %s)" % rpt)
-    return "%d pins, %d pin shapes on their nets%s" % (
-        len(macro["pins"]), nshapes, "; committed LEF equals the regenerated one" if args.committed else "")
+    return "%d pins, %d pin shapes on their nets%s%s%s" % (
+        len(macro["pins"]), nshapes,
+        "; site %s as the spec, every PIN and OBS shape inside SIZE" % common.spec("slice.site") if is_slice else "",
+        "; committed LEF equals the regenerated one" if args.committed else "",
+        "; committed site LEF equals the regenerated one" if args.committed_site else "")
+
+
+def _same(a, b, dbu):
+    return abs(a - b) < dbu / 2
+
+
+def _slice_form(macro, site_defs, dbu, lines, problems):
+    """The LEF form of a slice: its site (named, defined once, as the spec) and every shape inside SIZE."""
+    want = common.spec("slice.site")
+    grid, height = common.spec_number("slice.width_grid"), common.spec_number("slice.height")
+    names = macro["sites"]
+    if not names:
+        problems.append("MACRO names no SITE; a slice names SITE %s (spec slice.site)" % want)
+    elif [n for n, _ in names] != [want]:
+        problems.append("MACRO names SITE %s (line %d), not %s (spec slice.site)"
+                        % (" ".join(n for n, _ in names), names[0][1], want))
+    else:
+        lines.append("macro names SITE %s (line %d)" % (want, names[0][1]))
+    sym_want = common.tcl_list(common.spec("slice.macro_symmetry"))
+    sym, sym_line = macro["symmetry"] or ([], 0)
+    if sorted(sym) != sorted(sym_want):
+        problems.append("MACRO SYMMETRY %s (line %d), not %s (spec slice.macro_symmetry)"
+                        % (" ".join(sym) or "none", sym_line, " ".join(sym_want)))
+    defs = [(d, path) for name, d, path in site_defs if name == want]
+    if len(defs) != 1:
+        problems.append("SITE %s is defined %d times in the LEFs read (%s), not once"
+                        % (want, len(defs), ", ".join(sorted({p for _, _, p in site_defs})) or "no site definitions"))
+    else:
+        d, path = defs[0]
+        where = "SITE %s (%s line %d)" % (want, path, d["lineno"])
+        site_sym = common.tcl_list(common.spec("slice.site_symmetry"))
+        if d["class"] != "CORE":
+            problems.append("%s CLASS %s, not CORE" % (where, d["class"]))
+        if sorted(d["symmetry"]) != sorted(site_sym):
+            problems.append("%s SYMMETRY %s, not %s (spec slice.site_symmetry)"
+                            % (where, " ".join(d["symmetry"]) or "none", " ".join(site_sym)))
+        if d["size"] is None:
+            problems.append("%s has no SIZE" % where)
+        else:
+            sw, sh = d["size"]
+            same = _same(sw, grid, dbu) and _same(sh, height, dbu)
+            lines.append("site %s SIZE %g BY %g, spec slice.width_grid %g BY slice.height %g: %s"
+                         % (where, sw, sh, grid, height, "equal" if same else "DIFFERENT"))
+            if not same:
+                problems.append("%s SIZE %g BY %g differs from spec slice.width_grid %g BY slice.height %g"
+                                % (where, sw, sh, grid, height))
+            w, h, size_line = macro["size"]
+            n = w / sw if sw > 0 else 0
+            if sw <= 0 or abs(n - round(n)) * sw > dbu / 2 or not _same(h, sh, dbu):
+                problems.append("MACRO SIZE %g BY %g (line %d) is not a whole number of %s sites (%g BY %g)"
+                                % (w, h, size_line, want, sw, sh))
+    # Every PIN and OBS shape inside SIZE.
+    w, h, _ = macro["size"]
+    shapes = [("PIN %s" % pin, s) for pin in sorted(macro["pins"]) for s in macro["pins"][pin]]
+    shapes += [("OBS", s) for s in macro["obs"]]
+    outside = 0
+    for owner, (layer, kind, pts, lineno) in shapes:
+        xs, ys = [x for x, _ in pts], [y for _, y in pts]
+        past = max(-min(xs), -min(ys), max(xs) - w, max(ys) - h)
+        if past > dbu / 2:
+            outside += 1
+            problems.append("%s %s %s (LEF line %d) on %s reaches %.3f um past SIZE %g BY %g"
+                            % (owner, kind, " ".join("%g %g" % xy for xy in pts), lineno, layer, past, w, h))
+    lines.append("shapes inside SIZE %g BY %g: %d of %d" % (w, h, len(shapes) - outside, len(shapes)))
 
 
 if __name__ == "__main__":
