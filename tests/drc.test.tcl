@@ -263,3 +263,27 @@ case drc_outside_single_row_fails {
     expect_fail {FAIL: outline of sg13g2_inv_1 is 3.780 um high, not spec slice.height 7.56 um} \
         [file join $::root verify outside] --gds [ucrux::kit::path stdcell_gds] --top sg13g2_inv_1 --out $::rundir/o
 }
+
+# The greatest reach is the one reported, whichever comes first
+# (tests/cases/drc_reach_order.py: unequal reaches in both orders).
+foreach {order reaches far} {first {0.3 0.1} c1 second {0.1 0.3} c2} {
+    case drc_kit_outline_extents_greatest_$order [list apply {{reaches far} {
+        source [file join $::root lib ucrux spec.tcl]
+        lassign [run [abut_python] [file join $::root tests cases drc_reach_order.py] --out-gds $::rundir/two.gds \
+                     --reaches $reaches --height [ucrux::spec::get slice.row_height] --kind cells] status text
+        assert {$status == 0} "test input:\n$text"
+        lassign [run [abut_python] [file join $::root tools kit_outline_extents.py] --gds $::rundir/two.gds] status out
+        assert {$status == 0 && [regexp -line "^LAYER NWell.drawing left 0 right 0.3 bottom 0 top 0 cells left=- right=$far bottom=- top=-\$" $out]} \
+            "not the greatest reach (0.3 um, $far):\n$out"
+    }} $reaches $far]
+}
+foreach {order reaches} {first {0.01 0.005} second {0.005 0.01}} {
+    case drc_outside_greatest_$order [list apply {{reaches} {
+        source [file join $::root lib ucrux spec.tcl]
+        lassign [run [abut_python] [file join $::root tests cases drc_reach_order.py] --out-gds $::rundir/slice.gds \
+                     --reaches $reaches --height [ucrux::spec::get slice.height] --kind shapes] status text
+        assert {$status == 0} "test input:\n$text"
+        expect_fail {FAIL: Activ.drawing reaches 0.010 um past the right edge of slice's outline; kit cells draw it at most 0.000 um past their right side \(report} \
+            [file join $::root verify outside] --gds $::rundir/slice.gds --top slice --out $::rundir/o
+    }} $reaches]
+}

@@ -45,4 +45,8 @@ every run. No release is cut while it holds a row.
 | SDC, derates, limits and corner-RC pairs compared with the spec | not built | no SDC or RC corners yet (the block flow is v0.2) |
 
 ## Failing test cases
-None.
+| case | status | reason |
+|---|---|---|
+| drc_abut_cell_passes | failing | slice v2 ring not landed yet: the ptap ring is centred on the outline, so Activ, Cont and Metal1 reach 0.15/0.08/0.15 um past the side edges (verify/outside) and the kit deck finds NW.b, NW.c, NW.f, pSD.b/c/d, Act.b, Cnt.g1/g2, M1.b, Gat.d errors against abutted kit cells |
+| drc_abut_cell_ring_past_side_fails | failing | slice v2 ring not landed yet: the cell's ring already reaches 0.150 um past its side, so the planted 0.005 um is not the reach reported |
+| drc_outside_cell_within_allowance | failing | slice v2 ring not landed yet: Activ, Cont and Metal1 of the ring reach past the side edges, where no kit cell draws them |
