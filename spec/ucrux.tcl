@@ -173,7 +173,7 @@ def slice.outside_allowance {
     pSD.drawing    {left 0.3 right 0.3 bottom 0.18 top 0}
 } "read from the kit's sg13g2_stdcell GDS (kit.stdcell_gds, 84 cells) by tools/kit_outline_extents.py: the most any kit cell draws each layer past its prBoundary outline (texts left out), per side of the upright cell (bottom: its VSS edge, top: its VDD edge), um; a layer not listed is drawn past no kit cell's outline. Largest sides: NWell left sg13g2_slgcp_1, right sg13g2_dlhq_1; pSD left/right sg13g2_ebufn_2; Metal1 right sg13g2_nor3_2; the rest every cell. A slice's bottom and top edges are both VSS edges, so verify/outside holds both to the bottom figure"
 def abut.neighbours {sg13g2_dfrbpq_1 sg13g2_inv_1 sg13g2_fill_1 sg13g2_dlhq_1 sg13g2_slgcp_1 sg13g2_ebufn_2} \
-    "issue 5 item 6: sg13g2_dfrbpq_1, sg13g2_inv_1 (NWell 0.24 um past each side, as every kit cell) and sg13g2_fill_1; added from tools/kit_outline_extents.py on the kit's sg13g2_stdcell GDS, the cells whose layers reach farthest past their sides: sg13g2_dlhq_1 (NWell 0.30 right, 0.25 left, from y = 1.595), sg13g2_slgcp_1 (NWell and pSD 0.30 each side), sg13g2_ebufn_2 (pSD 0.30 each side)"
+    "issue 5 item 6: sg13g2_dfrbpq_1, sg13g2_inv_1 (NWell 0.24 um past each side; every kit cell's NWell reaches at least that far) and sg13g2_fill_1; added from tools/kit_outline_extents.py on the kit's sg13g2_stdcell GDS, the cells whose layers reach farthest past their sides: sg13g2_dlhq_1 (NWell 0.30 right, 0.25 left, from y = 1.595), sg13g2_slgcp_1 (NWell and pSD 0.30 each side), sg13g2_ebufn_2 (pSD 0.30 each side)"
 def abut.slice_orients {R0 MX} \
     "issue 5 item 6: the slice at R0 and at MX (a double-height slice has VSS at its bottom and top in both)"
 def abut.filler sg13g2_fill_1 \

@@ -195,24 +195,43 @@ case drc_abut_cell_ring_past_side_fails -unmet "slice v2 ring not landed yet" {
     abut_grow_fails [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds] ucx_quatro_latch_1
 }
 
-# One kit cell moved one grid step onto the slice (tests/cases/drc_abut_overlap.py
-# on the gate's own plan): the gate names the overlap, and the kit deck finds
-# the merged taps' contacts too close (CntB.a1).
-case drc_abut_overlap_fails {
+# The gate's own plan for the stand-in (verify/lib/gds.py abut, no DRC run).
+proc abut_plan {gds} {
     source [file join $::root lib ucrux spec.tcl]
     source [file join $::root lib ucrux kit.tcl]
-    set gds [abut_standin $::rundir/in]
     lassign [run [abut_python] [file join $::root verify lib gds.py] abut --gds $gds --top standin_slice \
                  --kit-gds [ucrux::kit::path stdcell_gds] --neighbours [ucrux::spec::get abut.neighbours] \
                  --filler [ucrux::spec::get abut.filler] --orients [ucrux::spec::get abut.slice_orients] \
                  --row-height [ucrux::spec::get slice.row_height] --gap [ucrux::spec::get abut.site_gap] \
                  --out-gds $::rundir/plan.gds --out-top plan --plan-out $::rundir/plan.json] status text
     assert {$status == 0} "plan:\n$text"
-    lassign [run [abut_python] [file join $::root tests cases drc_abut_overlap.py] --plan $::rundir/plan.json \
+    return $::rundir/plan.json
+}
+
+# One kit cell moved one grid step onto the slice (tests/cases/drc_abut_overlap.py
+# on the gate's own plan): the gate names the overlap (and the edge it leaves
+# unabutted), and the kit deck finds the merged taps' contacts too close (CntB.a1).
+case drc_abut_overlap_fails {
+    source [file join $::root lib ucrux spec.tcl]
+    set gds [abut_standin $::rundir/in]
+    lassign [run [abut_python] [file join $::root tests cases drc_abut_overlap.py] --plan [abut_plan $gds] \
                  --site R0/sg13g2_inv_1 --grid [ucrux::spec::get kit.grid] --out $::rundir/overlap.json] status text
     assert {$status == 0 && [regexp -line {^OK moved=sg13g2_inv_1} $text]} "damage script:\n$text"
-    expect_fail {arrangement: R0/sg13g2_inv_1 sg13g2_inv_1 R0 at \(\S+ \S+ \S+ \S+\) overlaps the slice by 0\.005 x 3\.780 um; \d+ DRC error\(s\): CntB\.a1=} \
+    expect_fail {arrangement: R0/sg13g2_inv_1 sg13g2_inv_1 R0 at \(\S+ \S+ \S+ \S+\) overlaps the slice by 0\.005 x 3\.780 um; .*\d+ DRC error\(s\): CntB\.a1=} \
         [drc_gate] --gds $gds --top standin_slice --out $::rundir/drc --abut --arrangement $::rundir/overlap.json
+}
+
+# An arrangement with one neighbour left out checks less than it claims: the gate
+# names the open stretch of the slice's edge, whatever the deck finds.
+case drc_abut_open_edge_fails {
+    source [file join $::root lib ucrux spec.tcl]
+    set gds [abut_standin $::rundir/in]
+    lassign [run [abut_python] [file join $::root tests cases drc_abut_overlap.py] --plan [abut_plan $gds] \
+                 --site MX/sg13g2_fill_1 --grid [ucrux::spec::get kit.grid] --out $::rundir/open.json --remove] status text
+    assert {$status == 0 && [regexp -line {^OK removed=sg13g2_fill_1} $text]} "damage script:\n$text"
+    set out [expect_fail {arrangement: MX/sg13g2_fill_1 right edge of the slice has no kit cell abutting it over \S+ um} \
+                 [drc_gate] --gds $gds --top standin_slice --out $::rundir/drc --abut --arrangement $::rundir/open.json]
+    assert {[llength [regexp -all -inline -line {^drc: OPEN } $out]] == 1} "not one open edge:\n$out"
 }
 
 case drc_abut_garbled_arrangement_fails {

@@ -18,7 +18,8 @@
       JSON plan; --plan-in takes the placements from such a plan instead. Each
       placement puts the lower-left corner of the placed outline at (x, y), as
       a DEF placement does. Prints a `MEET ...` line for each kit cell whose
-      outline overlaps the slice's.
+      outline overlaps the slice's, and an `OPEN ...` line for each stretch of
+      a slice edge that no kit cell abuts.
 
 Layers are named as in the kit's KLayout layer properties (spec kit.layer_props).
 Every failure prints `ERROR: ...` and exits 1; success ends with an `OK` line.
@@ -263,6 +264,14 @@ def cmd_abut(a):
             nmeet += 1
     if len(slices) == 0:
         raise GateError("the arrangement places no slice")
+    # Every edge of every slice abutted by kit cells along its whole length.
+    for site, sb in sorted(slices.items()):
+        kits = [b for s, k, o, b in placed if s == site and k[0] == "kit"]
+        for side in ("left", "right", "bottom", "top"):
+            gaps = _uncovered(sb, side, kits)
+            if gaps:
+                print("OPEN %s %s edge of the slice has no kit cell abutting it over %s um"
+                      % (site, side, ", ".join("%.3f..%.3f" % (a * dbu, b * dbu) for a, b in gaps)))
     opts = db.SaveLayoutOptions()
     opts.format = "GDS2"
     opts.gds2_write_timestamps = False
@@ -270,6 +279,28 @@ def cmd_abut(a):
     ly.write(a.out_gds, opts)
     print("OK arrangements=%d placements=%d kit_cells_meeting_slice=%d top=%s gds=%s"
           % (len(slices), len(placed), nmeet, a.out_top, a.out_gds))
+
+
+def _uncovered(sb, side, kits):
+    """Stretches of the slice box SB's SIDE edge that no kit box in KITS abuts (touches from outside)."""
+    if side in ("left", "right"):
+        line = sb.left if side == "left" else sb.right
+        spans = [(b.bottom, b.top) for b in kits if (b.right if side == "left" else b.left) == line]
+        lo, hi = sb.bottom, sb.top
+    else:
+        line = sb.bottom if side == "bottom" else sb.top
+        spans = [(b.left, b.right) for b in kits if (b.top if side == "bottom" else b.bottom) == line]
+        lo, hi = sb.left, sb.right
+    gaps, at = [], lo
+    for a, b in sorted(spans):
+        if a > at:
+            gaps.append((at, min(a, hi)))
+        at = max(at, b)
+        if at >= hi:
+            break
+    if at < hi:
+        gaps.append((at, hi))
+    return [(a, b) for a, b in gaps if b > a]
 
 
 def _um_box(box, dbu):
