@@ -222,3 +222,29 @@ def sizing.qcrit_shared_groups {inv_n inv_p} \
     "the critical-charge deck holds GATE low, so the write gates are off and the input inverters drive only their sources: points differing only in these groups share one critical-charge measurement (the sweep's pruning)"
 def ucx_quatro_latch_1.sizing_choice {core_p 0.15 core_n 0.50 write 0.30 inv_n 0.50 inv_p 0.75} \
     "proposal, measured: tclsh bench/sizing.tcl --netlist <slice v2 schematic> --out build/sizing/full1 --report reports/ucx_quatro_latch_1/sizing.csv (commit d4e2657 plus the failed-toggle fix), point p08: no point wrote with margin, p08 meets energy at both corners and has the greatest least critical charge among those"
+
+# ---------------------------------------------------------------- site, LEF and abutment (issue 5, items 2 and 6)
+def slice.outside_allowance {
+    Activ.drawing  {left 0 right 0 bottom 0.15 top 0.15}
+    Cont.drawing   {left 0 right 0 bottom 0.08 top 0.08}
+    Metal1.drawing {left 0 right 0.005 bottom 0.22 top 0.22}
+    Metal1.pin     {left 0 right 0 bottom 0.22 top 0.22}
+    NWell.drawing  {left 0.3 right 0.3 bottom 0 top 0.39}
+    pSD.drawing    {left 0.3 right 0.3 bottom 0.18 top 0}
+} "read from the kit's sg13g2_stdcell GDS (kit.stdcell_gds, 84 cells) by tools/kit_outline_extents.py: the most any kit cell draws each layer past its prBoundary outline (texts left out), per side of the upright cell (bottom: its VSS edge, top: its VDD edge), um; a layer not listed is drawn past no kit cell's outline. Largest sides: NWell left sg13g2_slgcp_1, right sg13g2_dlhq_1; pSD left/right sg13g2_ebufn_2; Metal1 right sg13g2_nor3_2; the rest every cell. A slice's bottom and top edges are both VSS edges, so verify/outside holds both to the bottom figure"
+def abut.neighbours {sg13g2_dfrbpq_1 sg13g2_inv_1 sg13g2_fill_1 sg13g2_dlhq_1 sg13g2_slgcp_1 sg13g2_ebufn_2} \
+    "issue 5 item 6: sg13g2_dfrbpq_1, sg13g2_inv_1 (NWell 0.24 um past each side; every kit cell's NWell reaches at least that far) and sg13g2_fill_1; added from tools/kit_outline_extents.py on the kit's sg13g2_stdcell GDS, the cells whose layers reach farthest past their sides: sg13g2_dlhq_1 (NWell 0.30 right, 0.25 left, from y = 1.595), sg13g2_slgcp_1 (NWell and pSD 0.30 each side), sg13g2_ebufn_2 (pSD 0.30 each side)"
+def abut.slice_orients {R0 MX} \
+    "issue 5 item 6: the slice at R0 and at MX (a double-height slice has VSS at its bottom and top in both)"
+def abut.filler sg13g2_fill_1 \
+    "kit sg13g2_stdcell: the one-CoreSite filler; pads the rows above and below the slice in the abutment layout to their length"
+def abut.site_gap 5.04 \
+    "project choice: empty space between the arrangements of one abutment layout (four rows each), almost three times the largest NWell spacing of the kit (NW_b1 1.8 um, sg13g2_tech_default.json), so that no two arrangements interact"
+def slice.site ucx_slice_site \
+    "issue 5 item 2: a double-height site of the project's own (slice.width_grid x slice.height, CLASS CORE, SYMMETRY Y), named by every slice macro. With SITE CoreSite, OpenROAD's detailed placement put slices on odd rows (VSS on VDD followpins); this site given to initialize_floorplan -additional_sites put every slice on an even row pair (toolchain notes, OpenROAD). Defined once, in the committed library LEF cells/<slice.site>.lef (written by flow/build_cell.tcl from this spec, compared by the LEF gate): a definition in each cell LEF would be read once per cell by a flow that reads every cell LEF, and the macro LEFs stay what Magic writes"
+def slice.site_symmetry Y \
+    "issue 5 item 2 (as the kit's CoreSite, sg13g2_stdcell.lef): a slice row pair may be flipped about the y axis only"
+def slice.macro_symmetry {X Y} \
+    "a slice may be placed flipped about either axis: MX keeps VSS at its bottom and top (issue 5 item 6), MY swaps its sides (as the kit's cells, SYMMETRY X Y)"
+def slice.lef_write_options {} \
+    "Magic lef write options (flow/build_cell.tcl): none. Plain lef write gives each pin all of its net's shapes and OBS the cell's other shapes as drawn, so a router sees the free Metal2/Metal3 the cell really has beside each pin. The LEF committed at 7030c22 was written with -hide: its OBS covered each layer as blocks (GatPoly the whole outline, Metal1 all but the rails, Metal2 the cell's Metal2 area up to 0.21 um from each pin), which hides that free space. -pinonly was tried on the same cell: it wrote the top VSS rail inside the outline as OBS (only the bottom rail's label became the pin), so it is not used. Every PIN and OBS RECT is then clipped to SIZE (issue 5 item 2: pins and OBS inside SIZE); the rails' halves outside the outline (the kit's LEF writes RECT 0 -0.22 ...) are not written, as the abutting row's own rail covers them"
