@@ -192,9 +192,13 @@ class Bench:
             raise Fail("ngspice (%s/%s.cir) did not finish" % (folder, name))
         times, cols = self.read_wave(os.path.join(folder, name + ".wave"))
         vdd = float(corner_of(corner)["vdd"])
-        pre = [self.level(self.at(times, col, self.t_pulse), vdd) for col in cols]
+        # Read the stored state 100 print steps before the pulse: at t_pulse itself the
+        # waveform interpolates towards the first step of the pulse, which on a node
+        # of a few fF (a schematic without wiring) already moves it by tenths of a volt.
+        t_pre = self.t_pulse - 100 * self.tstep
+        pre = [self.level(self.at(times, col, t_pre), vdd) for col in cols]
         post = [self.level(self.at(times, col, self.t_judge), vdd) for col in cols]
-        volts = ", ".join("%s %.4g->%.4g" % (n, self.at(times, col, self.t_pulse), self.at(times, col, self.t_judge))
+        volts = ", ".join("%s %.4g->%.4g" % (n, self.at(times, col, t_pre), self.at(times, col, self.t_judge))
                           for n, col in zip(self.nodes, cols))
         return pre, post, volts
 

@@ -159,7 +159,7 @@ proc abut_python {} {
     expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}
 }
 
-# The pass path, before the slice template is redrawn: kit cells only.
+# The pass path on a stand-in made of kit cells only (no slice in it).
 case drc_abut_standin_passes {
     set gds [abut_standin $::rundir/in]
     set out [expect_pass [drc_gate] --gds $gds --top standin_slice --out $::rundir/drc --abut]
@@ -170,7 +170,7 @@ case drc_abut_standin_passes {
     assert {[regexp -line {^VERDICT drc PASS standin_slice_abut: 0 errors} $out]} "pass line:\n$out"
 }
 
-case drc_abut_cell_passes -unmet "slice v2 ring not landed yet" {
+case drc_abut_cell_passes {
     expect_pass [drc_gate] --gds [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds] \
         --top ucx_quatro_latch_1 --out $::rundir/drc --abut
 }
@@ -191,7 +191,7 @@ case drc_abut_standin_ring_past_side_fails {
     abut_grow_fails [abut_standin $::rundir/in] standin_slice
 }
 
-case drc_abut_cell_ring_past_side_fails -unmet "slice v2 ring not landed yet" {
+case drc_abut_cell_ring_past_side_fails {
     abut_grow_fails [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds] ucx_quatro_latch_1
 }
 
@@ -261,7 +261,7 @@ case drc_outside_standin_passes {
         "NWell at its limit not reported:\n$out"
 }
 
-case drc_outside_cell_within_allowance -unmet "slice v2 ring not landed yet" {
+case drc_outside_cell_within_allowance {
     expect_pass [file join $::root verify outside] --gds [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds] \
         --top ucx_quatro_latch_1 --out $::rundir/o
 }

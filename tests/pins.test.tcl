@@ -252,7 +252,7 @@ proc pins_cell_fail_only {cell pin reason gds} {
 }
 
 # Every cell of the spec in both views, the GDS and the LEF that a router reads.
-case pins_cells_pass -unmet "GATE has no Via2 landing until the slice v2 layout lands (nor have D and Q: in the LEF view Magic's lef write -hide draws OBS 0.21 um from each 0.20 um pin and the kit's Via2 Metal2 pad is 0.21 um wide)" {
+case pins_cells_pass {
     set missed {}
     foreach cell [ucrux::spec::get cells.names] {
         lassign [run [file join $::root verify pins] --gds [built $cell $cell.gds] --top $cell \
