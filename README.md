@@ -79,11 +79,13 @@ deliberate test bug).
 | gate | command | what it checks |
 |---|---|---|
 | DRC | `verify/drc` | the kit's `run_drc.py --no_density`: zero errors on the cell and on a 2x2 abutment array |
+| abutment | `verify/drc --abut` | the kit's `run_drc.py --no_density` on the slice at R0 and MX with kit cells (spec `abut.neighbours`) abutted directly on both sides in both rows of its pair and in full rows below and above; no kit cell overlapping the slice, every edge abutted; and `verify/outside` |
+| outside the outline | `verify/outside` | the slice draws past its outline only the layers, and no farther, than the kit's cells draw past theirs (spec `slice.outside_allowance`, read from the kit GDS by `tools/kit_outline_extents.py`) |
 | LVS | `verify/lvs --tool klayout\|netgen` | the kit's KLayout deck (deep mode), or Magic's extraction with netgen and the kit's setup, against the schematic; the `.subckt` port order against the spec |
 | logic | `bench/logic.tcl` | ngspice on the Magic netlist with parasitic R and C against the Verilog model (Icarus), typical and slow corner |
 | critical charge | `bench/qcrit.tcl`, `bench/confirm.py`, `bench/cases.tcl` | bisection of the critical charge per node and stored state, a separately written deck confirming each figure, the thesis's case pattern |
 | drain spacing | `verify/spacing` | drains of the same-value pairs at least `spacing.min_um` apart in the GDS |
-| LEF | `verify/lef` | committed LEF equals the rebuilt one; every pin rectangle lies on a shape of its net |
+| LEF | `verify/lef` | committed LEF equals the rebuilt one; every pin rectangle lies on a shape of its net; the macro names the project's double-height site (`cells/ucx_slice_site.lef`, spec `slice.site`, 0.48 x 7.56 um, `SYMMETRY Y`), defined once and equal to the spec's grid and height; every PIN and OBS rectangle inside SIZE |
 | no kit cell | `verify/nokit` | XOR of Activ, GatPoly and Metal1 against every kit standard cell finds no equal cell |
 | pin access | `verify/pins [--lef F]` | every signal pin on a Metal2 track of the kit tech LEF, and a Via2 of the kit's smallest definitions landing at the spot the spec names (`<cell>.pin_landings`) with the kit's spacing to other-net Metal2/Metal3 and a way out (`pins.ways_out`); with `--lef`, also against the LEF's OBS |
 
@@ -99,7 +101,7 @@ separately written deck (no upset at 0.9x, upset at 1.1x). "none" means no upset
 Qmax. Corners: typical (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C).
 
 Produced by `make` (its `views` step runs `bench/qcrit_gate.tcl` and writes
-`reports/ucx_quatro_latch_1/qcrit.csv`) at commit 9e5492a, and printed with
+`reports/ucx_quatro_latch_1/qcrit.csv`) at commit 2e866b1, and printed with
 `tclsh tools/qcrit_table.tcl reports/ucx_quatro_latch_1/qcrit.csv`. `make test`
 checks that a fresh run gives the same report and that this table is that print.
 
@@ -110,14 +112,14 @@ checks that a fresh run gives the same report and that this table is that print.
 | X1 | 1 | neg | 2 | SEU possibility (reported) | none up to Qmax | none up to Qmax |
 | X2 | 0 | pos | 1 | immune (never upsets) | none up to Qmax | none up to Qmax |
 | X2 | 1 | neg | 2 | SEU possibility (reported) | none up to Qmax | none up to Qmax |
-| X3 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 33.435 | 25.684 |
+| X3 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 31.128 | 23.511 |
 | X3 | 1 | neg | 4 | immune (never upsets) | none up to Qmax | none up to Qmax |
-| X4 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 28.552 | 21.448 |
+| X4 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 26.562 | 19.47 |
 | X4 | 1 | neg | 4 | immune (never upsets) | none up to Qmax | none up to Qmax |
 
-Least critical charge, typical: 28.552 fC (X4, pos pulse, X4 at 0).
-Least critical charge, slow: 21.448 fC (X4, pos pulse, X4 at 0).
-Least critical charge, overall: 21.448 fC (X4, pos pulse, X4 at 0).
+Least critical charge, typical: 26.562 fC (X4, pos pulse, X4 at 0).
+Least critical charge, slow: 19.47 fC (X4, pos pulse, X4 at 0).
+Least critical charge, overall: 19.47 fC (X4, pos pulse, X4 at 0).
 <!-- qcrit-table end -->
 
 The pattern holds: positive pulses on X1/X2 and negative pulses on X3/X4 (cases 1
@@ -151,7 +153,7 @@ with their limits below the ratios; a target not met is a row of UNMET.md with t
 measured ratio (a docs test checks that), not a failure of the tests.
 
 Produced by `make` (its `views` step runs `bench/compare.tcl` and writes
-`reports/ucx_quatro_latch_1/compare.csv`) at commit 4e2bfee, and printed with
+`reports/ucx_quatro_latch_1/compare.csv`) at commit 2e866b1, and printed with
 `tclsh tools/compare_table.tcl ucx_quatro_latch_1 reports/ucx_quatro_latch_1/compare.csv`.
 `make test` checks that a fresh run gives the same report within one unit of its last
 digit, that separately written decks (`bench/compare_confirm.tcl`) give each figure
@@ -161,30 +163,39 @@ within `compare.confirm_rel_tol`, and that this table is that print.
 | figure | corner | `ucx_quatro_latch_1` | `sg13g2_dlhq_1` | ratio |
 |---|---|---|---|---|
 | area_um2 | - | 65.32 | 30.84 | 2.12 |
-| delay_d_q_rise_ps | typical | 278.5 | 184.7 | 1.51 |
-| delay_d_q_rise_ps | slow | 460.2 | 285.2 | 1.61 |
-| delay_d_q_fall_ps | typical | 261.2 | 160.8 | 1.62 |
-| delay_d_q_fall_ps | slow | 415.3 | 249.7 | 1.66 |
-| delay_gate_q_rise_ps | typical | 257.8 | 163.4 | 1.58 |
-| delay_gate_q_rise_ps | slow | 429.3 | 252.7 | 1.70 |
-| delay_gate_q_fall_ps | typical | 240.4 | 167.2 | 1.44 |
-| delay_gate_q_fall_ps | slow | 383 | 261 | 1.47 |
-| leakage_q0_nA | typical | 0.1993 | 0.276 | 0.72 |
-| leakage_q0_nA | slow | 1.103 | 1.511 | 0.73 |
-| leakage_q1_nA | typical | 0.1843 | 0.2585 | 0.71 |
-| leakage_q1_nA | slow | 1.099 | 1.431 | 0.77 |
-| energy_d_rise_fJ | typical | 77.19 | 22.68 | 3.40 |
-| energy_d_rise_fJ | slow | 68.23 | 18.19 | 3.75 |
-| energy_d_fall_fJ | typical | 147.2 | 19.43 | 7.58 |
-| energy_d_fall_fJ | slow | 128.2 | 15.41 | 8.32 |
-| qcrit_least_fC | typical | 28.55 | 8.569 | 3.33 |
-| qcrit_least_fC | slow | 21.45 | 6.787 | 3.16 |
+| delay_d_q_rise_ps | typical | 395 | 184.9 | 2.14 |
+| delay_d_q_rise_ps | slow | 647.6 | 292.4 | 2.21 |
+| delay_d_q_fall_ps | typical | 565 | 158.3 | 3.57 |
+| delay_d_q_fall_ps | slow | 883.5 | 252.9 | 3.49 |
+| delay_gate_q_rise_ps | typical | 341.9 | 164.4 | 2.08 |
+| delay_gate_q_rise_ps | slow | 558.6 | 261 | 2.14 |
+| delay_gate_q_fall_ps | typical | 384 | 168.4 | 2.28 |
+| delay_gate_q_fall_ps | slow | 619.1 | 269.9 | 2.29 |
+| leakage_q0_nA | typical | 0.1879 | 0.276 | 0.68 |
+| leakage_q0_nA | slow | 1.009 | 1.511 | 0.67 |
+| leakage_q1_nA | typical | 0.1494 | 0.2585 | 0.58 |
+| leakage_q1_nA | slow | 0.7835 | 1.431 | 0.55 |
+| energy_d_rise_fJ | typical | 93.93 | 30.32 | 3.10 |
+| energy_d_rise_fJ | slow | 74.09 | 24.23 | 3.06 |
+| energy_d_fall_fJ | typical | 117.9 | 27 | 4.37 |
+| energy_d_fall_fJ | slow | 90.94 | 21.41 | 4.25 |
+| qcrit_least_fC | typical | 26.56 | 8.569 | 3.10 |
+| qcrit_least_fC | slow | 19.47 | 6.787 | 2.87 |
 
 Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, area: 2.12.
-Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, delay: 1.44 to 1.70.
-Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, leakage: 0.71 to 0.77.
-Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, energy: 3.40 to 8.32.
-Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, qcrit: 3.16 to 3.33.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, delay: 2.08 to 3.57.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, leakage: 0.55 to 0.68.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, energy: 3.06 to 4.37.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, qcrit: 2.87 to 3.10.
+
+Target energy, ratio at most 2.0, typical: not met, ratio 4.37 (energy_d_fall_fJ).
+Target energy, ratio at most 2.0, slow: not met, ratio 4.25 (energy_d_fall_fJ).
+Target delay_d_q, ratio at most 1.3, typical: not met, ratio 3.57 (delay_d_q_fall_ps).
+Target delay_d_q, ratio at most 1.3, slow: not met, ratio 3.49 (delay_d_q_fall_ps).
+Target area, ratio at most 2.0, typical: not met, ratio 2.12 (area_um2).
+Target area, ratio at most 2.0, slow: not met, ratio 2.12 (area_um2).
+Target qcrit, ratio at least 3.0, typical: met, ratio 3.10 (qcrit_least_fC).
+Target qcrit, ratio at least 3.0, slow: not met, ratio 2.87 (qcrit_least_fC).
 <!-- compare-table end -->
 
 The ratio and target lines are printed by the same tool from the same report. Where the cell's

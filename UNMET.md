@@ -17,17 +17,18 @@ every run. No release is cut while it holds a row.
 |---|---|---|
 | Metal2 tracks for a chain's shared clock and data | not built | the latch has its pins on vertical Metal2 (the kit tech LEF's Metal2 direction); the chain tracks are drawn with the first chain (v0.2) |
 | Guard ring drawn with ptap1/ntap1 | not met | drawn with plain tap layers (spec slice.ring_layers gives the reason: the ptap/ntap layers write nBuLay around the ntap in GDS, and ptap1/ntap1 are resistor devices whose w/l a schematic would have to copy from the layout) |
-| Guard ring around the whole slice | partly | the ptap ring closes around the slice; the ntap is a bar along the VDD rail across the NWell, not a ring around it |
-| A kit cell directly beside a slice | not met | a kit cell whose NWell reaches its edge needs one CoreSite (spec slice.neighbour_gap) between it and the slice's ptap ring (kit DRC NW_f) |
+| Tap ring inside the outline along the VSS rails (issue 5, item 1) | not met | the ptap along each VSS rail is centred on the rail as the kit's cells draw theirs (spec slice.rail_tap): a strip inside the outline puts its contacts 0.15 um from, or onto, the contacts that the kit row across the rail centres on the same edge (Cnt.b 0.18 um); the side strips lie inside the outline |
 
 ## The proof (v0.1)
 | row | status | reason |
 |---|---|---|
 | Critical-charge ratio hardened / plain Quatro beside the thesis's about 2x | not built | needs cell 2 |
 | Each cell beside the kit's sg13g2_dlhq_1 / sg13g2_and2_1: area, delay, power, critical charge | partly | built for ucx_quatro_latch_1 beside sg13g2_dlhq_1 (reports/ucx_quatro_latch_1/compare.csv); the kit cell is measured on its spice view, which has no wiring parasitics; sg13g2_and2_1 waits for the CVSL cells |
-| Beside sg13g2_dlhq_1: energy per D toggle at most 2x (spec compare.targets energy) | not met | worst ratio typical 7.58, slow 8.32 (energy_d_fall_fJ) in the committed reports/ucx_quatro_latch_1/compare.csv, measured with D and GATE on ideal sources; issue 5 traces most of the cell's supply charge to contention in the storage core; the redraw and resizing of issue 5 are not done |
-| Beside sg13g2_dlhq_1: D->Q delay at most 1.3x (spec compare.targets delay_d_q) | not met | worst ratio typical 1.62, slow 1.66 (delay_d_q_fall_ps) in the committed report, measured with D and GATE on ideal sources; the redraw of issue 5 is not done |
-| Beside sg13g2_dlhq_1: area at most 2x (spec compare.targets area) | not met | ratio typical 2.12, slow 2.12 (area_um2, 65.32 against 30.84 um2): every device in its own Activ island; the redraw of issue 5 is not done |
+| Beside sg13g2_dlhq_1: energy per D toggle at most 2x (spec compare.targets energy) | not met | worst ratio typical 4.37, slow 4.25 (energy_d_fall_fJ) in the committed reports/ucx_quatro_latch_1/compare.csv (D and GATE through sg13g2_buf_1, every supply counted); on the schematic the same sizes gave 1.92x (reports/ucx_quatro_latch_1/sizing.csv, p08): the extracted wiring (X1-X4, DB and GATE nets of 4 to 7 fF each) doubles the cell's charge per toggle, and the kit cell is measured without wiring |
+| Beside sg13g2_dlhq_1: D->Q delay at most 1.3x (spec compare.targets delay_d_q) | not met | worst ratio typical 3.57, slow 3.49 (delay_d_q_fall_ps) in the committed report; on a D fall X3 rises only after X4 has fallen through the two-inverter DBF path (N2, gated by X4, holds X3 low until then); on the schematic the same sizes gave 1.70x (sizing.csv, p08); no grid point of the sizing study met 1.3x on the D fall with its critical charge kept |
+| Beside sg13g2_dlhq_1: area at most 2x (spec compare.targets area) | not met | ratio typical 2.12, slow 2.12 (area_um2, 65.32 against 30.84 um2): 2x needs the slice at 8.16 um (17 CoreSites); today every device has its own Activ island and the side taps take 0.49 um of each edge |
+| Beside sg13g2_dlhq_1: least critical charge at least 3x (spec compare.targets qcrit) | not met | ratio slow 2.87 (19.47 against 6.787 fC, qcrit_least_fC); typical 3.10 is met |
+| Writes with a GATE pulse as short as sg13g2_dlhq_1's minimum pulse width (sizing study's margin) | not met | no point of the sizing grid wrote with a GATE pulse of the kit latch's Liberty min_pulse_width (80 ps typical, 121 ps slow; spec sizing.write_pulse_ps); every point that writes does so with the spec's logic.step_ns timing (reports/ucx_quatro_latch_1/sizing.csv) |
 | Drain spacing limit for SG13G2 | not met | spec spacing.min_um is taken from a 65 nm bulk study ('Intrinsic Vulnerability to Soft Errors and a Mitigation Technique by Layout Optimization on DICE Flip Flops in a 65 nm Bulk Process', section IV.A), not re-derived for SG13G2 |
 | Critical-charge pulse shape | not met | spec qcrit.tau_rise_ps / qcrit.tau_fall_ps are the project's choice; no reference document gives time constants for SG13G2 |
 
@@ -48,5 +49,4 @@ every run. No release is cut while it holds a row.
 | SDC, derates, limits and corner-RC pairs compared with the spec | not built | no SDC or RC corners yet (the block flow is v0.2) |
 
 ## Failing test cases
-| case | status | reason |
-|---|---|---|
+None.
