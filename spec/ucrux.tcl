@@ -163,12 +163,13 @@ def ucx_quatro_latch_1.devices {
     PO {pmos Q X3 VDD 0.80}    NO {nmos Q X3 VSS 0.60}
 } "sizes: see ucx_quatro_latch_1.sizing"
 def ucx_quatro_latch_1.sizing {
-    P1-P4,N1-N4 "equal W, as the thesis (section 4.1.2, case 2) sizes every core device alike so the NMOS (higher mobility) wins each contention; 0.50 um keeps one contact per drain"
-    NW3/PW3,NW4/PW4 "the two write devices: transmission gates onto X3 and X4, as the thesis writes (section 4.1.1). Measured with bench/logic.tcl on the schematic: NMOS-only write devices (0.60 um) did not hold a written 0 at the typical corner (X3 reached only 0.74 V, too weak for N1 against P1); PMOS-only ones failed at 0.50 um and passed at 0.80 um, no margin; transmission gates passed at both corners down to 0.30/0.30 um. 0.60 um gives twice that"
-    PI,NI "input inverter making DB from D; it drives one transmission gate"
-    PG,NG "GATE inverter making GATEB for the PMOS halves of the transmission gates"
-    PO,NO "output inverter from X3 (Q = not X3 = X4); the largest single-finger devices a slice row holds (slice.n_active_max_w, slice.p_active_max_w), somewhat below the kit's sg13g2_inv_1 (0.74/1.12 um)"
-} "project choice; the logic and critical-charge benches decide"
+    P1-P4 "0.15 um (kit minimum): the sizing study (bench/sizing.tcl, reports/ucx_quatro_latch_1/sizing.csv, on the schematic with D and GATE through sg13g2_buf_1) found the charge per D fall rising with the core PMOS (p08, p20, p32, p44 at 0.15, 0.22, 0.30, 0.50 um: 51.9, 56.3, 67.5, 145.7 fJ) while the least critical charge moved only 16.79 to 17.22 fC; issue 5 traced 69% of the old cell's supply charge to contention through P1-P4"
+    N1-N4 "0.50 um: the core NMOS set the critical charge (p02 at 0.30 um: 10.61 / 7.06 fC typical / slow; p08 at 0.50 um: 16.79 / 11.02 fC), at the cost of the D fall delay (213.9 against 268.9 ps); as the thesis (section 4.1.2, case 2), the NMOS win each contention"
+    NW3/PW3,NW4/PW4 "0.30 um: transmission gates onto X3 and X4, as the thesis writes (section 4.1.1); wider ones cost energy and delay for little critical charge (p08, p10, p12 at 0.30, 0.45, 0.60 um: D fall 51.9, 56.4, 63.0 fJ and 269, 284, 318 ps; 16.79 to 17.47 fC)"
+    PI,NI,PB,NB "0.75 / 0.50 um: the two inverters making DB and DBF from D (D drives transistor gates only); at 0.45 / 0.30 um 17 of the 24 points failed a write at one corner or both, DB and DBF too weak against the core NMOS (sizing.csv p09, p11, ...)"
+    PG,NG "0.75 / 0.50 um: GATE inverter making GATEB for the PMOS halves of the transmission gates (not swept)"
+    PO,NO "0.80 / 0.60 um: output inverter from X3 (Q = not X3 = X4); the largest single-finger devices a slice row holds (slice.n_active_max_w, slice.p_active_max_w), somewhat below the kit's sg13g2_inv_1 (0.74/1.12 um) (not swept)"
+} "the sizing study's point p08 (spec ucx_quatro_latch_1.sizing_choice): it meets the energy target on the schematic at both corners and has the greatest least critical charge among the points that do; measured on the extracted netlist in reports/ucx_quatro_latch_1/compare.csv"
 
 # ---------------------------------------------------------------- comparison with the kit's cells
 def sg13g2_dlhq_1.storage_nodes {qint qint_b} \
