@@ -234,18 +234,22 @@ proc confirm::leakage {ctx dir role corner qval} {
     set hier [lmap x $nodes { string tolower "xdut.$x" }]
     set base [concat [corner_lines $corner] $inc [list "Vdd_drivers VDRV 0 DC $vdd" "Vd_in d_src 0 DC [expr {$qval * $vdd}]"] \
         [drivers $ctx VDRV] [list "Cq Q 0 [expr {[ucrux::spec::get logic.load_fF] * 1e-15}]" $inst]]
-    # 1: transparent, Q = D: the voltages of every node inside the cell in this
-    # state. All of them seed step 2: with the storage nodes alone, the operating
-    # point of a latch with weak pull-ups can settle on its metastable point
-    # (ucx_quatro_latch_1 at slice v2 sizes: X1-X4 all at 0.48 V, slow corner).
+    # 1: transparent, Q = D: the voltages of the storage nodes in this state, and
+    # of the sub-nodes the extraction splits each into (NODE.nK, NODE.tK). All of
+    # them seed step 2: with the named nodes alone, the operating point of a latch
+    # with weak pull-ups settled on its metastable point (ucx_quatro_latch_1 at
+    # the slice v2 sizes, slow corner: X1-X4 all at 0.48 V).
     set name1 ${role}_leak_q${qval}_open
     set out [ngspice $dir $name1 [concat [list "* ucrux confirm deck: $role $corner state seed"] $base \
         [list "Vg_in g_src 0 DC $vdd"] [control [list op "print all"]]]]
-    foreach h $hier { printed $out $h $name1 }
     set seed {}
-    foreach {- node value} [regexp -all -inline -line {^(xdut\.\S+) = (\S+)$} $out] {
-        if {![string is double -strict $value]} { error "$name1: unreadable value '$value' of $node" }
-        lappend seed "v($node)=$value"
+    foreach h $hier {
+        lappend seed "v($h)=[printed $out $h $name1]"
+        set re "^([string map {. \\.} $h]\\.\[nt\]\\d+) = (\\S+)\$"
+        foreach {- node value} [regexp -all -inline -line -- $re $out] {
+            if {![string is double -strict $value]} { error "$name1: unreadable value '$value' of $node" }
+            lappend seed "v($node)=$value"
+        }
     }
     # 2: GATE low, the state seeded by .nodeset
     set name2 ${role}_leak_q$qval
