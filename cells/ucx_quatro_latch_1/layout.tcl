@@ -18,16 +18,16 @@ namespace eval ucx_quatro_latch_1 {
     namespace import ::ucrux::slice::*
     # Columns (um). col_left/col_right place the storage columns; their distance
     # sets the drain spacing of the same-value pairs (checked by verify/spacing).
-    variable width      8.64
+    variable width      8.16
     variable col_left   1.15    ;# 0.21 um (Act_b) from the side ntap to a small PMOS's wider Activ
     variable col_mid    2.655   ;# the output inverter's drain (Q) lands on the 2.40 um Metal2 track
     variable col_right  4.205
     variable col_write  5.505
     variable x_gate     6.24    ;# GATE pin, on a Metal2 track
     variable x_gateb    6.72
-    variable col_ginv   7.20    ;# GATE inverter (row 1) and DBF inverter (row 0)
+    variable col_ginv   6.975   ;# GATE inverter (row 1) and DBF inverter (row 0): drains under the GATEB spine
     variable x_d        1.92    ;# D pin, on a Metal2 track
-    variable x_db2      7.68    ;# DB down to the DBF inverter's gate
+    variable x_db2      7.25    ;# DB down to the DBF inverter's gate, 0.21 um (M2 space) beside the GATEB via pads
     variable d_pin_y    {1.20 2.90} ;# D pin strip, bottom-row y
 }
 
@@ -76,21 +76,22 @@ proc ucx_quatro_latch_1::build {} {
     hwire metal1 $yM0 $x_d $col_mid       ;# D: input inverter gate, from the D pin on its left
     hwire metal1 $yM1 $col_mid $xX3       ;# X3: output inverter gate
 
-    # --- GATE and GATEB: the write devices' gates run in poly to contacts on
-    # their Metal2 spines, right of the D and DB spines.
-    foreach {name yg xs} [list NW4 $yN0 $x_gate NW3 $yN1 $col_ginv PW4 $yP0 $x_gateb PW3 $yP1 $x_gateb] {
+    # --- GATE and GATEB. GATE: the NMOS write devices' gates run in poly to
+    # contacts on the GATE spine (row 1's poly on to the GATE inverter). GATEB: a
+    # contact on each PMOS write device's gate, Metal1 over to the GATEB spine,
+    # which stands on the GATE inverter's drains.
+    if {abs([D NG drn] - $x_gateb) > 1e-6} { error "the GATE inverter's drains are not under the GATEB spine" }
+    foreach {name yg xs} [list NW4 $yN0 $x_gate NW3 $yN1 $col_ginv] {
         set x [D $name x]
         set yedge [expr {$yg > [D $name y] ? [D $name top] : [D $name bot]}]
         rect poly [expr {$x - 0.065}] $yedge [expr {$x + 0.065}] $yg
         hwire poly $yg [expr {$x - 0.065}] $xs
     }
-    foreach {x y} [list $x_gate $yN0 $x_gate $yN1 $x_gateb $yP0 $x_gateb $yP1] { pcont $x $y }
-    # GATE inverter drains (GATEB) to the GATEB spine; its pc on row 1 ties to the PG drain.
-    foreach name {NG PG} {
-        set y [D $name y]
-        rect metal1 $x_gateb [expr {$y - 0.13}] [D $name drn] [expr {$y + 0.13}]
+    foreach {x y} [list $x_gate $yN0 $x_gate $yN1] { pcont $x $y }
+    foreach {name yg} [list PW4 $yP0 PW3 $yP1] {
+        gate_contact $name
+        hwire metal1 $yg [D $name x] $x_gateb
     }
-    rect metal1 [expr {$x_gateb - 0.13}] [via_y PG] [expr {$x_gateb + 0.13}] $yP1
 
     # --- drains joined on Metal1 within a row
     foreach {a b} {N3 NW4 P3 PW4 N2 NW3 P2 PW3} {
@@ -108,15 +109,18 @@ proc ucx_quatro_latch_1::build {} {
     # D: its pin strip on a Metal2 track, one via1 onto the input inverter's gate line.
     vwire metal2 $x_d {*}$d_pin_y
     via1 $x_d $yM0
-    # DBF: the DBF inverter's drains to the sources of NW4/PW4, on Metal1 (a
-    # column at the write devices' sources and one strip per device row).
+    # DBF: the DBF inverter's drains to the sources of NW4/PW4: one Metal1 strap
+    # per device row, joined across the row's gate lines by a Metal2 spine.
     set xDBF [D NW4 src]
-    vwire metal1 $xDBF [D NW4 y] [D PW4 y] 0.26
+    spine $xDBF [list [via_y NW4] [via_y PW4]]
     foreach {a b} {NW4 NB PW4 PB} {
         strap $a $b [expr {$xDBF - 0.13}] [expr {[D $b drn] + 0.13}]
     }
     spine $x_gate [list $yN0 $yN1]
-    spine $x_gateb [list $yP0 [via_y PG] $yP1 [via_y NG]]
+    # GATEB's via at yP0 has the narrow Metal1 pad: the DB contact of the DBF
+    # inverter's gate sits just below it on the middle track.
+    spine $x_gateb [list $yP0 [via_y PG] $yP1 [via_y NG]] 1
+    via1_narrow $x_gateb $yP0
     # DB: input inverter (row 0) up its spine, over on Metal3, down to the row-1 write devices.
     set xDB [D NI drn]; set xDBw [D NW3 src]
     set yDB [via_y NW3]                      ;# Metal3 track for DB: its via2 stacks on the via1 of NW3's source
