@@ -19,12 +19,14 @@ proc ucrux::compare_csv::write {path cell ref rows} {
     set corners [ucrux::spec::get corners.names]
     set out {}
     foreach fig [ucrux::compare::figure_names] {
-        set unit [dict get [ucrux::compare::figure_info $fig] unit]
+        set info [ucrux::compare::figure_info $fig]
+        set unit [dict get $info unit]
+        set exact [expr {[dict get $info group] eq "area"}]
         foreach c [concat - $corners] {
             foreach r $rows {
                 if {[dict get $r figure] eq $fig && [dict get $r corner] eq $c} {
-                    lappend out [dict create figure $fig corner $c a [ucrux::compare::fmt [dict get $r a]] \
-                                     b [ucrux::compare::fmt [dict get $r b]] unit $unit]
+                    lappend out [dict create figure $fig corner $c a [ucrux::compare::fmt [dict get $r a] $exact] \
+                                     b [ucrux::compare::fmt [dict get $r b] $exact] unit $unit]
                 }
             }
         }

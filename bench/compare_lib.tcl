@@ -200,10 +200,13 @@ proc ucrux::compare::quatro_least {path corner} {
 }
 
 # ---------------------------------------------------------------- numbers
-# Figures are written with spec compare.report_digits significant digits (the
-# digits beyond them change from build to build).
-proc ucrux::compare::fmt {v} {
+# Simulated figures are written with spec compare.report_digits significant
+# digits (the digits beyond them change from build to build); with EXACT 1 (the
+# LEF area, a product of two sizes on the kit grid) every digit is written, so a
+# ratio of two areas is not moved by rounding.
+proc ucrux::compare::fmt {v {exact 0}} {
     if {$v eq "none"} { return none }
+    if {$exact} { return [format %.10g $v] }
     return [format %.[ucrux::spec::get compare.report_digits]g $v]
 }
 
