@@ -19,7 +19,7 @@ case badinput_width_below_kit_minimum {
     build_refused {P1: W 0.10 um is below the kit minimum 0.15 um} spec_w_below_min.patch {}
 }
 case badinput_width_off_grid {
-    build_refused {slice width 8.62 um is not on the 0.48 um grid} layout_width_off_grid.patch {}
+    build_refused {slice width 8.14 um is not on the 0.48 um grid} layout_width_off_grid.patch {}
 }
 case badinput_pdk_root_unset {
     build_refused {PDK_ROOT is not set} "" {-u PDK_ROOT}

@@ -45,7 +45,7 @@ case lef_cell_pass {
     set site [ucrux::spec::get slice.site]
     assert {[regexp -line "^macro names SITE $site " $out]} "macro site not checked:\n$out"
     assert {[regexp -line "^site SITE $site .*: equal$" $out]} "site size not checked:\n$out"
-    assert {[regexp -line {^shapes inside SIZE 8.64 BY 7.56: (\d+) of \1$} $out]} "shapes inside SIZE not checked:\n$out"
+    assert {[regexp -line {^shapes inside SIZE 8.16 BY 7.56: (\d+) of \1$} $out]} "shapes inside SIZE not checked:\n$out"
     assert {[regexp -line {^committed \S+ equals the regenerated site LEF$} $out]} "committed site LEF not compared:\n$out"
 }
 
@@ -74,8 +74,8 @@ case lef_site_matches_spec {
 foreach {patch file reason} {
     lef_cell_coresite.patch      cell {FAIL: .*MACRO names SITE CoreSite \(line \d+\), not ucx_slice_site \(spec slice.site\)}
     lef_cell_no_site.patch       cell {FAIL: .*MACRO names no SITE; a slice names SITE ucx_slice_site}
-    lef_cell_pin_past_size.patch cell {FAIL: PIN VSS RECT 0 -0.005 8.64 0.22 \(LEF line \d+\) on Metal1 reaches 0.005 um past SIZE 8.64 BY 7.56 \(report}
-    lef_cell_obs_past_size.patch cell {FAIL: OBS RECT 2.76 6.76 3.06 7.565 \(LEF line \d+\) on Metal2 reaches 0.005 um past SIZE 8.64 BY 7.56 \(report}
+    lef_cell_pin_past_size.patch cell {FAIL: PIN VSS RECT 0 -0.005 8.16 0.22 \(LEF line \d+\) on Metal1 reaches 0.005 um past SIZE 8.16 BY 7.56 \(report}
+    lef_cell_obs_past_size.patch cell {FAIL: OBS RECT 2.76 6.76 3.06 7.565 \(LEF line \d+\) on Metal2 reaches 0.005 um past SIZE 8.16 BY 7.56 \(report}
     lef_site_height_up.patch     site {FAIL: SITE ucx_slice_site \(\S+ line \d+\) SIZE 0.48 BY 7.565 differs from spec slice.width_grid 0.48 BY slice.height 7.56}
     lef_site_height_down.patch   site {FAIL: SITE ucx_slice_site \(\S+ line \d+\) SIZE 0.48 BY 7.555 differs from spec slice.width_grid 0.48 BY slice.height 7.56}
     lef_site_width_up.patch      site {FAIL: SITE ucx_slice_site \(\S+ line \d+\) SIZE 0.485 BY 7.56 differs from spec}
@@ -226,7 +226,7 @@ case lef_fail_garbled_line {
 
 # The real cell's LEF against its GDS: SIZE against the outline, and the set of pins.
 foreach {patch reason} {
-    lef_size_off.patch   {LEF SIZE 8.16 BY 7.56 \(line \d+\) differs from the outline 8.64 x 7.56}
+    lef_size_off.patch   {LEF SIZE 7.68 BY 7.56 \(line \d+\) differs from the outline 8.16 x 7.56}
     lef_pin_dropped.patch {GDS pin Q has no PIN in the LEF}
 } {
     case lef_cell_fail_[file rootname $patch] [list apply {{patch reason} {

@@ -25,7 +25,7 @@ read from `$PDK_ROOT/ihp-sg13g2` (kit paths: `spec/ucrux.tcl`, keys `kit.*`).
 
 | cell | function | size (um) | reference kit cell |
 |---|---|---|---|
-| `ucx_quatro_latch_1` | positive-level latch (Q follows D while GATE is high), Quatro-10T core | 8.64 x 7.56 | `sg13g2_dlhq_1`, 8.16 x 3.78 |
+| `ucx_quatro_latch_1` | positive-level latch (Q follows D while GATE is high), Quatro-10T core | 8.16 x 7.56 | `sg13g2_dlhq_1`, 8.16 x 3.78 |
 
 `ucx_quatro_latch_1` (pins `D GATE Q VDD VSS`, in that `.subckt` order) is the
 Quatro-10T storage core of the thesis on radiation-hardening designs for sequential
@@ -101,7 +101,7 @@ separately written deck (no upset at 0.9x, upset at 1.1x). "none" means no upset
 Qmax. Corners: typical (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C).
 
 Produced by `make` (its `views` step runs `bench/qcrit_gate.tcl` and writes
-`reports/ucx_quatro_latch_1/qcrit.csv`) at commit 75aeef3, and printed with
+`reports/ucx_quatro_latch_1/qcrit.csv`) at commit f100be0, and printed with
 `tclsh tools/qcrit_table.tcl reports/ucx_quatro_latch_1/qcrit.csv`. `make test`
 checks that a fresh run gives the same report and that this table is that print.
 
@@ -153,7 +153,7 @@ with their limits below the ratios; a target not met is a row of UNMET.md with t
 measured ratio (a docs test checks that), not a failure of the tests.
 
 Produced by `make` (its `views` step runs `bench/compare.tcl` and writes
-`reports/ucx_quatro_latch_1/compare.csv`) at commit 75aeef3, and printed with
+`reports/ucx_quatro_latch_1/compare.csv`) at commit f100be0, and printed with
 `tclsh tools/compare_table.tcl ucx_quatro_latch_1 reports/ucx_quatro_latch_1/compare.csv`.
 `make test` checks that a fresh run gives the same report within one unit of its last
 digit, that separately written decks (`bench/compare_confirm.tcl`) give each figure
@@ -162,7 +162,7 @@ within `compare.confirm_rel_tol`, and that this table is that print.
 <!-- compare-table begin -->
 | figure | corner | `ucx_quatro_latch_1` | `sg13g2_dlhq_1` | ratio |
 |---|---|---|---|---|
-| area_um2 | - | 61.69 | 30.84 | 2.00 |
+| area_um2 | - | 61.6896 | 30.8448 | 2.00 |
 | delay_d_q_rise_ps | typical | 402.2 | 184.9 | 2.18 |
 | delay_d_q_rise_ps | slow | 659.9 | 292.4 | 2.26 |
 | delay_d_q_fall_ps | typical | 584.2 | 158.3 | 3.69 |
@@ -192,8 +192,8 @@ Target energy, ratio at most 2.0, typical: not met, ratio 4.48 (energy_d_fall_fJ
 Target energy, ratio at most 2.0, slow: not met, ratio 4.36 (energy_d_fall_fJ).
 Target delay_d_q, ratio at most 1.3, typical: not met, ratio 3.69 (delay_d_q_fall_ps).
 Target delay_d_q, ratio at most 1.3, slow: not met, ratio 3.61 (delay_d_q_fall_ps).
-Target area, ratio at most 2.0, typical: not met, ratio 2.00 (area_um2).
-Target area, ratio at most 2.0, slow: not met, ratio 2.00 (area_um2).
+Target area, ratio at most 2.0, typical: met, ratio 2.00 (area_um2).
+Target area, ratio at most 2.0, slow: met, ratio 2.00 (area_um2).
 Target qcrit, ratio at least 3.0, typical: met, ratio 3.13 (qcrit_least_fC).
 Target qcrit, ratio at least 3.0, slow: not met, ratio 2.90 (qcrit_least_fC).
 <!-- compare-table end -->
