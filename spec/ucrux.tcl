@@ -145,6 +145,8 @@ def cells.names {ucx_quatro_latch_1} "issue 'Spine': the first cell"
 # Pins in .subckt order; the order is part of the cell's interface (checked by the LVS gate).
 def ucx_quatro_latch_1.pins {D GATE Q VDD VSS} \
     "issue 'Spine': pins D, GATE, Q, VDD, VSS (function of the kit's sg13g2_dlhq_1)"
+def ucx_quatro_latch_1.gate_inputs {D GATE} \
+    "issue 5, item 4: D and GATE are gate inputs: inside the cell they drive only transistor gates, so a driving cell sees a gate load, not the write path"
 def ucx_quatro_latch_1.function {latch high D GATE Q} \
     "the kit's sg13g2_dlhq_1: transparent while GATE is high"
 def ucx_quatro_latch_1.reference sg13g2_dlhq_1 "Ucrux roadmap, The proof (v0.1): storage cells beside sg13g2_dlhq_1"

@@ -36,7 +36,8 @@ X3 while GATE is high (the thesis writes through transmission gates onto X3 and 
 section 4.1.1), an inverter making GATEB for their PMOS halves, two inverters in
 series making DB and DBF from D, and an output inverter driving Q from X3. D and
 GATE drive transistor gates only, so a driving cell sees a gate load, not the write
-path. Its folder `cells/ucx_quatro_latch_1/` holds the layout
+path (spec `ucx_quatro_latch_1.gate_inputs`; `tests/inputs.test.tcl` checks the
+schematic, which the LVS gate matches to the layout). Its folder `cells/ucx_quatro_latch_1/` holds the layout
 source (`layout.tcl`), the schematic written from the circuit description (`.spice`),
 the Verilog model (`.v`) and the committed LEF. Device sizes and the reason for each
 are in `spec/ucrux.tcl` (`ucx_quatro_latch_1.devices`, `ucx_quatro_latch_1.sizing`).
