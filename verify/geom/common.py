@@ -162,6 +162,15 @@ def write_report(out, name, lines):
     return p
 
 
+def report_or_fail(out, name, lines, problems, failed=()):
+    """Writes LINES and one `problem` line per PROBLEMS entry to OUT/NAME (write_report);
+    raises Fail naming every problem and FAILED entry when there is one; returns the path."""
+    rpt = write_report(out, name, list(lines) + ["problem %s" % msg for msg in problems])
+    if problems or failed:
+        raise Fail("; ".join(list(problems) + list(failed)) + " (report %s)" % rpt)
+    return rpt
+
+
 def um(dbu_value, dbu):
     return "%.3f" % (dbu_value * dbu)
 

@@ -429,12 +429,7 @@ def run(argv):
                    % (what, committed, n + 1, got.strip(), want.strip()))
             lines.append(msg)
             problems.append(msg)
-    for msg in problems:
-        lines.append("problem %s" % msg)
-
-    rpt = common.write_report(args.out, "lef.rpt", lines)
-    if problems:
-        raise Fail("; ".join(problems) + " (report %s)" % rpt)
+    common.report_or_fail(args.out, "lef.rpt", lines, problems)
     return "%d pins, %d pin shapes on their nets%s%s%s" % (
         len(macro["pins"]), nshapes,
         "; site %s as the spec, every PIN and OBS shape inside SIZE" % common.spec("slice.site") if is_slice else "",

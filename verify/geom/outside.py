@@ -104,11 +104,7 @@ def run(argv):
     layout, top = common.load_gds(args.gds, args.top)
     allowed = allowance()
     lines, problems = check(layout, top, allowed, kit_layer_names())
-    for msg in problems:
-        lines.append("problem %s" % msg)
-    rpt = common.write_report(args.out, "outside.rpt", lines)
-    if problems:
-        raise Fail("; ".join(problems) + " (report %s)" % rpt)
+    common.report_or_fail(args.out, "outside.rpt", lines, problems)
     return "%s: every layer within spec slice.outside_allowance (%d layers reach past the outline)" % (
         args.top, len({ln.split()[1] for ln in lines if ln.startswith("layer ")}))
 

@@ -442,11 +442,7 @@ def run(argv):
         else:
             lines.append("pin %s PASS: lands with %s" % (name, " ".join(landed)))
 
-    for msg in problems:
-        lines.append("problem %s" % msg)
-    rpt = common.write_report(args.out, "pins.rpt", lines)
-    if problems or failed:
-        raise Fail("; ".join(problems + failed) + " (report %s)" % rpt)
+    common.report_or_fail(args.out, "pins.rpt", lines, problems, failed)
     if not pins:
         raise Fail("no signal pins in %s" % args.top)
     return "%d signal pins land a Via2 with a way out, on Metal2 tracks (%s)" % (

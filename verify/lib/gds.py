@@ -61,6 +61,17 @@ def read_layout(path):
     return ly
 
 
+def write_gds(ly, top, path):
+    """Writes cell TOP of LY and its children to PATH as GDS, without timestamps
+    (two runs give the same bytes)."""
+    import klayout.db as db
+    opts = db.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.gds2_write_timestamps = False
+    opts.select_cell(top.cell_index())
+    ly.write(path, opts)
+
+
 def top_cell(ly, name, path):
     c = ly.cell(name)
     if c is None:
@@ -117,11 +128,7 @@ def cmd_array(a):
     top.insert(db.CellInstArray(c.cell_index(), db.Trans(-box.left, -box.bottom),
                                 db.Vector(box.width(), 0), db.Vector(0, box.height()),
                                 a.cols, a.rows))
-    opts = db.SaveLayoutOptions()
-    opts.format = "GDS2"
-    opts.gds2_write_timestamps = False
-    opts.select_cell(top.cell_index())
-    ly.write(a.out_gds, opts)
+    write_gds(ly, top, a.out_gds)
     print("OK cols=%d rows=%d pitch_x=%.3f pitch_y=%.3f top=%s gds=%s"
           % (a.cols, a.rows, box.width() * ly.dbu, box.height() * ly.dbu, a.out_top, a.out_gds))
 
@@ -272,11 +279,7 @@ def cmd_abut(a):
             if gaps:
                 print("OPEN %s %s edge of the slice has no kit cell abutting it over %s um"
                       % (site, side, ", ".join("%.3f..%.3f" % (a * dbu, b * dbu) for a, b in gaps)))
-    opts = db.SaveLayoutOptions()
-    opts.format = "GDS2"
-    opts.gds2_write_timestamps = False
-    opts.select_cell(top.cell_index())
-    ly.write(a.out_gds, opts)
+    write_gds(ly, top, a.out_gds)
     print("OK arrangements=%d placements=%d kit_cells_meeting_slice=%d top=%s gds=%s"
           % (len(slices), len(placed), nmeet, a.out_top, a.out_gds))
 
@@ -310,27 +313,22 @@ def _um_box(box, dbu):
 def main():
     p = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = p.add_subparsers(dest="cmd", required=True)
-    pi = sub.add_parser("info")
-    pi.add_argument("--gds", required=True)
-    pi.add_argument("--top", required=True)
-    pa = sub.add_parser("array")
-    pa.add_argument("--gds", required=True)
-    pa.add_argument("--top", required=True)
+    # Every command reads --gds/--top; array and abut write --out-gds/--out-top.
+    pi, pa, pb = (sub.add_parser(name) for name in ("info", "array", "abut"))
+    for q in (pi, pa, pb):
+        q.add_argument("--gds", required=True)
+        q.add_argument("--top", required=True)
+    for q in (pa, pb):
+        q.add_argument("--out-gds", required=True)
+        q.add_argument("--out-top", required=True)
     pa.add_argument("--cols", type=int, required=True)
     pa.add_argument("--rows", type=int, required=True)
-    pa.add_argument("--out-gds", required=True)
-    pa.add_argument("--out-top", required=True)
-    pb = sub.add_parser("abut")
-    pb.add_argument("--gds", required=True)
-    pb.add_argument("--top", required=True)
     pb.add_argument("--kit-gds", required=True)
     pb.add_argument("--neighbours", required=True)
     pb.add_argument("--filler", required=True)
     pb.add_argument("--orients", required=True)
     pb.add_argument("--row-height", type=float, required=True)
     pb.add_argument("--gap", type=float, required=True)
-    pb.add_argument("--out-gds", required=True)
-    pb.add_argument("--out-top", required=True)
     pb.add_argument("--plan-out")
     pb.add_argument("--plan-in")
     a = p.parse_args()
