@@ -199,8 +199,18 @@ Target qcrit, ratio at least 3.0, typical: met, ratio 3.13 (qcrit_least_fC).
 Target qcrit, ratio at least 3.0, slow: not met, ratio 2.90 (qcrit_least_fC).
 <!-- compare-table end -->
 
-The ratio and target lines are printed by the same tool from the same report. Where the cell's
-extra energy per D toggle goes inside the cell was not measured.
+The ratio and target lines are printed by the same tool from the same report.
+
+Where the charge of a D toggle goes, on the schematic at the chosen sizes (typical
+corner; `tclsh bench/sizing.tcl --breakdown "core_p=0.15 core_n=0.50 write=0.30
+inv_n=0.50 inv_p=0.75" --netlist cells/ucx_quatro_latch_1/ucx_quatro_latch_1.spice
+--out DIR` at commit f8a60b3, an ammeter on the VDD side of each PMOS): of 43.3 fC per D
+fall, the input inverter's PMOS PI supplies 21.8 fC (DB charged, and through the
+write gate into X3, which N2 holds low until X4 has fallen), P3 9.9 fC (X4, pulled
+down through its write gate against P3), P1 4.1 fC, the two drivers 6.2 fC; of 35.2 fC
+per D rise, PB 9.2 fC, PO 9.0 fC, P2 7.0 fC, the drivers 5.9 fC. The same was not
+measured on the extracted netlist, whose wiring (4 to 7 fF on each of X1-X4, DB and
+GATE) roughly doubles the charge per toggle against the schematic's.
 
 ## Specification
 
