@@ -153,10 +153,10 @@ def ucx_quatro_latch_1.reference sg13g2_dlhq_1 "Ucrux roadmap, The proof (v0.1):
 def ucx_quatro_latch_1.l 0.13 "kit minimum L; the thesis (section 4.1.2) uses the minimum length of its process"
 # Device: {type drain gate source width_um}. Storage devices follow the thesis, section 3.2.4 / 4.1.2.
 def ucx_quatro_latch_1.devices {
-    P1 {pmos X1 X2 VDD 0.15}   N1 {nmos X1 X3 VSS 0.50}
-    P2 {pmos X3 X1 VDD 0.15}   N2 {nmos X3 X4 VSS 0.50}
-    P3 {pmos X4 X2 VDD 0.15}   N3 {nmos X4 X3 VSS 0.50}
-    P4 {pmos X2 X1 VDD 0.15}   N4 {nmos X2 X4 VSS 0.50}
+    P1 {pmos X1 X2 VDD 0.15}   N1 {nmos X1 X3 VSS 0.60}
+    P2 {pmos X3 X1 VDD 0.15}   N2 {nmos X3 X4 VSS 0.60}
+    P3 {pmos X4 X2 VDD 0.15}   N3 {nmos X4 X3 VSS 0.60}
+    P4 {pmos X2 X1 VDD 0.15}   N4 {nmos X2 X4 VSS 0.60}
     NW3 {nmos X3 GATE DB 0.30} PW3 {pmos X3 GATEB DB 0.30}
     NW4 {nmos X4 GATE DBF 0.30} PW4 {pmos X4 GATEB DBF 0.30}
     PI {pmos DB D VDD 0.75}    NI {nmos DB D VSS 0.50}
@@ -166,12 +166,12 @@ def ucx_quatro_latch_1.devices {
 } "sizes: see ucx_quatro_latch_1.sizing"
 def ucx_quatro_latch_1.sizing {
     P1-P4 "0.15 um (kit minimum): the sizing study (bench/sizing.tcl, reports/ucx_quatro_latch_1/sizing.csv, on the schematic with D and GATE through sg13g2_buf_1) found the charge per D fall rising with the core PMOS (p08, p20, p32, p44 at 0.15, 0.22, 0.30, 0.50 um: 51.9, 56.3, 67.5, 145.7 fJ) while the least critical charge moved only 16.79 to 17.22 fC; issue 5 traced 69% of the old cell's supply charge to contention through P1-P4"
-    N1-N4 "0.50 um: the core NMOS set the critical charge (p02 at 0.30 um: 10.61 / 7.06 fC typical / slow; p08 at 0.50 um: 16.79 / 11.02 fC), at the cost of the D fall delay (213.9 against 268.9 ps); as the thesis (section 4.1.2, case 2), the NMOS win each contention"
+    N1-N4 "0.60 um (spec ucx_quatro_latch_1.sizing_override): the core NMOS set the critical charge (sizing study, schematic: p02 at 0.30 um 10.61 / 7.06 fC typical / slow, p08 at 0.50 um 16.79 / 11.02 fC, at the cost of the D fall delay, 213.9 against 268.9 ps); on the extracted netlist of the 8.16 um layout at p08 the least critical charge at the slow corner was 19.68 fC (2.90x sg13g2_dlhq_1's 6.787 fC) at 0.50 um, 20.83 fC at 0.55 um and 22.03 fC (3.25x) at 0.60 um, the widest single finger a slice row holds, for a D->Q fall of 584, 610 and 637 ps and a D-fall energy of 121, 124 and 127 fJ (typical; bench/qcrit_gate.tcl and bench/compare.tcl on builds of commit fb953f5 with only these widths changed); as the thesis (section 4.1.2, case 2), the NMOS win each contention"
     NW3/PW3,NW4/PW4 "0.30 um: transmission gates onto X3 and X4, as the thesis writes (section 4.1.1); wider ones cost energy and delay for little critical charge (p08, p10, p12 at 0.30, 0.45, 0.60 um: D fall 51.9, 56.4, 63.0 fJ and 269, 284, 318 ps; 16.79 to 17.47 fC)"
     PI,NI,PB,NB "0.75 / 0.50 um: the two inverters making DB and DBF from D (D drives transistor gates only); at 0.45 / 0.30 um 17 of the 24 points failed a write at one corner or both, DB and DBF too weak against the core NMOS (sizing.csv p09, p11, ...)"
     PG,NG "0.75 / 0.50 um: GATE inverter making GATEB for the PMOS halves of the transmission gates (not swept)"
     PO,NO "0.80 / 0.60 um: output inverter from X3 (Q = not X3 = X4); the largest single-finger devices a slice row holds (slice.n_active_max_w, slice.p_active_max_w), somewhat below the kit's sg13g2_inv_1 (0.74/1.12 um) (not swept)"
-} "the sizing study's point p08 (spec ucx_quatro_latch_1.sizing_choice): it meets the energy target on the schematic at both corners and has the greatest least critical charge among the points that do; measured on the extracted netlist in reports/ucx_quatro_latch_1/compare.csv"
+} "the sizing study's point p08 (spec ucx_quatro_latch_1.sizing_choice: it meets the energy target on the schematic at both corners and has the greatest least critical charge among the points that do), with the core NMOS of spec ucx_quatro_latch_1.sizing_override; measured on the extracted netlist in reports/ucx_quatro_latch_1/compare.csv"
 
 # ---------------------------------------------------------------- comparison with the kit's cells
 def sg13g2_dlhq_1.storage_nodes {qint qint_b} \
@@ -223,6 +223,8 @@ def sizing.tran_max_ps 5 \
     "measured: bench/sizing.tcl timing deck, point core_p=0.22 core_n=0.50 write=0.60 inv 0.50/0.75, typical: 5 ps against 1 ps moved the D->Q delays by 0.03% and the supply charges by 0.1%, and ran 5x faster"
 def sizing.qcrit_shared_groups {inv_n inv_p} \
     "the critical-charge deck holds GATE low, so the write gates are off and the input inverters drive only their sources: points differing only in these groups share one critical-charge measurement (the sweep's pruning)"
+def ucx_quatro_latch_1.sizing_override {core_n 0.60} \
+    "measured on the extracted netlist (spec ucx_quatro_latch_1.sizing, N1-N4): the sizing study's grid (schematic) held core NMOS of 0.30 and 0.50 um only; 0.60 um brings the least critical charge at the slow corner above 3x the kit latch's (spec compare.targets qcrit)"
 def ucx_quatro_latch_1.sizing_choice {core_p 0.15 core_n 0.50 write 0.30 inv_n 0.50 inv_p 0.75} \
     "proposal, measured: tclsh bench/sizing.tcl --netlist <slice v2 schematic> --out build/sizing/full1 --report reports/ucx_quatro_latch_1/sizing.csv (commit d4e2657 plus the failed-toggle fix), point p08: no point wrote with margin, p08 meets energy at both corners and has the greatest least critical charge among those"
 

@@ -46,10 +46,12 @@ case sizing_report_choice_is_spec {
             "chosen $best has $g=$w; spec ucx_quatro_latch_1.sizing_choice says [expr {[dict exists $want $g] ? [dict get $want $g] : {nothing}}]"
     }
     assert {[dict size $want] == [llength [sizing::widths $rows $best]]} "spec sizing_choice names other groups: $want"
-    # The cell is drawn at the chosen sizes: every device of a swept group has its W.
+    # The cell is drawn at the chosen sizes, but for the groups the spec overrides
+    # (measured on the extracted netlist): every device of a swept group has its W.
     set devices [ucrux::spec::get ucx_quatro_latch_1.devices]
     set groups [ucrux::spec::get sizing.groups]
-    dict for {g w} $want {
+    set drawn [dict merge $want [ucrux::spec::get ucx_quatro_latch_1.sizing_override]]
+    dict for {g w} $drawn {
         foreach dev [dict get $groups $g] {
             assert {abs([lindex [dict get $devices $dev] 4] - $w) < 1e-9} "device $dev of group $g has W [lindex [dict get $devices $dev] 4], the chosen point $w"
         }
