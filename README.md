@@ -102,7 +102,7 @@ separately written deck (no upset at 0.9x, upset at 1.1x). "none" means no upset
 Qmax. Corners: typical (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C).
 
 Produced by `make` (its `views` step runs `bench/qcrit_gate.tcl` and writes
-`reports/ucx_quatro_latch_1/qcrit.csv`) at commit f100be0, and printed with
+`reports/ucx_quatro_latch_1/qcrit.csv`) at commit f4b4db4, and printed with
 `tclsh tools/qcrit_table.tcl reports/ucx_quatro_latch_1/qcrit.csv`. `make test`
 checks that a fresh run gives the same report and that this table is that print.
 
@@ -113,14 +113,14 @@ checks that a fresh run gives the same report and that this table is that print.
 | X1 | 1 | neg | 2 | SEU possibility (reported) | none up to Qmax | none up to Qmax |
 | X2 | 0 | pos | 1 | immune (never upsets) | none up to Qmax | none up to Qmax |
 | X2 | 1 | neg | 2 | SEU possibility (reported) | none up to Qmax | none up to Qmax |
-| X3 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 31.177 | 23.535 |
+| X3 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 34.717 | 25.854 |
 | X3 | 1 | neg | 4 | immune (never upsets) | none up to Qmax | none up to Qmax |
-| X4 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 26.794 | 19.678 |
+| X4 | 0 | pos | 3 | SEU possibility (must upset below Qmax) | 30.408 | 22.034 |
 | X4 | 1 | neg | 4 | immune (never upsets) | none up to Qmax | none up to Qmax |
 
-Least critical charge, typical: 26.794 fC (X4, pos pulse, X4 at 0).
-Least critical charge, slow: 19.678 fC (X4, pos pulse, X4 at 0).
-Least critical charge, overall: 19.678 fC (X4, pos pulse, X4 at 0).
+Least critical charge, typical: 30.408 fC (X4, pos pulse, X4 at 0).
+Least critical charge, slow: 22.034 fC (X4, pos pulse, X4 at 0).
+Least critical charge, overall: 22.034 fC (X4, pos pulse, X4 at 0).
 <!-- qcrit-table end -->
 
 The pattern holds: positive pulses on X1/X2 and negative pulses on X3/X4 (cases 1
@@ -154,7 +154,7 @@ with their limits below the ratios; a target not met is a row of UNMET.md with t
 measured ratio (a docs test checks that), not a failure of the tests.
 
 Produced by `make` (its `views` step runs `bench/compare.tcl` and writes
-`reports/ucx_quatro_latch_1/compare.csv`) at commit f100be0, and printed with
+`reports/ucx_quatro_latch_1/compare.csv`) at commit f4b4db4, and printed with
 `tclsh tools/compare_table.tcl ucx_quatro_latch_1 reports/ucx_quatro_latch_1/compare.csv`.
 `make test` checks that a fresh run gives the same report within one unit of its last
 digit, that separately written decks (`bench/compare_confirm.tcl`) give each figure
@@ -164,39 +164,39 @@ within `compare.confirm_rel_tol`, and that this table is that print.
 | figure | corner | `ucx_quatro_latch_1` | `sg13g2_dlhq_1` | ratio |
 |---|---|---|---|---|
 | area_um2 | - | 61.6896 | 30.8448 | 2.00 |
-| delay_d_q_rise_ps | typical | 402.2 | 184.9 | 2.18 |
-| delay_d_q_rise_ps | slow | 659.9 | 292.4 | 2.26 |
-| delay_d_q_fall_ps | typical | 584.2 | 158.3 | 3.69 |
-| delay_d_q_fall_ps | slow | 912.7 | 252.9 | 3.61 |
-| delay_gate_q_rise_ps | typical | 342.8 | 164.4 | 2.09 |
-| delay_gate_q_rise_ps | slow | 560 | 261 | 2.15 |
-| delay_gate_q_fall_ps | typical | 388.5 | 168.4 | 2.31 |
-| delay_gate_q_fall_ps | slow | 626 | 269.9 | 2.32 |
-| leakage_q0_nA | typical | 0.188 | 0.276 | 0.68 |
-| leakage_q0_nA | slow | 1.009 | 1.511 | 0.67 |
-| leakage_q1_nA | typical | 0.1495 | 0.2585 | 0.58 |
-| leakage_q1_nA | slow | 0.7836 | 1.431 | 0.55 |
-| energy_d_rise_fJ | typical | 95.01 | 30.32 | 3.13 |
-| energy_d_rise_fJ | slow | 74.94 | 24.23 | 3.09 |
-| energy_d_fall_fJ | typical | 121 | 27 | 4.48 |
-| energy_d_fall_fJ | slow | 93.28 | 21.41 | 4.36 |
-| qcrit_least_fC | typical | 26.79 | 8.569 | 3.13 |
-| qcrit_least_fC | slow | 19.68 | 6.787 | 2.90 |
+| delay_d_q_rise_ps | typical | 413.9 | 184.9 | 2.24 |
+| delay_d_q_rise_ps | slow | 677.9 | 292.4 | 2.32 |
+| delay_d_q_fall_ps | typical | 637.2 | 158.3 | 4.03 |
+| delay_d_q_fall_ps | slow | 988.4 | 252.9 | 3.91 |
+| delay_gate_q_rise_ps | typical | 356 | 164.4 | 2.17 |
+| delay_gate_q_rise_ps | slow | 580.6 | 261 | 2.22 |
+| delay_gate_q_fall_ps | typical | 419.4 | 168.4 | 2.49 |
+| delay_gate_q_fall_ps | slow | 672.6 | 269.9 | 2.49 |
+| leakage_q0_nA | typical | 0.2001 | 0.276 | 0.72 |
+| leakage_q0_nA | slow | 1.049 | 1.511 | 0.69 |
+| leakage_q1_nA | typical | 0.1616 | 0.2585 | 0.63 |
+| leakage_q1_nA | slow | 0.824 | 1.431 | 0.58 |
+| energy_d_rise_fJ | typical | 97.29 | 30.32 | 3.21 |
+| energy_d_rise_fJ | slow | 76.55 | 24.23 | 3.16 |
+| energy_d_fall_fJ | typical | 127.3 | 27 | 4.71 |
+| energy_d_fall_fJ | slow | 97.51 | 21.41 | 4.55 |
+| qcrit_least_fC | typical | 30.41 | 8.569 | 3.55 |
+| qcrit_least_fC | slow | 22.03 | 6.787 | 3.25 |
 
 Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, area: 2.00.
-Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, delay: 2.09 to 3.69.
-Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, leakage: 0.55 to 0.68.
-Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, energy: 3.09 to 4.48.
-Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, qcrit: 2.90 to 3.13.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, delay: 2.17 to 4.03.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, leakage: 0.58 to 0.72.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, energy: 3.16 to 4.71.
+Ratio ucx_quatro_latch_1 / sg13g2_dlhq_1, qcrit: 3.25 to 3.55.
 
-Target energy, ratio at most 2.0, typical: not met, ratio 4.48 (energy_d_fall_fJ).
-Target energy, ratio at most 2.0, slow: not met, ratio 4.36 (energy_d_fall_fJ).
-Target delay_d_q, ratio at most 1.3, typical: not met, ratio 3.69 (delay_d_q_fall_ps).
-Target delay_d_q, ratio at most 1.3, slow: not met, ratio 3.61 (delay_d_q_fall_ps).
+Target energy, ratio at most 2.0, typical: not met, ratio 4.71 (energy_d_fall_fJ).
+Target energy, ratio at most 2.0, slow: not met, ratio 4.55 (energy_d_fall_fJ).
+Target delay_d_q, ratio at most 1.3, typical: not met, ratio 4.03 (delay_d_q_fall_ps).
+Target delay_d_q, ratio at most 1.3, slow: not met, ratio 3.91 (delay_d_q_fall_ps).
 Target area, ratio at most 2.0, typical: met, ratio 2.00 (area_um2).
 Target area, ratio at most 2.0, slow: met, ratio 2.00 (area_um2).
-Target qcrit, ratio at least 3.0, typical: met, ratio 3.13 (qcrit_least_fC).
-Target qcrit, ratio at least 3.0, slow: not met, ratio 2.90 (qcrit_least_fC).
+Target qcrit, ratio at least 3.0, typical: met, ratio 3.55 (qcrit_least_fC).
+Target qcrit, ratio at least 3.0, slow: met, ratio 3.25 (qcrit_least_fC).
 <!-- compare-table end -->
 
 The ratio and target lines are printed by the same tool from the same report.

@@ -24,9 +24,8 @@ every run. No release is cut while it holds a row.
 |---|---|---|
 | Critical-charge ratio hardened / plain Quatro beside the thesis's about 2x | not built | needs cell 2 |
 | Each cell beside the kit's sg13g2_dlhq_1 / sg13g2_and2_1: area, delay, power, critical charge | partly | built for ucx_quatro_latch_1 beside sg13g2_dlhq_1 (reports/ucx_quatro_latch_1/compare.csv); the kit cell is measured on its spice view, which has no wiring parasitics; sg13g2_and2_1 waits for the CVSL cells |
-| Beside sg13g2_dlhq_1: energy per D toggle at most 2x (spec compare.targets energy) | not met | worst ratio typical 4.48, slow 4.36 (energy_d_fall_fJ) in the committed reports/ucx_quatro_latch_1/compare.csv (D and GATE through sg13g2_buf_1, every supply counted); on the schematic the same sizes gave 1.92x (reports/ucx_quatro_latch_1/sizing.csv, p08): the extracted wiring (X1-X4, DB and GATE nets of 4 to 7 fF each) doubles the cell's charge per toggle, and the kit cell is measured without wiring |
-| Beside sg13g2_dlhq_1: D->Q delay at most 1.3x (spec compare.targets delay_d_q) | not met | worst ratio typical 3.69, slow 3.61 (delay_d_q_fall_ps) in the committed report; on a D fall X3 rises only after X4 has fallen through the two-inverter DBF path (N2, gated by X4, holds X3 low until then); on the schematic the same sizes gave 1.70x (sizing.csv, p08); no grid point of the sizing study met 1.3x on the D fall with its critical charge kept |
-| Beside sg13g2_dlhq_1: least critical charge at least 3x (spec compare.targets qcrit) | not met | ratio slow 2.90 (19.68 against 6.787 fC, qcrit_least_fC); typical 3.13 is met |
+| Beside sg13g2_dlhq_1: energy per D toggle at most 2x (spec compare.targets energy) | not met | worst ratio typical 4.71, slow 4.55 (energy_d_fall_fJ) in the committed reports/ucx_quatro_latch_1/compare.csv (D and GATE through sg13g2_buf_1, every supply counted); on the schematic the sizing study's point p08 (core NMOS 0.50 um, here 0.60 um) gave 1.92x (reports/ucx_quatro_latch_1/sizing.csv): the extracted wiring (X1-X4, DB and GATE nets of 4 to 7 fF each) roughly doubles the cell's charge per toggle, and the kit cell is measured without wiring; on the schematic half of a D fall's charge comes through the input inverter's PMOS into DB and X3 while N2 holds X3 low (README, Beside the kit's latch) |
+| Beside sg13g2_dlhq_1: D->Q delay at most 1.3x (spec compare.targets delay_d_q) | not met | worst ratio typical 4.03, slow 3.91 (delay_d_q_fall_ps) in the committed report; on a D fall X3 rises only after X4 has fallen through the two-inverter DBF path (N2, gated by X4, holds X3 low until then); on the schematic p08 (core NMOS 0.50 um) gave 1.70x (sizing.csv); no grid point of the sizing study met 1.3x on the D fall, and the wider core NMOS that meets the critical-charge target (spec ucx_quatro_latch_1.sizing_override) lengthens it further (584 ps at 0.50 um, 637 ps at 0.60 um, typical, extracted) |
 | Writes with a GATE pulse as short as sg13g2_dlhq_1's minimum pulse width (sizing study's margin) | not met | no point of the sizing grid wrote with a GATE pulse of the kit latch's Liberty min_pulse_width (80 ps typical, 121 ps slow; spec sizing.write_pulse_ps); every point that writes does so with the spec's logic.step_ns timing (reports/ucx_quatro_latch_1/sizing.csv) |
 | Drain spacing limit for SG13G2 | not met | spec spacing.min_um is taken from a 65 nm bulk study ('Intrinsic Vulnerability to Soft Errors and a Mitigation Technique by Layout Optimization on DICE Flip Flops in a 65 nm Bulk Process', section IV.A), not re-derived for SG13G2 |
 | Critical-charge pulse shape | not met | spec qcrit.tau_rise_ps / qcrit.tau_fall_ps are the project's choice; no reference document gives time constants for SG13G2 |
