@@ -76,7 +76,7 @@ def slice.wire 0.20 "Metal1/Metal2/Metal3 wire width used inside slices (kit DRC
 
 # ---------------------------------------------------------------- corners
 # Each corner: MOS library section, supply (V), temperature (C).
-def corners.names {typical slow} "issue: typical and slow corners for every bench"
+def corners.names {typical slow} "Ucrux roadmap, Checks CI runs: ngspice at a typical and a slow corner"
 def corners.typical {section mos_tt vdd 1.20 temp 25} \
     "kit Liberty sg13g2_stdcell_typ_1p20V_25C (supply, temperature); cornerMOSlv.lib section mos_tt"
 def corners.slow {section mos_ss vdd 1.08 temp 125} \
@@ -104,7 +104,7 @@ def qcrit.tran_max_ps 5   "project choice: largest internal step, a tenth of the
 def qcrit.level_frac {0.2 0.8} \
     "project choice: a node below 0.2 VDD reads 0, above 0.8 VDD reads 1; a run whose four nodes are not a stored state is undecided (a failure)"
 def qcrit.confirm {0.9 1.1} \
-    "issue: a second deck sees no upset at 0.9x and an upset at 1.1x each reported figure"
+    "project choice: a separately written deck sees no upset at 0.9x and an upset at 1.1x each reported figure"
 def qcrit.nodes {X1 X2 X3 X4} "the thesis, section 3.2.4: Quatro storage nodes"
 
 # Thesis section 4.1.2 (Table 4.1): which (node, polarity) the Quatro cell is immune to.
@@ -139,14 +139,14 @@ def lvs.fault_w_factor {0.985 1.015} \
     "project choice: 1.5% off, past the netgen setup's 1% and the KLayout deck's lvs.klayout_w_min_change (below and above)"
 
 # ---------------------------------------------------------------- cells
-def cells.names {ucx_quatro_latch_1} "issue 'Spine': the first cell"
+def cells.names {ucx_quatro_latch_1} "Ucrux roadmap, Cells of v0.1: the first cell, drawn and checked by itself before anything else"
 
 # ---------------------------------------------------------------- ucx_quatro_latch_1
 # Pins in .subckt order; the order is part of the cell's interface (checked by the LVS gate).
 def ucx_quatro_latch_1.pins {D GATE Q VDD VSS} \
-    "issue 'Spine': pins D, GATE, Q, VDD, VSS (function of the kit's sg13g2_dlhq_1)"
+    "the pins of the kit's sg13g2_dlhq_1 (D, GATE, Q; VDD, VSS), the cell it stands beside (Ucrux roadmap, The proof (v0.1))"
 def ucx_quatro_latch_1.gate_inputs {D GATE} \
-    "issue 5, item 4: D and GATE are gate inputs: inside the cell they drive only transistor gates, so a driving cell sees a gate load, not the write path"
+    "specification: D and GATE are gate inputs; inside the cell they drive only transistor gates, so a driving cell sees a gate load, not the write path (D on the write devices' sources, as in the first drawing, slowed D->Q rise from 278 to 520 ps behind sg13g2_buf_1; measured outside the project)"
 def ucx_quatro_latch_1.function {latch high D GATE Q} \
     "the kit's sg13g2_dlhq_1: transparent while GATE is high"
 def ucx_quatro_latch_1.reference sg13g2_dlhq_1 "Ucrux roadmap, The proof (v0.1): storage cells beside sg13g2_dlhq_1"
@@ -165,7 +165,7 @@ def ucx_quatro_latch_1.devices {
     PO {pmos Q X3 VDD 0.80}    NO {nmos Q X3 VSS 0.60}
 } "sizes: see ucx_quatro_latch_1.sizing"
 def ucx_quatro_latch_1.sizing {
-    P1-P4 "0.15 um (kit minimum): the sizing study (bench/sizing.tcl, reports/ucx_quatro_latch_1/sizing.csv, on the schematic with D and GATE through sg13g2_buf_1) found the charge per D fall rising with the core PMOS (p08, p20, p32, p44 at 0.15, 0.22, 0.30, 0.50 um: 51.9, 56.3, 67.5, 145.7 fJ) while the least critical charge moved only 16.79 to 17.22 fC; issue 5 traced 69% of the old cell's supply charge to contention through P1-P4"
+    P1-P4 "0.15 um (kit minimum): the sizing study (bench/sizing.tcl, reports/ucx_quatro_latch_1/sizing.csv, on the schematic with D and GATE through sg13g2_buf_1) found the charge per D fall rising with the core PMOS (p08, p20, p32, p44 at 0.15, 0.22, 0.30, 0.50 um: 51.9, 56.3, 67.5, 145.7 fJ) while the least critical charge moved only 16.79 to 17.22 fC; on the first drawing (core PMOS 0.50 um), an ammeter on every device of the extracted netlist (typical corner, a deck written outside the project) traced 69% of the supply charge per D toggle to contention through the core"
     N1-N4 "0.60 um (spec ucx_quatro_latch_1.sizing_override): the core NMOS set the critical charge (sizing study, schematic: p02 at 0.30 um 10.61 / 7.06 fC typical / slow, p08 at 0.50 um 16.79 / 11.02 fC, at the cost of the D fall delay, 213.9 against 268.9 ps); on the extracted netlist of the 8.16 um layout at p08 the least critical charge at the slow corner was 19.68 fC (2.90x sg13g2_dlhq_1's 6.787 fC) at 0.50 um, 20.83 fC at 0.55 um and 22.03 fC (3.25x) at 0.60 um, the widest single finger a slice row holds, for a D->Q fall of 584, 610 and 637 ps and a D-fall energy of 121, 124 and 127 fJ (typical; bench/qcrit_gate.tcl and bench/compare.tcl on builds of commit fb953f5 with only these widths changed); as the thesis (section 4.1.2, case 2), the NMOS win each contention"
     NW3/PW3,NW4/PW4 "0.30 um: transmission gates onto X3 and X4, as the thesis writes (section 4.1.1); wider ones cost energy and delay for little critical charge (p08, p10, p12 at 0.30, 0.45, 0.60 um: D fall 51.9, 56.4, 63.0 fJ and 269, 284, 318 ps; 16.79 to 17.47 fC)"
     PI,NI,PB,NB "0.75 / 0.50 um: the two inverters making DB and DBF from D (D drives transistor gates only); at 0.45 / 0.30 um 17 of the 24 points failed a write at one corner or both, DB and DBF too weak against the core NMOS (sizing.csv p09, p11, ...)"
@@ -185,9 +185,9 @@ def compare.tran_max_ps 1.0 \
 def compare.report_digits 4 \
     "measured: `make` at commits 5663e4c and 177213a (same layout) gave typical-corner leakage 0.199317 and 0.199335 nA (Magic numbers the extracted nodes differently from run to run, and ngspice's 1 pA abstol lets the fifth digit move); four significant digits keep every figure within 0.05%, under compare.confirm_rel_tol"
 def compare.driver {cell sg13g2_buf_1 input A output X} \
-    "issue 'Slice v2', item 5: D and GATE of both cells are driven through the kit's sg13g2_buf_1; input and output pin names from the kit sg13g2_stdcell spice view (.subckt sg13g2_buf_1 X A VDD VSS)"
+    "specification: D and GATE of both cells are driven through the kit's sg13g2_buf_1, as a block drives them (Ucrux roadmap, The proof (v0.1), each cell beside sg13g2_dlhq_1); input and output pin names from the kit sg13g2_stdcell spice view (.subckt sg13g2_buf_1 X A VDD VSS)"
 def compare.targets {energy {max 2.0} delay_d_q {max 1.3} area {max 2.0} qcrit {min 3.0}} \
-    "issue 'Slice v2', item 5: ratio cell / kit cell at each corner, energy per D toggle at most 2x, D->Q delay at most 1.3x, area at most 2x, least critical charge at least 3x; a target's ratio is the worst over the report's figures named KEY_* (a miss is a row of UNMET.md)"
+    "specification: the figures a storage cell is to reach beside its kit cell (Ucrux roadmap, The proof (v0.1), each cell beside sg13g2_dlhq_1), ratio cell / kit cell at each corner: energy per D toggle at most 2x, D->Q delay at most 1.3x, area at most 2x, least critical charge at least 3x; a target's ratio is the worst over the report's figures named KEY_* (a miss is a row of UNMET.md)"
 def compare.confirm_rel_tol 0.01 \
     "project choice: the separately written decks agreed within 0.5% on every figure of the first runs (largest: typical-corner leakage, 0.40%); 1% lies above that and below the smallest rise/fall difference seen (2.3%, kit cell GATE->Q)"
 
@@ -197,26 +197,26 @@ def compare.confirm_rel_tol 0.01 \
 # they differ from the tech LEF's Metal2 PITCH / OFFSET.
 def pins.supplies {VDD VSS} "README, Cells: VDD/VSS are the supply pins (Metal1 rails); every other pin is a signal pin"
 def pins.ways_out {m3-left m3-right m2-down m2-up} \
-    "issue 5, item 3: 'a way out from it (an open end, or room for Metal3)'. m3-left/m3-right: a Metal3 wire of the tech LEF's Metal3 WIDTH, centred on the cut, from the cut centre to the left/right edge of the cell outline (Metal3 runs HORIZONTAL); m2-down/m2-up: the same on Metal2 to the bottom/top edge (Metal2 runs VERTICAL: an open end of the pin). A way is open when its wire keeps the tech LEF spacing (SPACINGTABLE, last column) from every other-net shape of its layer"
+    "Ucrux roadmap, Slice template (v0.1), fit beside the kit's rows: a Via2 landing on every signal pin with a way out from it (an open end, or room for Metal3). m3-left/m3-right: a Metal3 wire of the tech LEF's Metal3 WIDTH, centred on the cut, from the cut centre to the left/right edge of the cell outline (Metal3 runs HORIZONTAL); m2-down/m2-up: the same on Metal2 to the bottom/top edge (Metal2 runs VERTICAL: an open end of the pin). A way is open when its wire keeps the tech LEF spacing (SPACINGTABLE, last column) from every other-net shape of its layer"
 def pins.track_tol_um 0.001 \
-    "issue 5 brief: pin centre on OFFSET + k*PITCH of the tech LEF's Metal2 within 1 nm (a fifth of the kit grid, so one grid step off fails)"
+    "project choice: pin centre on OFFSET + k*PITCH of the tech LEF's Metal2 within 1 nm (a fifth of the kit grid, so one grid step off fails)"
 def ucx_quatro_latch_1.pin_landings {D {1.92 2.52} GATE {6.24 1.68} Q {2.40 5.04}} \
     "Via2 cut centre of each signal pin, um: on the pin's Metal2 track (4, 13 and 5 pitches of 0.48) and on a Metal3 track (6, 4 and 12 pitches of 0.42, tech LEF), where no other-net Metal2 comes within 0.215 um of the pin's edge (cells/ucx_quatro_latch_1/layout.tcl, slice v2)"
 
 # ---------------------------------------------------------------- sizing sweep (bench/sizing.tcl)
 # Device groups whose W the sweep sets together (all devices of a group get the one W).
 def sizing.groups {core_p {P1 P2 P3 P4} core_n {N1 N2 N3 N4} write {NW3 PW3 NW4 PW4} inv_n {NI NB} inv_p {PI PB}} \
-    "issue 5, item 5: core PMOS, core NMOS, write transmission gates (N and P equal), the two input inverters of the slice v2 circuit"
+    "sizing study (bench/sizing.tcl): core PMOS, core NMOS, write transmission gates (N and P equal), the two input inverters of the slice v2 circuit"
 # Grid: axes {groups values ...}; an axis over several groups takes one tuple per value.
 def sizing.grid {
     {core_p} {0.15 0.22 0.30 0.50}
     {core_n} {0.30 0.50}
     {write} {0.30 0.45 0.60}
     {inv_n inv_p} {{0.30 0.45} {0.50 0.75}}
-} "issue 5, item 5 (start grid): core PMOS {0.15 0.22 0.30 0.50}, core NMOS {0.30 0.50}, write gates {0.30 0.45 0.60}, input inverters at two sizes"
+} "sizing study, start grid: core PMOS {0.15 0.22 0.30 0.50}, core NMOS {0.30 0.50}, write gates {0.30 0.45 0.60}, input inverters at two sizes"
 def sizing.targets {energy 2.0 delay 1.3 area 2.0 qcrit 3.0} \
-    "issue 5, item 5: energy per D toggle at most 2x, D->Q delay at most 1.3x, area at most 2x, least critical charge at least 3x the kit latch's"
-def sizing.driver sg13g2_buf_1 "issue 5, item 5: D and GATE of both cells driven through the kit's sg13g2_buf_1 (kit spice view)"
+    "the specification's figures beside the kit latch (spec compare.targets): energy per D toggle at most 2x, D->Q delay at most 1.3x, area at most 2x, least critical charge at least 3x the kit latch's"
+def sizing.driver sg13g2_buf_1 "as spec compare.driver: D and GATE of both cells driven through the kit's sg13g2_buf_1 (kit spice view)"
 def sizing.write_pulse_ps {typical 80 slow 121} \
     "kit Liberty sg13g2_stdcell_typ_1p20V_25C / _slow_1p08V_125C, cell sg13g2_dlhq_1, pin GATE, min_pulse_width at the first slew index (0.0186 ns): 0.0798 and 0.1215 ns, rounded up; the margin write of the sweep is a GATE pulse this wide"
 def sizing.tran_max_ps 5 \
@@ -228,7 +228,7 @@ def ucx_quatro_latch_1.sizing_override {core_n 0.60} \
 def ucx_quatro_latch_1.sizing_choice {core_p 0.15 core_n 0.50 write 0.30 inv_n 0.50 inv_p 0.75} \
     "proposal, measured: tclsh bench/sizing.tcl --netlist <slice v2 schematic> --out build/sizing/full1 --report reports/ucx_quatro_latch_1/sizing.csv (commit d4e2657 plus the failed-toggle fix), point p08: no point wrote with margin, p08 meets energy at both corners and has the greatest least critical charge among those"
 
-# ---------------------------------------------------------------- site, LEF and abutment (issue 5, items 2 and 6)
+# ---------------------------------------------------------------- site, LEF and abutment (Ucrux roadmap, Slice template (v0.1), fit beside the kit's rows)
 def slice.outside_allowance {
     Activ.drawing  {left 0 right 0 bottom 0.15 top 0.15}
     Cont.drawing   {left 0 right 0 bottom 0.08 top 0.08}
@@ -238,18 +238,18 @@ def slice.outside_allowance {
     pSD.drawing    {left 0.3 right 0.3 bottom 0.18 top 0}
 } "read from the kit's sg13g2_stdcell GDS (kit.stdcell_gds, 84 cells) by tools/kit_outline_extents.py: the most any kit cell draws each layer past its prBoundary outline (texts left out), per side of the upright cell (bottom: its VSS edge, top: its VDD edge), um; a layer not listed is drawn past no kit cell's outline. Largest sides: NWell left sg13g2_slgcp_1, right sg13g2_dlhq_1; pSD left/right sg13g2_ebufn_2; Metal1 right sg13g2_nor3_2; the rest every cell. A slice's bottom and top edges are both VSS edges, so verify/outside holds both to the bottom figure"
 def abut.neighbours {sg13g2_dfrbpq_1 sg13g2_inv_1 sg13g2_fill_1 sg13g2_dlhq_1 sg13g2_slgcp_1 sg13g2_ebufn_2} \
-    "issue 5 item 6: sg13g2_dfrbpq_1, sg13g2_inv_1 (NWell 0.24 um past each side; every kit cell's NWell reaches at least that far) and sg13g2_fill_1; added from tools/kit_outline_extents.py on the kit's sg13g2_stdcell GDS, the cells whose layers reach farthest past their sides: sg13g2_dlhq_1 (NWell 0.30 right, 0.25 left, from y = 1.595), sg13g2_slgcp_1 (NWell and pSD 0.30 each side), sg13g2_ebufn_2 (pSD 0.30 each side)"
+    "Ucrux roadmap, Slice template (v0.1), fit beside the kit's rows: kit cells abutted on either side; sg13g2_dfrbpq_1, sg13g2_inv_1 (NWell 0.24 um past each side; every kit cell's NWell reaches at least that far) and sg13g2_fill_1; added from tools/kit_outline_extents.py on the kit's sg13g2_stdcell GDS, the cells whose layers reach farthest past their sides: sg13g2_dlhq_1 (NWell 0.30 right, 0.25 left, from y = 1.595), sg13g2_slgcp_1 (NWell and pSD 0.30 each side), sg13g2_ebufn_2 (pSD 0.30 each side)"
 def abut.slice_orients {R0 MX} \
-    "issue 5 item 6: the slice at R0 and at MX (a double-height slice has VSS at its bottom and top in both)"
+    "Ucrux roadmap, Slice template (v0.1), fit beside the kit's rows: kit DRC clean with the slice at R0 and at MX (a double-height slice has VSS at its bottom and top in both)"
 def abut.filler sg13g2_fill_1 \
     "kit sg13g2_stdcell: the one-CoreSite filler; pads the rows above and below the slice in the abutment layout to their length"
 def abut.site_gap 5.04 \
     "project choice: empty space between the arrangements of one abutment layout (four rows each), almost three times the largest NWell spacing of the kit (NW_b1 1.8 um, sg13g2_tech_default.json), so that no two arrangements interact"
 def slice.site ucx_slice_site \
-    "issue 5 item 2: a double-height site of the project's own (slice.width_grid x slice.height, CLASS CORE, SYMMETRY Y), named by every slice macro. With SITE CoreSite, OpenROAD's detailed placement put slices on odd rows (VSS on VDD followpins); this site given to initialize_floorplan -additional_sites put every slice on an even row pair (toolchain notes, OpenROAD). Defined once, in the committed library LEF cells/<slice.site>.lef (written by flow/build_cell.tcl from this spec, compared by the LEF gate): a definition in each cell LEF would be read once per cell by a flow that reads every cell LEF, and the macro LEFs stay what Magic writes"
+    "Ucrux roadmap, Slice template (v0.1), fit beside the kit's rows: a double-height site of the project's own (slice.width_grid x slice.height, CLASS CORE, SYMMETRY Y), named by every slice macro. With SITE CoreSite, OpenROAD's detailed placement put slices on odd rows (VSS on VDD followpins); this site given to initialize_floorplan -additional_sites put every slice on an even row pair (toolchain notes, OpenROAD). Defined once, in the committed library LEF cells/<slice.site>.lef (written by flow/build_cell.tcl from this spec, compared by the LEF gate): a definition in each cell LEF would be read once per cell by a flow that reads every cell LEF, and the macro LEFs stay what Magic writes"
 def slice.site_symmetry Y \
-    "issue 5 item 2 (as the kit's CoreSite, sg13g2_stdcell.lef): a slice row pair may be flipped about the y axis only"
+    "as the kit's CoreSite (sg13g2_stdcell.lef): a slice row pair may be flipped about the y axis only"
 def slice.macro_symmetry {X Y} \
-    "a slice may be placed flipped about either axis: MX keeps VSS at its bottom and top (issue 5 item 6), MY swaps its sides (as the kit's cells, SYMMETRY X Y)"
+    "a slice may be placed flipped about either axis: MX keeps VSS at its bottom and top (Ucrux roadmap, Slice template (v0.1), fit beside the kit's rows), MY swaps its sides (as the kit's cells, SYMMETRY X Y)"
 def slice.lef_write_options {} \
-    "Magic lef write options (flow/build_cell.tcl): none. Plain lef write gives each pin all of its net's shapes and OBS the cell's other shapes as drawn, so a router sees the free Metal2/Metal3 the cell really has beside each pin. The LEF committed at 7030c22 was written with -hide: its OBS covered each layer as blocks (GatPoly the whole outline, Metal1 all but the rails, Metal2 the cell's Metal2 area up to 0.21 um from each pin), which hides that free space. -pinonly was tried on the same cell: it wrote the top VSS rail inside the outline as OBS (only the bottom rail's label became the pin), so it is not used. Every PIN and OBS RECT is then clipped to SIZE (issue 5 item 2: pins and OBS inside SIZE); the rails' halves outside the outline (the kit's LEF writes RECT 0 -0.22 ...) are not written, as the abutting row's own rail covers them"
+    "Magic lef write options (flow/build_cell.tcl): none. Plain lef write gives each pin all of its net's shapes and OBS the cell's other shapes as drawn, so a router sees the free Metal2/Metal3 the cell really has beside each pin. The LEF committed at 7030c22 was written with -hide: its OBS covered each layer as blocks (GatPoly the whole outline, Metal1 all but the rails, Metal2 the cell's Metal2 area up to 0.21 um from each pin), which hides that free space. -pinonly was tried on the same cell: it wrote the top VSS rail inside the outline as OBS (only the bottom rail's label became the pin), so it is not used. Every PIN and OBS RECT is then clipped to SIZE (specification: pins and OBS inside SIZE); the rails' halves outside the outline (the kit's LEF writes RECT 0 -0.22 ...) are not written, as the abutting row's own rail covers them"

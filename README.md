@@ -147,7 +147,7 @@ and the kit cell's from the same deck and bisection on its storage nodes
 (`sg13g2_dlhq_1.storage_nodes`), both with D and GATE on ideal sources, latch
 holding. The cell is simulated on its Magic-extracted netlist with parasitic R and
 C; the kit cell on its spice view, which has no wiring parasitics, so the
-comparison favours the kit cell on delay and energy. The targets of issue 5, item 5
+comparison favours the kit cell on delay and energy. The specification's targets
 (spec `compare.targets`: energy per D toggle, D->Q delay, area, least critical
 charge, each judged on the worst ratio of its figures at each corner) are printed
 with their limits below the ratios; a target not met is a row of UNMET.md with the

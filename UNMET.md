@@ -17,7 +17,7 @@ every run. No release is cut while it holds a row.
 |---|---|---|
 | Metal2 tracks for a chain's shared clock and data | not built | the latch has its pins on vertical Metal2 (the kit tech LEF's Metal2 direction); the chain tracks are drawn with the first chain (v0.2) |
 | Guard ring drawn with ptap1/ntap1 | not met | drawn with plain tap layers (spec slice.ring_layers gives the reason: the ptap/ntap layers write nBuLay around the ntap in GDS, and ptap1/ntap1 are resistor devices whose w/l a schematic would have to copy from the layout) |
-| Tap ring inside the outline along the VSS rails (issue 5, item 1) | not met | the ptap along each VSS rail is centred on the rail as the kit's cells draw theirs (spec slice.rail_tap): a strip inside the outline puts its contacts 0.15 um from, or onto, the contacts that the kit row across the rail centres on the same edge (Cnt.b 0.18 um); the side strips lie inside the outline |
+| Tap ring inside the slice outline along the VSS rails (slice template) | not met | the ptap along each VSS rail is centred on the rail as the kit's cells draw theirs (spec slice.rail_tap): a strip inside the outline puts its contacts 0.15 um from, or onto, the contacts that the kit row across the rail centres on the same edge (Cnt.b 0.18 um); the side strips lie inside the outline |
 
 ## The proof (v0.1)
 | row | status | reason |
