@@ -19,6 +19,7 @@
 # every device whose source is VDD) for one point (`core_p=0.22 core_n=0.5 ...`).
 # Writes DIR/sizing.csv (and --report, a copy); last line VERDICT sizing PASS|FAIL.
 source [file join [file dirname [info script]] qcrit_lib.tcl]
+source [file join [file dirname [info script]] compare_lib.tcl]
 
 namespace eval sizing {
     variable script [file normalize [info script]]
@@ -137,20 +138,6 @@ proc sizing::sized_netlist {netlist cell p {ammeters 0}} {
     }
     dict for {d -} $width { if {$d ni $done} { error "netlist $netlist has no device $d in .subckt $cell (spec sizing.groups)" } }
     return [join $out \n]
-}
-
-# Lines of .subckt NAME from the kit's spice view (read where it lies).
-proc sizing::kit_subckt {name} {
-    set src [ucrux::kit::path stdcell_spice]
-    set f [open $src]; set text [read $f]; close $f
-    set out {}; set inside 0
-    foreach raw [split $text \n] {
-        set w [regexp -all -inline {\S+} $raw]
-        if {[string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq $name} { set inside 1 }
-        if {$inside} { lappend out $raw }
-        if {$inside && [string equal -nocase [lindex $w 0] .ends]} { return $out }
-    }
-    error "kit spice view $src has no complete .subckt $name"
 }
 
 # ---------------------------------------------------------------- the timing run
@@ -311,7 +298,7 @@ proc sizing::worker {o} {
     if {$point eq "kit"} {
         set ref [spec $cell.reference]
         set nodes [spec $ref.storage_nodes]
-        ucrux::ngspice::write_deck [file join $dir ref_plain.spice] [kit_subckt $ref]
+        ucrux::compare::copy_kit_subckt $ref [file join $dir ref_plain.spice]
         set ports [dict get [ucrux::ngspice::read_subckt [file join $dir ref_plain.spice] $ref] ports]
         ucrux::ngspice::copy_netlist [file join $dir ref_plain.spice] [file join $dir dut.spice] $ref $ports $nodes
         set name $ref
@@ -327,7 +314,7 @@ proc sizing::worker {o} {
         set cases [concat [spec cases.vulnerable] [spec cases.reported]]
     }
     if {$part eq "timing"} {
-        ucrux::ngspice::write_deck [file join $dir drivers.spice] [kit_subckt [spec sizing.driver]]
+        ucrux::compare::copy_kit_subckt [spec sizing.driver] [file join $dir drivers.spice]
         set r [timing $dir $corner $point $name $ports $nodes dut.spice]
     } elseif {$part eq "qcrit"} {
         set t [ucrux::qcrit::target sizing $dir dut.spice $name $ports $nodes $corner]
@@ -617,7 +604,7 @@ proc sizing::breakdown {out netlist cell p corners} {
         ucrux::ngspice::write_deck [file join $dir sized.spice] [list [sized_netlist $netlist $cell $p 1]]
         set nodes [spec qcrit.nodes]; set ports [spec $cell.pins]
         ucrux::ngspice::copy_netlist [file join $dir sized.spice] [file join $dir dut.spice] $cell $ports $nodes
-        ucrux::ngspice::write_deck [file join $dir drivers.spice] [kit_subckt [spec sizing.driver]]
+        ucrux::compare::copy_kit_subckt [spec sizing.driver] [file join $dir drivers.spice]
         lassign [timing_deck $c cell $cell $ports $nodes dut.spice] lines checks names
         set devs {}
         foreach l [split [sized_netlist $netlist $cell $p 1] \n] { if {[regexp {^V_(\S+) VDD} $l -> d]} { lappend devs $d } }

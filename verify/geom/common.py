@@ -75,15 +75,19 @@ def kit_path(key):
         raise Fail(str(e))
 
 
-def spec_number(key):
-    v = spec(key)
+def finite_number(word, what):
+    """WORD as a finite float; Fail naming WHAT otherwise."""
     try:
-        x = float(v)
+        x = float(word)
     except ValueError:
-        raise Fail("spec %s is not a number: %r" % (key, v))
+        raise Fail("%s is not a number: %r" % (what, word))
     if not math.isfinite(x):
-        raise Fail("spec %s is not a finite number: %r" % (key, v))
+        raise Fail("%s is not a finite number: %r" % (what, word))
     return x
+
+
+def spec_number(key):
+    return finite_number(spec(key), "spec %s" % key)
 
 
 def tcl_list(text):

@@ -154,6 +154,13 @@ def parse_library(text, top):
     return macro, sites
 
 
+def _end_of(t, name, inside, line):
+    """Reads the name after an END inside block INSIDE; Fail unless it is NAME."""
+    end = t.next(inside)
+    if end != name:
+        raise Fail("unparsed LEF line %d: END %s inside %s" % (line, end, inside))
+
+
 def _parse_site_body(t, name, lineno):
     inside = "SITE %s" % name
     site = {"class": None, "symmetry": [], "size": None, "lineno": lineno}
@@ -161,9 +168,7 @@ def _parse_site_body(t, name, lineno):
         line = t.line()
         kw = t.next(inside)
         if kw == "END":
-            end = t.next(inside)
-            if end != name:
-                raise Fail("unparsed LEF line %d: END %s inside %s" % (line, end, inside))
+            _end_of(t, name, inside, line)
             return site
         words = t.statement(inside)
         if kw == "CLASS":
@@ -185,9 +190,7 @@ def _parse_macro_body(t, name):
         lineno = t.line()
         kw = t.next(inside)
         if kw == "END":
-            end = t.next(inside)
-            if end != name:
-                raise Fail("unparsed LEF line %d: END %s inside %s" % (lineno, end, inside))
+            _end_of(t, name, inside, lineno)
             break
         if kw == "SIZE":
             words = t.statement(kw)
@@ -226,9 +229,7 @@ def _parse_pin(t, pin):
         lineno = t.line()
         kw = t.next(inside)
         if kw == "END":
-            end = t.next(inside)
-            if end != pin:
-                raise Fail("unparsed LEF line %d: END %s inside %s" % (lineno, end, inside))
+            _end_of(t, pin, inside, lineno)
             break
         if kw in _SIMPLE_PIN or kw.startswith("ANTENNA"):
             t.statement(kw)

@@ -99,13 +99,7 @@ def _layer_value(tech, layer, key, path):
 
 
 def _number(word, what):
-    try:
-        x = float(word)
-    except ValueError:
-        raise Fail("tech LEF: %s is not a number: %r" % (what, word))
-    if not math.isfinite(x):
-        raise Fail("tech LEF: %s is not finite: %r" % (what, word))
-    return x
+    return common.finite_number(word, "tech LEF: %s" % what)
 
 
 def metal_rules(tech, layer, path):
