@@ -10,8 +10,11 @@ SITE := $(shell tclsh tools/spec.tcl get slice.site)
 JOBS ?= $(shell nproc)
 
 LIBERTY := $(shell tclsh tools/spec.tcl get liberty.library)
-.PHONY: all build views liberty test clean $(CELLS:%=build-%)
-all: views
+BLOCKS := $(shell tclsh tools/spec.tcl get block.names)
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+.PHONY: all build views liberty block test clean $(CELLS:%=build-%) $(BLOCKS:%=block-%)
+all: views block
 
 build: $(CELLS:%=build-%)
 
@@ -49,7 +52,13 @@ views: build liberty
 liberty: build
 	@set -o pipefail; tclsh bench/liberty.tcl --out build/liberty --jobs $(JOBS) | tail -n 2
 
-test: build liberty
+# Routed blocks (spec block.names): the installed OpenROAD-flow-scripts with the
+# committed LEF and Liberty and the built GDS, into build/blocks/<name>/.
+block: $(BLOCKS:%=block-%)
+$(BLOCKS:%=block-%): block-%: build
+	tclsh flow/build_block.tcl $*
+
+test: build liberty block
 	@echo "== unmet (UNMET.md) =="; cat UNMET.md
 	tclsh tests/run.tcl -j $(JOBS)
 

@@ -393,3 +393,36 @@ def liberty_timing.arc_settle_ns 6 \
     "project choice: an arc deck runs 6 ns past the end of its input ramp; Q must be at its new level then (logic.level_frac, checked)"
 def liberty_timing.time_grid_ps 0.01 \
     "measured: with deck times as computed (breakpoints on fractions of 1e-17 s), a setup deck at the fast corner (D falling at slew 0.51636 ns, GATE 1.263 ns, run by tools/liberty_timing_agreement.py thresholds --corner fast) stopped with 'Timestep too small' at its stop time; with every time on a 0.01 ps grid and the stop time a whole number of steps it ran, and so did every deck of that tool at the three corners"
+
+# ---------------------------------------------------------------- routed block (make block; verify/block)
+# The block is built by the installed OpenROAD-flow-scripts ($FLOW_HOME) with the
+# library's views through the flow's own variables (blocks/<name>/config.mk);
+# the Makefile passes the cell list, Liberty files and slice site from this spec.
+def block.names {ucx_counter_parity} \
+    "Ucrux roadmap, Checks CI runs (row cells: OpenROAD places and routes a block that uses every cell, whose merged GDS passes DRC and LVS): one block, blocks/<name>/, using every cell of cells.names"
+def block.flow_platform ihp-sg13g2 \
+    "the installed OpenROAD-flow-scripts platform for the kit (\$FLOW_HOME/platforms/ihp-sg13g2); its LEF, Liberty, GDS and pdn.tcl are read where they lie"
+def block.flow_corners {typ typical slow slow fast fast} \
+    "the flow's corner names (ORFS CORNERS; the platform's <NAME>_LIB_FILES) and the library corner (corners.names) whose Liberty each reads: the platform's config.mk gives TYP_LIB_FILES, SLOW_LIB_FILES and FAST_LIB_FILES, which our ADDITIONAL_TYP/SLOW/FAST_LIBS extend"
+def block.rc_corners {typ setRC slow setRC fast setRC} \
+    "the RC set each flow corner is paired with: the platform has one, \$FLOW_HOME/platforms/ihp-sg13g2/setRC.tcl (set_layer_rc and set_wire_rc without -corner, so every corner reads it; toolchain notes, OpenROAD flow platform), and one OpenRCX rule file, rcx_patterns.rules (RCX_RULES), which writes the final SPEF the timing gate reads at every corner; no reference document gives SG13G2 RC corners"
+def block.slice_pdn_hook flow/orfs/slice_pdn_vias.tcl \
+    "the project's ORFS hook (PRE_DETAIL_ROUTE_TCL): removes the platform power grid's Metal1-to-TopMetal1 via stacks whose Metal2 meets a slice's Metal2 (the platform's pdn.tcl drops one on every rail under each TopMetal1 stripe before placement; on the first build of ucx_counter_parity one landed on a latch's middle VDD rail where its DB wire crosses on Metal2, a short that the router and the kit DRC did not report and the kit LVS did)"
+def ucx_counter_parity.clock {name core_clock port clk} \
+    "project choice: one clock, the port that drives the counter's flip-flops and every latch's GATE; named as the platform's gcd design names its clock (\$FLOW_HOME/designs/ihp-sg13g2/gcd/constraint.sdc)"
+def ucx_counter_parity.period_ns 5.0 \
+    "project choice: 200 MHz; the block's worst need (verify/block timing, slow corner) sits well under it, and the latch's Liberty D->Q delay at the slow corner is under 1.5 ns"
+def ucx_counter_parity.io_delay_frac 0.2 \
+    "the platform's gcd design (\$FLOW_HOME/designs/ihp-sg13g2/gcd/constraint.sdc, clk_io_pct 0.2): input and output delays are 20% of the period, on every input but the clock and on every output"
+def ucx_counter_parity.input_delay_ns 1.0 "ucx_counter_parity.period_ns times ucx_counter_parity.io_delay_frac"
+def ucx_counter_parity.output_delay_ns 1.0 "ucx_counter_parity.period_ns times ucx_counter_parity.io_delay_frac"
+def ucx_counter_parity.clock_uncertainty_ns 0.1 \
+    "project choice: 2% of the period for jitter and skew not modelled by CTS; the platform's gcd SDC sets none"
+def ucx_counter_parity.derate {early 0.95 late 1.05} \
+    "project choice: 5% on-chip-variation derate on every early and late delay (cells and nets); no reference document gives SG13G2 OCV derates and the platform's gcd SDC sets none"
+def ucx_counter_parity.max_transition_ns 1.263 \
+    "the kit Liberty's TIMING_DELAY_7x7ds1 index_1 (liberty.slew_index) next-to-last point: every net's slew stays inside the tables' characterised range with one step to spare (the kit's default_max_transition 2.5074 ns is the table's end)"
+def ucx_counter_parity.max_capacitance_pf 0.18 \
+    "the kit Liberty's TIMING_DELAY_7x7ds1 index_2 (liberty.load_index) next-to-last point, under the kit's default_max_capacitance 0.3 pF (the table's end), as for the transition limit"
+def block.flow_threads 2 \
+    "project choice: the flow's NUM_CORES, the least core count of the machines CI runs on, so that a block is built with the same thread count everywhere"
