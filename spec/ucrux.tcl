@@ -426,3 +426,15 @@ def ucx_counter_parity.max_capacitance_pf 0.18 \
     "the kit Liberty's TIMING_DELAY_7x7ds1 index_2 (liberty.load_index) next-to-last point, under the kit's default_max_capacitance 0.3 pF (the table's end), as for the transition limit"
 def block.flow_threads 2 \
     "project choice: the flow's NUM_CORES, the least core count of the machines CI runs on, so that a block is built with the same thread count everywhere"
+
+# ---------------------------------------------------------------- routed block timing and SDC (verify/block timing, verify/block sdc)
+def block.platform_stdcell_lib lib/sg13g2_stdcell \
+    "the platform's stdcell Liberty of a corner is \$FLOW_HOME/platforms/<block.flow_platform>/lib/sg13g2_stdcell_<corners.liberty_tags>.lib (the platform's config.mk, TYP_LIB_FILES, SLOW_LIB_FILES, FAST_LIB_FILES); the flow reads it beside the library's file at each corner"
+def block.rcx_rules rcx_patterns.rules \
+    "the platform's OpenRCX rule file (its config.mk RCX_RULES, in the platform folder), which the flow's final report stage reads to extract the 6_final.spef that the timing gate reads at every corner"
+def block.sdc_written_digits 4 \
+    "OpenSTA's write_sdc prints values with 4 decimals (its default -digits; the flow's 6_final.sdc shows 5.0000, 0.1000, 1.2630): a value in that file equals the spec's within half a unit of its last digit"
+def block_timing.path_limit 1000 \
+    "project choice: report_checks lists at most this many endpoints per path group and corner (-group_path_count); ucx_counter_parity has about 120 timing endpoints, and a group that reaches the limit fails the gate as undecided"
+def block_timing.need_resolution_ps 2 \
+    "project choice: the timing gate's period cases (tests/block_timing.test.tcl) find the block's need, the least period with no negative slack, by bisection to 2 ps and place a failing and a passing period within one step of it; the gate prints slacks to 0.1 ps (4 decimals in ns)"
