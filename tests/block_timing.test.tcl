@@ -1,0 +1,274 @@
+# Routed block's timing gate (verify/block timing): OpenSTA at every flow corner of the
+# block `make block` built (build/blocks/<name>), no setup or hold violation. Planted bugs:
+# SDC copies (a patch from tests/cases, or the create_clock period / a hold uncertainty
+# written by the case), a Liberty copy of one corner damaged by a recipe, a WORK_HOME copy
+# without a result or with a log edited, a stand-in sta that garbles a number, no sta.
+
+proc blk_spec {key} { source [file join $::root lib ucrux spec.tcl]; return [ucrux::spec::get $key] }
+proc blk_name {} { return [lindex [blk_spec block.names] 0] }
+proc blk_gate {mode args} {
+    return [list [file join $::root verify block] $mode --block [blk_name] --out [file join $::rundir out_$mode] {*}$args]
+}
+proc blk_sdc {} { return [file join $::root blocks [blk_name] constraint.sdc] }
+proc blk_flow_corners {} { return [dict keys [blk_spec block.flow_corners]] }
+
+# A copy of the block's WORK_HOME in this case's run folder: its results and logs folders
+# hold links to the flow's files (never written), but for each option:
+#   -drop KIND FILE           leave FILE of folder KIND (results or logs) out
+#   -edit KIND FILE RE SUB    write FILE as a copy with `regsub -line RE ... SUB` (must match)
+# Returns the copy's WORK_HOME.
+proc blk_work_copy {args} {
+    set src [file join $::root build blocks [blk_name]]
+    set dst [file join $::rundir work]
+    set sub [list [blk_spec block.flow_platform] [blk_name] base]
+    foreach kind {results logs} {
+        set from [file join $src $kind {*}$sub]
+        if {![file isdirectory $from]} { fail "no flow output $from (run make block first)" }
+        file mkdir [file join $dst $kind {*}$sub]
+        foreach f [glob -nocomplain -directory $from *] {
+            file link -symbolic [file join $dst $kind {*}$sub [file tail $f]] [file normalize $f]
+        }
+    }
+    while {[llength $args]} {
+        set args [lassign $args op kind name]
+        set path [file join $dst $kind {*}$sub $name]
+        if {![file exists $path]} { fail "no $kind file $name in the flow's output" }
+        set text [read_file $path]
+        file delete $path
+        if {$op eq "-edit"} {
+            set args [lassign $args re subst]
+            if {![regsub -line -- $re $text $subst text]} { fail "$kind/$name: /$re/ matches nothing" }
+            write_file $path $text
+        } elseif {$op ne "-drop"} { fail "blk_work_copy: unknown option $op" }
+    }
+    return $dst
+}
+
+# The committed SDC with the create_clock line's period set to PERIOD (ns), nothing else.
+proc blk_sdc_period {name period} {
+    set lines [split [read_file [blk_sdc]] \n]
+    set hits [lsearch -all -regexp $lines {^create_clock .*-period \S+}]
+    if {[llength $hits] != 1} { fail "the committed SDC has [llength $hits] create_clock lines with -period, not one" }
+    set i [lindex $hits 0]
+    if {[regsub -- {-period \S+} [lindex $lines $i] "-period $period" line] != 1} { fail "no -period on [lindex $lines $i]" }
+    set path [file join $::rundir $name]
+    write_file $path [join [lreplace $lines $i $i $line] \n]
+    return $path
+}
+
+# The committed SDC patched by the deliberate-test-bug PATCH (tests/cases).
+proc blk_sdc_patched {patch} {
+    set dir [copy_repo [file join $::rundir src] blocks/[blk_name]/constraint.sdc]
+    apply_patch $dir $patch
+    return [file join $dir blocks [blk_name] constraint.sdc]
+}
+
+# {corner {setup S hold H}} from the gate's CORNER lines; every flow corner must have one.
+proc blk_corner_slacks {out} {
+    set got {}
+    foreach {- c s h} [regexp -all -inline -line {^CORNER (\S+) setup_ns (\S+) hold_ns (\S+) setup_path \S+ -> \S+ hold_path \S+ -> \S+$} $out] {
+        dict set got $c [dict create setup $s hold $h]
+    }
+    foreach c [blk_flow_corners] {
+        if {![dict exists $got $c]} { fail "no CORNER line for corner $c:\n[tail $out]" }
+    }
+    return $got
+}
+
+# ------------------------------------------------------------------ pass
+case block_timing_pass {
+    set out [expect_pass {*}[blk_gate timing]]
+    dict for {c v} [blk_corner_slacks $out] {
+        assert {[dict get $v setup] >= 0 && [dict get $v hold] >= 0} "corner $c negative:\n$out"
+        # The latches are timed: their D checks and the paths through them, at every corner.
+        assert {[regexp -line "^corner $c setup latch-check: \[1-9\]\\d* paths, worst \\S+ ns \\S+ -> \\S+ \\(OpenSTA slack \\S+, borrow \\S+ of \\S+\\)\$" $out]} \
+            "corner $c: no latch setup check:\n$out"
+        assert {[regexp -line "^corner $c setup through-latch: \[1-9\]\\d* paths" $out]} "corner $c: no path through a latch:\n$out"
+        assert {[regexp -line "^corner $c hold latch-check: \[1-9\]\\d* paths" $out]} "corner $c: no latch hold check:\n$out"
+        assert {[regexp -line "^corner $c (setup asynchronous|hold asynchronous): \[1-9\]\\d* paths" $out]} "corner $c: no recovery/removal:\n$out"
+    }
+    write_file [file join $::rundir slacks.txt] [join [regexp -all -inline -line {^CORNER .*$} $out] \n]
+}
+
+# ------------------------------------------------------------------ the period just past the need
+# The need (least period with no negative slack) is found from the gate's own setup slack
+# s at period T: a full-cycle path's slack falls as fast as the period and a half-cycle
+# (latch) path's half as fast, so at T - s none is negative yet and at T - 2s one is.
+# Stepping T -> T - s (each step must pass) until s < half a resolution step puts the
+# need within one step below T: T passes and T - step must fail, naming a setup path.
+case block_timing_period_need {
+    set step [expr {[blk_spec block_timing.need_resolution_ps] / 1000.0}]
+    set period [blk_spec [blk_name].period_ns]
+    set found 0
+    for {set i 0} {$i < 8} {incr i} {
+        set sdc [blk_sdc_period period_$i.sdc [format %.4f $period]]
+        set out [expect_pass {*}[blk_gate timing --sdc $sdc]]
+        set s Inf
+        dict for {c v} [blk_corner_slacks $out] { set s [expr {min($s, [dict get $v setup])}] }
+        if {$s < $step / 2} { set found 1; break }
+        set period [expr {$period - $s}]
+    }
+    assert {$found} "no period within [expr {$step / 2}] ns of a setup violation after $i steps (last $period, slack $s)"
+    set hi [format %.4f $period]
+    set lo [format %.4f [expr {$period - $step}]]
+    set out [expect_fail {corner \S+ setup -\d\S* ns: \S+ -> \S+ \(\S+\), \d+ paths negative} \
+                 {*}[blk_gate timing --sdc [blk_sdc_period below.sdc $lo]]]
+    assert {![regexp {hold -\d} [lindex [regexp -all -inline -line {^VERDICT .*$} $out] end]]} "a hold failure at $lo ns:\n[tail $out]"
+    expect_pass {*}[blk_gate timing --sdc [blk_sdc_period above.sdc $hi]]
+    write_file [file join $::rundir need.txt] "need in ($lo, $hi\] ns after [expr {$i + 1}] passing runs\n"
+}
+
+# ------------------------------------------------------------------ one corner failing, each term
+# Setup: the slow corner's library Liberty with the latch's delays times 4 (a damage recipe);
+# the typical and fast corners read the committed files and pass.
+case block_timing_slow_setup_only {
+    set dir [file join $::rundir lib]
+    file mkdir $dir
+    set tags [blk_spec corners.liberty_tags]
+    set corner [dict get [blk_spec block.flow_corners] slow]
+    set file [blk_spec liberty.library]_[dict get $tags $corner].lib
+    file copy [file join $::root cells $file] $dir
+    apply_damage $dir block_timing_slow_latch_slower.damage
+    set out [expect_fail {corner slow setup -\d\S* ns: \S+ -> \S+ \(through-latch\)} \
+                 {*}[blk_gate timing --lib slow=[file join $dir $file]]]
+    set verdict [lindex [regexp -all -inline -line {^VERDICT .*$} $out] end]
+    assert {![regexp {corner (?!slow setup)\S+ \S+ -\d} $verdict]} "another corner or term failed:\n$verdict"
+    dict for {c v} [blk_corner_slacks $out] {
+        assert {[dict get $v hold] >= 0} "corner $c hold negative:\n$out"
+        if {$c ne "slow"} { assert {[dict get $v setup] >= 0} "corner $c setup negative:\n$out" }
+    }
+}
+
+# Hold: the committed SDC plus a hold uncertainty one resolution step above (fails) and below
+# (passes) the committed uncertainty plus the worst corner's hold slack; the other corners'
+# hold slacks must lie further off, so only that corner fails.
+case block_timing_hold_one_corner {
+    set step [expr {[blk_spec block_timing.need_resolution_ps] / 1000.0}]
+    set u [blk_spec [blk_name].clock_uncertainty_ns]
+    set slacks [blk_corner_slacks [expect_pass {*}[blk_gate timing]]]
+    set worst ""
+    dict for {c v} $slacks {
+        if {$worst eq "" || [dict get $v hold] < [dict get $slacks $worst hold]} { set worst $c }
+    }
+    set h [dict get $slacks $worst hold]
+    dict for {c v} $slacks {
+        if {$c ne $worst} { assert {[dict get $v hold] > $h + 2 * $step} "corner $c hold [dict get $v hold] too close to $worst's $h" }
+    }
+    set clock [dict get [blk_spec [blk_name].clock] name]
+    foreach {name x verdict} [list past [expr {$u + $h + $step}] FAIL inside [expr {$u + $h - $step}] PASS] {
+        set sdc [file join $::rundir hold_$name.sdc]
+        write_file $sdc "[read_file [blk_sdc]]\nset_clock_uncertainty -hold [format %.4f $x] \[get_clocks $clock\]\n"
+        if {$verdict eq "PASS"} {
+            expect_pass {*}[blk_gate timing --sdc $sdc]
+        } else {
+            set out [expect_fail "corner $worst hold -\\d\\S* ns: " {*}[blk_gate timing --sdc $sdc]]
+            set line [lindex [regexp -all -inline -line {^VERDICT .*$} $out] end]
+            assert {![regexp "corner (?!$worst hold)\\S+ \\S+ -\\d" $line]} "another corner or term failed:\n$line"
+        }
+    }
+}
+
+# ------------------------------------------------------------------ inputs missing or garbled
+case block_timing_sdc_missing {
+    expect_fail {SDC missing or empty: \S+/no_such\.sdc} {*}[blk_gate timing --sdc [file join $::rundir no_such.sdc]]
+}
+
+case block_timing_sdc_garbled {
+    expect_fail {OpenSTA: UCRUX-ERROR read_sdc: } {*}[blk_gate timing --sdc [blk_sdc_patched block_timing_sdc_garbled.patch]]
+}
+
+# Every path core_clock to core_clock false: OpenSTA checks none, which never passes.
+case block_timing_no_checked_paths {
+    set out [expect_fail {corner \S+: no checked setup paths} {*}[blk_gate timing --sdc [blk_sdc_patched block_timing_sdc_all_false.patch]]]
+    foreach c [blk_flow_corners] {
+        assert {[regexp "corner $c: no checked setup paths; corner $c: no checked hold paths" $out]} "corner $c not named:\n[tail $out]"
+    }
+}
+
+case block_timing_spef_missing {
+    expect_fail {flow result missing or empty: \S+/6_final\.spef} \
+        {*}[blk_gate timing --work [blk_work_copy -drop results 6_final.spef]]
+}
+
+case block_timing_netlist_missing {
+    expect_fail {flow result missing or empty: \S+/6_final\.v} \
+        {*}[blk_gate timing --work [blk_work_copy -drop results 6_final.v]]
+}
+
+# A SPEF without one net's parasitics: that net's driver is unannotated.
+case block_timing_spef_net_dropped {
+    set work [blk_work_copy -edit results 6_final.spef {^\*D_NET \*1 (?:[^\n]*\n)*?\*END\n} {}]
+    expect_fail {the SPEF gives no parasitics for 1 connected drivers: } {*}[blk_gate timing --work $work]
+}
+
+case block_timing_liberty_missing {
+    expect_fail {corner slow: Liberty file missing or empty: \S+/no_such\.lib} \
+        {*}[blk_gate timing --lib slow=[file join $::rundir no_such.lib]]
+}
+
+# The flow's final stage log says the slow corner read the typical library file.
+case block_timing_flow_read_other_liberty {
+    set lib [blk_spec liberty.library]
+    set tags [blk_spec corners.liberty_tags]
+    set slow [dict get $tags [dict get [blk_spec block.flow_corners] slow]]
+    set typ [dict get $tags [dict get [blk_spec block.flow_corners] typ]]
+    set work [blk_work_copy -edit logs 6_report.log "^(read_liberty -corner slow \\S+/cells/)${lib}_$slow\\.lib\$" "\\1${lib}_$typ.lib"]
+    expect_fail "6_report.log: corner slow read cells/${lib}_$slow.lib 0 times, not once" {*}[blk_gate timing --work $work]
+}
+
+# OpenSTA missing: a FAIL, never a skip (PATH holds only what the wrapper and the spec need).
+case block_timing_no_sta {
+    set bin [file join $::rundir bin]
+    file mkdir $bin
+    foreach tool [list bash tclsh [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]] {
+        set path [auto_execok $tool]
+        if {$path eq ""} { fail "$tool not found" }
+        file link -symbolic [file join $bin [file tail $path]] [file normalize $path]
+    }
+    expect_fail {missing tool: sta \(OpenSTA\) is not on PATH} env PATH=$bin {*}[blk_gate timing]
+}
+
+# A stand-in sta (tests/cases) runs the real one and garbles the first slack it prints.
+case block_timing_sta_slack_garbled {
+    set bin [file join $::rundir bin]
+    file mkdir $bin
+    set real [auto_execok sta]
+    if {$real eq ""} { fail "sta not found" }
+    write_file [file join $bin sta] "#!/bin/sh\nexec sh [file join $::root tests cases block_timing_sta_garbled.sh] \"\$@\"\n"
+    file attributes [file join $bin sta] -permissions 0755
+    expect_fail {sta line where a slack is expected does not read as a number: '1\.2\.3 slack \(MET\)'} \
+        env PATH=$bin:$::env(PATH) UCRUX_REAL_STA=[lindex $real 0] {*}[blk_gate timing]
+}
+
+# ------------------------------------------------------------------ least and greatest
+# The worst-path and worst-corner reductions on unequal inputs, in both orders: each must
+# give the least slack (a greatest in its place fails), and a borrowing latch's check
+# counts the borrow it has left.
+case block_timing_worst_both_orders {
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set code {
+import sys
+sys.path.insert(0, sys.argv[1])
+import block_timing as bt
+def path(slack, start, kind="(rising edge-triggered flip-flop clocked by c)", borrow=None, type_="max"):
+    p = bt.Path()
+    p.start, p.end, p.slack, p.type, p.end_kind = start, "e", slack, type_, kind
+    p.borrow = borrow or {}
+    return p
+a, b = path(0.3, "a"), path(-0.2, "b")
+for ps in ([a, b], [b, a]):
+    assert bt.worst(ps) is b, [p.start for p in ps]
+for rows in ([("typ", 0.5), ("slow", 0.1)], [("slow", 0.1), ("typ", 0.5)]):
+    assert bt.worst_corner(rows) == ("slow", 0.1), rows
+latch = path(0.0, "l", "(positive level-sensitive latch clocked by c)", {"max": 1.8, "actual": 0.45})
+assert abs(latch.counted() - 1.35) < 1e-12, latch.counted()
+flop = path(1.0, "f")
+for ps in ([latch, flop], [flop, latch]):
+    assert bt.worst(ps) is flop, [p.start for p in ps]
+held = path(0.5, "h", "(positive level-sensitive latch clocked by c)", {"max": 1.8, "actual": 0.45}, "min")
+assert held.counted() == 0.5, held.counted()
+print("ok")
+}
+    lassign [run $py -c $code [file join $::root verify lib]] status out
+    assert {$status == 0 && [string trim $out] eq "ok"} "reductions wrong:\n$out"
+}
