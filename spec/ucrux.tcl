@@ -426,3 +426,14 @@ def ucx_counter_parity.max_capacitance_pf 0.18 \
     "the kit Liberty's TIMING_DELAY_7x7ds1 index_2 (liberty.load_index) next-to-last point, under the kit's default_max_capacitance 0.3 pF (the table's end), as for the transition limit"
 def block.flow_threads 2 \
     "project choice: the flow's NUM_CORES, the least core count of the machines CI runs on, so that a block is built with the same thread count everywhere"
+
+# ---------------------------------------------------------------- routed block: flow, rows and cells gates, block report
+def block.flow_stages {
+    1_1_yosys_canonicalize yosys  1_2_yosys yosys  1_synth openroad
+    2_1_floorplan openroad  2_2_floorplan_macro openroad  2_3_floorplan_tapcell openroad  2_4_floorplan_pdn openroad
+    3_1_place_gp_skip_io openroad  3_2_place_iop openroad  3_3_place_gp openroad  3_4_place_resized openroad  3_5_place_dp openroad
+    4_1_cts openroad  5_1_grt openroad  5_2_route openroad  5_3_fillcell openroad
+    6_1_fill openroad  6_1_merge klayout  6_report openroad
+} "the stages the installed OpenROAD-flow-scripts runs for make block, in order, each with the program its Makefile runs it with (\$FLOW_HOME/Makefile: the do-step rules run scripts/flow.sh, which runs OpenROAD with -metrics <stage>.json and then appends util/genElapsedTime.py's row for the stage to <stage>.log; scripts/synth.sh runs the two Yosys stages; the 6_1_merge rule runs KLayout; every stage's command runs under TIME_CMD, scripts/variables.mk, which prints the `Elapsed time: ... Peak memory: ...KB.` line last, after `Command exited with non-zero status N` when it failed); the same 19 logs and 16 metrics files are in logs/ihp-sg13g2/ucx_counter_parity/base of the first build"
+def block.cell_least_count 2 \
+    "project choice: the issue of the routed block asks that the block place every cell of cells.names several times (Ucrux roadmap, Checks CI runs: a block that uses every cell); two is the least count above once (ucx_counter_parity places 16 latches)"
