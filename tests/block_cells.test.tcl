@@ -49,7 +49,7 @@ case block_cells_passes {
 case block_cells_spec_names_unused_cell_fails {
     set copy [copy_repo [file join $::rundir src] spec lib tools verify]
     apply_patch $copy block_cells_spec_unused_cell.patch
-    expect_fail {ucx_spare_latch_1 placed 0 times in the DEF and 0 in the Verilog, fewer than 2} \
+    expect_fail "ucx_spare_latch_1 placed 0 times in the DEF and 0 in the Verilog, fewer than [bk_spec block.cell_least_count]" \
         {*}[bc_run [bk_work] [file join $copy verify block]]
 }
 

@@ -61,12 +61,30 @@ case block_rows_slice_up_one_row_fails {
 # The least step past: one DEF unit up.
 case block_rows_slice_up_one_unit_fails {
     set def [br_move_first 0 1]
-    expect_fail {1 of \d+ slices not on a row pair.*remainder 0.001 um of slice.height} {*}[br_run $def]
+    set unit [format %g [expr {1.0 / [br_dbu 1]}]]
+    expect_fail "1 of \\d+ slices not on a row pair.*remainder $unit um of slice.height" {*}[br_run $def]
 }
 
+# One DEF unit down: the other side of the same limit.
+case block_rows_slice_down_one_unit_fails {
+    set def [br_move_first 0 -1]
+    set rem [format %g [expr {([br_dbu [bk_spec slice.height]] - 1.0) / [br_dbu 1]}]]
+    expect_fail "1 of \\d+ slices not on a row pair.*remainder $rem um of slice.height" {*}[br_run $def]
+}
+
+case block_rows_slice_left_one_unit_fails {
+    set def [br_move_first -1 0]
+    set rem [format %g [expr {([br_dbu [bk_spec slice.width_grid]] - 1.0) / [br_dbu 1]}]]
+    set grid [format %g [bk_spec slice.width_grid]]
+    expect_fail "1 of \\d+ slices not on a row pair.*off the $grid um site grid from core x by $rem um" {*}[br_run $def]
+}
+
+# One DEF unit right: off the site grid.
 case block_rows_slice_off_site_grid_fails {
     set def [br_move_first 1 0]
-    expect_fail {1 of \d+ slices not on a row pair.*off the 0.48 um site grid from core x by 0.001 um} {*}[br_run $def]
+    set unit [format %g [expr {1.0 / [br_dbu 1]}]]
+    set grid [format %g [bk_spec slice.width_grid]]
+    expect_fail "1 of \\d+ slices not on a row pair.*off the $grid um site grid from core x by $unit um" {*}[br_run $def]
 }
 
 case block_rows_slice_turned_s_fails {
