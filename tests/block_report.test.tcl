@@ -1,7 +1,8 @@
 # The routed block's report (tools/block_report.py). The timing, DRC and LVS block
-# gates are not on this branch: their outputs here are the samples in tests/cases/
-# (block_report_*_pass.out, in the form each gate announces) and variants of them;
-# the flow gate runs for real. The report is built from those through the tool's
+# gates are not on this branch: their outputs here are stored in tests/cases/
+# (block_report_*_pass.out: timing's CORNER lines and verdict from a run of that
+# gate on main; DRC and LVS samples in the form those gates announce) and variants
+# of them; the flow gate runs for real. The report is built from those through the tool's
 # own functions (what `write` does after running the gates). bk_* procedures:
 # tests/block_flow.test.tcl.
 
