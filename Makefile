@@ -1,6 +1,8 @@
 # Ucrux: `make` builds every cell into build/<cell>/ and writes its committed views
 # (cells/<cell>/<cell>.lef, cells/<site>.lef, reports/<cell>/qcrit.csv and
-# compare.csv, cells/<library>_<corner>.lib); `make test` rebuilds into
+# compare.csv, cells/<library>_<corner>.lib), then routes every block of spec
+# block.names with those views (make block) and writes reports/blocks/<block>.csv
+# (views come before the block: make runs prerequisites in order); `make test` rebuilds into
 # build/ only and runs every gate with its must-fail cases (tests/run.tcl), ending
 # with the line `N passed, N failed`. The committed views are compared with the
 # rebuilt ones by the tests, so `make test` never writes them.
@@ -13,8 +15,8 @@ LIBERTY := $(shell tclsh tools/spec.tcl get liberty.library)
 BLOCKS := $(shell tclsh tools/spec.tcl get block.names)
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
-.PHONY: all build views liberty block test clean $(CELLS:%=build-%) $(BLOCKS:%=block-%)
-all: views block
+.PHONY: all build views liberty block block-report test clean $(CELLS:%=build-%) $(BLOCKS:%=block-%)
+all: views block-report
 
 build: $(CELLS:%=build-%)
 
@@ -57,6 +59,15 @@ liberty: build
 block: $(BLOCKS:%=block-%)
 $(BLOCKS:%=block-%): block-%: build
 	tclsh flow/build_block.tcl $*
+
+# The committed block report (reports/blocks/<name>.csv): the flow's figures and the
+# flow, timing, DRC and LVS gates' results (tools/block_report.py runs the gates).
+block-report: block
+	@set -e; for b in $(BLOCKS); do \
+	    mkdir -p reports/blocks; \
+	    python3 tools/block_report.py write --block $$b --out reports/blocks/$$b.csv; \
+	    echo "views: reports/blocks/$$b.csv"; \
+	done
 
 test: build liberty block
 	@echo "== unmet (UNMET.md) =="; cat UNMET.md
