@@ -200,6 +200,13 @@ case lvs_pins_argument_order_fails {
         {*}[lvs_args netgen [lvs_schematic]] --pins "D GATE Q VSS VDD"
 }
 
+# --pins is read as a list of names (a bus bit such as din[0] is one element);
+# an unbalanced brace makes no list.
+case lvs_pins_not_a_list_fails {
+    expect_fail {bad arguments: --pins is not a list of port names} \
+        {*}[lvs_args netgen [lvs_schematic]] --pins "D \{GATE Q VDD VSS"
+}
+
 case lvs_netgen_truncated_extraction_fails {
     set text [read_file [built ucx_quatro_latch_1 ucx_quatro_latch_1.lvs.spice]]
     set cut [string last ".ends" $text]
