@@ -426,3 +426,7 @@ def ucx_counter_parity.max_capacitance_pf 0.18 \
     "the kit Liberty's TIMING_DELAY_7x7ds1 index_2 (liberty.load_index) next-to-last point, under the kit's default_max_capacitance 0.3 pF (the table's end), as for the transition limit"
 def block.flow_threads 2 \
     "project choice: the flow's NUM_CORES, the least core count of the machines CI runs on, so that a block is built with the same thread count everywhere"
+
+# ---------------------------------------------------------------- routed block: DRC and LVS (verify/block drc, verify/block lvs)
+def kit.stdcell_cdl libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
+    "kit's sg13g2_stdcell CDL (schematics of the kit cells, M lines): OpenROAD write_cdl reads it as masters for the block's netlist, and the block LVS netlist begins with it (toolchain notes, OpenROAD flow platform, block LVS without the flow's make lvs)"
