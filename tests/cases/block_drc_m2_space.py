@@ -5,8 +5,8 @@
 
 Reads F and takes the routing wires of BLOCK: the Metal2 shapes of the top cell
 itself (not inside a cell) that are straight two-point paths. A candidate is a
-pair of parallel wires facing each other over a run of at least the kit's
-Metal2 width (Mn_a) with only space between them; candidates are taken in
+pair of parallel wires facing each other over a run of at least the parallel
+run of the kit's wide-metal space rule (Mn_e_cr) with only space between them; candidates are taken in
 sorted order (orientation, then the boxes of both wires, in dbu). The first
 wire of the pair moves straight towards the second until the gap between them
 is the kit's Metal2 space (Mn_b, the rule the deck names M2.b; both values from
@@ -99,7 +99,7 @@ def main():
 
     def to_dbu(um):
         return int(round(um / dbu))
-    mn_a, mn_b = to_dbu(rules["Mn_a"]), to_dbu(rules["Mn_b"])
+    mn_b = to_dbu(rules["Mn_b"])
     mn_e, mn_e_w, mn_e_cr = to_dbu(rules["Mn_e"]), to_dbu(rules["Mn_e_w"]), to_dbu(rules["Mn_e_cr"])
     grid = to_dbu(float(ucrux.get("kit.grid")))
     below = mn_b - grid
