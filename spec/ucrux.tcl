@@ -450,3 +450,7 @@ def block.flow_stages {
 } "the stages the installed OpenROAD-flow-scripts runs for make block, in order, each with the program its Makefile runs it with (\$FLOW_HOME/Makefile: the do-step rules run scripts/flow.sh, which runs OpenROAD with -metrics <stage>.json and then appends util/genElapsedTime.py's row for the stage to <stage>.log; scripts/synth.sh runs the two Yosys stages; the 6_1_merge rule runs KLayout; every stage's command runs under TIME_CMD, scripts/variables.mk, which prints the `Elapsed time: ... Peak memory: ...KB.` line last, after `Command exited with non-zero status N` when it failed); the same 19 logs and 16 metrics files are in logs/ihp-sg13g2/ucx_counter_parity/base of the first build"
 def block.cell_least_count 2 \
     "project choice: the block places every cell of cells.names several times among kit cells (Ucrux roadmap, Checks CI runs: a block that uses every cell), so that each cell is placed beside kit cells and beside itself; two is the least count above once (ucx_counter_parity places 16 latches)"
+
+# ---------------------------------------------------------------- routed block: DRC and LVS (verify/block drc, verify/block lvs)
+def kit.stdcell_cdl libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
+    "kit's sg13g2_stdcell CDL (schematics of the kit cells, M lines): OpenROAD write_cdl reads it as masters for the block's netlist, and the block LVS netlist begins with it (toolchain notes, OpenROAD flow platform, block LVS without the flow's make lvs)"
