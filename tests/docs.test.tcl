@@ -184,3 +184,14 @@ case docs_compare_target_sense_both_orders {
         assert {[dict get $t met] == 1 && abs([dict get $t ratio] - 2.4) < 1e-9} "min target at slow: $t"
     }
 }
+
+# Each routed block's README table is the print of its committed report.
+source [file join $::root lib ucrux spec.tcl]
+foreach name [ucrux::spec::get block.names] {
+    case docs_readme_block_table_is_the_report_$name [string map [list @NAME@ $name] {
+        lassign [run python3 [file join $::root tools block_report.py] print --block @NAME@] status out
+        assert {$status == 0} "block_report.py print failed:\n$out"
+        set block [marked_block [file join $::root README.md] block-table-@NAME@]
+        assert {[string trim $block] eq [string trim $out]} "README block block-table-@NAME@ differs from the print of the committed report"
+    }]
+}

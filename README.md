@@ -13,7 +13,7 @@ What is not built yet, and every figure not met, is listed in [UNMET.md](UNMET.m
 ## On a fresh machine
 
 ```sh
-make          # build every cell into build/<cell>/ and write its committed views (LEF, Liberty, reports)
+make          # build every cell into build/<cell>/, write its committed views (LEF, Liberty, reports), route the block
 make test     # rebuild into build/ and run every gate and its must-fail cases
 ```
 
@@ -379,6 +379,106 @@ the two Liberty files (`tests/liberty_kit.test.tcl`).
 | leakage_pW | fast | - | 458.08 | 747.877 | 0.613 |
 <!-- liberty-kit-table end -->
 
+## Routed block
+
+`blocks/ucx_counter_parity/` is the library's own block: a 16-bit counter of kit
+flip-flops feeds 16 `ucx_quatro_latch_1` slices (transparent while the clock is high),
+whose outputs are mixed with an input word through kit XORs into registered outputs
+and a registered parity bit (`ucx_counter_parity.v`), with its SDC
+(`constraint.sdc`, every value a spec key `ucx_counter_parity.*` with its source) and
+the flow's config (`config.mk`). `make block` runs the installed
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform `ihp-sg13g2`) on it with the library's
+views through the flow's own variables (`ADDITIONAL_LEFS`, `ADDITIONAL_GDS`,
+`ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS`,
+`ADDITIONAL_SITES`, `CORNERS`; `flow/build_block.tcl` passes them from the spec) into
+`build/blocks/<block>/`: synthesis, floor plan with the slices' own site, placement,
+clock tree, routing and the merged GDS, at the three corners of spec
+`block.flow_corners`, each paired with the platform's one RC set (spec
+`block.rc_corners`). No padding was needed: the slices abut kit cells directly.
+
+What the project adds to the flow is one hook, `flow/orfs/slice_pdn_vias.tcl`
+(`PRE_DETAIL_ROUTE_TCL`). The platform's `pdn.tcl` drops a Metal1-to-TopMetal1 via
+stack onto every rail under each TopMetal1 stripe, before placement and without
+looking at the cells; a slice carries vertical Metal2 across its middle (VDD) rail,
+so on the first build one stack landed on a latch's internal net and shorted it to
+VDD. The router and the kit's DRC did not report it (the merged shape is one net to
+them); the kit's LVS did. The hook removes each stack whose Metal2 comes within the
+Metal2 spacing of a slice's Metal2; the rail stays fed along its row from the other
+stripes and the ring. A user who places the slices in a block of their own needs the
+same hook (a row of UNMET.md).
+
+| gate | command | what it checks |
+|---|---|---|
+| flow | `verify/block flow --block B --out D` | every stage of spec `block.flow_stages` ended as a completed stage (its log and metrics); the final GDS, DEF, Verilog, database, SPEF and SDC exist; the detailed-route violation count of the flow's report, metrics and log agree and are 0 |
+| rows | `verify/block rows --block B --out D` | from the final DEF, every slice on a row pair with VSS at its bottom and top (y minus the core's y a multiple of 7.56 um, orientation N or FS), on the site grid and on a row of its site |
+| cells | `verify/block cells --block B --out D` | every cell of spec `cells.names` placed at least `block.cell_least_count` times (DEF and Verilog) |
+| SDC | `verify/block sdc --block B --out D` | the committed SDC and the flow's final SDC against the spec (clock, period, input and output delays, uncertainty, derates, max transition and capacitance); the Liberty files each corner read, the RC set and the OpenRCX rules, from the flow's logs |
+| timing | `verify/block timing --block B --out D` | OpenSTA with the kit's and the library's Liberty at each corner, the final netlist and SPEF, propagated clocks: no setup or hold violation (a latch's D check counts the time it may still borrow) |
+| DRC | `verify/block drc --block B --out D` | the kit's `run_drc.py --no_density` on the merged GDS: zero errors |
+| LVS | `verify/block lvs --block B --out D` | the kit's KLayout LVS deck (deep) on the merged GDS against OpenROAD's `write_cdl` of the final design after the kit's CDL and the cells' schematics (the flow's own `make lvs` fails as installed); ports in order from the final Verilog and DEF; no cell pin paired under another name in the LVS database |
+
+Must-fail cases (`tests/block_*.test.tcl`) include a garbled and a missing route
+report and a count of one; one slice moved up one row (and turned, and off the
+grid); a period 2 ps below the block's need (and 2 ps above, passing), a latch
+slower at the slow corner only, a hold uncertainty just past the fast corner's hold
+slack; each SDC value changed alone; one routing Metal2 wire moved to 0.205 um from
+its neighbour (the kit's M2.b is 0.21 um; at 0.21 um it passes); two pins of one latch
+swapped in the netlist and a latch's pin label moved to another net in the GDS; a
+spec naming a cell the block does not use.
+
+The report, `reports/blocks/ucx_counter_parity.csv`, written by `make block-report`
+(part of `make`: it rebuilds the block and runs the flow, timing, DRC and LVS gates,
+`tools/block_report.py write`) at commit 76daed4, printed by
+`python3 tools/block_report.py print --block ucx_counter_parity`:
+
+<!-- block-table-ucx_counter_parity begin -->
+| quantity | value | unit | source |
+|---|---|---|---|
+| core_area | 9765.1 | um^2 | 6_report.json finish__design__core__area |
+| utilisation | 42.72 | % | 6_report.json finish__design__instance__utilization |
+| wire_length | 4009 | um | 5_2_route.json detailedroute__route__wirelength |
+| route_violations | 0 | violations | verify/block flow |
+| setup_slack:typ | 1.7648 | ns | verify/block timing |
+| hold_slack:typ | 0.2375 | ns | verify/block timing |
+| setup_slack:slow | 1.3766 | ns | verify/block timing |
+| hold_slack:slow | 0.4370 | ns | verify/block timing |
+| setup_slack:fast | 1.9922 | ns | verify/block timing |
+| hold_slack:fast | 0.1254 | ns | verify/block timing |
+| worst_setup_slack | 1.3766 | ns | verify/block timing corner slow |
+| worst_hold_slack | 0.1254 | ns | verify/block timing corner fast |
+| drc_errors | 0 | errors | verify/block drc 862 rule checks |
+| lvs | match | - | verify/block lvs |
+| instances | 741 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_and2_1 | 1 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_and3_1 | 1 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_buf_1 | 55 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_buf_16 | 1 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_buf_4 | 10 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_buf_8 | 3 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_decap_4 | 59 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_decap_8 | 384 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_dfrbpq_1 | 33 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_fill_1 | 59 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_fill_2 | 50 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_inv_1 | 2 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_inv_2 | 1 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_inv_4 | 1 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_nand2_1 | 4 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_nand2_2 | 1 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_nand3_1 | 4 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_nand4_1 | 4 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_nor2_1 | 3 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_nor2_2 | 1 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_nor4_2 | 1 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_xnor2_1 | 12 | instances | 6_final.def COMPONENTS |
+| instances:sg13g2_xor2_1 | 35 | instances | 6_final.def COMPONENTS |
+| instances:ucx_quatro_latch_1 | 16 | instances | 6_final.def COMPONENTS |
+<!-- block-table-ucx_counter_parity end -->
+
+At the spec's 5.0 ns clock the worst setup slack is at the slow corner, on a
+counter flip-flop to latch path; the block's need found by the timing cases
+(`tests/block_timing.test.tcl`, 2 ps steps) is 2.884 ns at the slow corner.
+
 ## Specification
 
 Every number code or tests use, with its source: `tclsh tools/spec.tcl table`.
@@ -387,6 +487,7 @@ Every number code or tests use, with its source: `tclsh tools/spec.tcl table`.
 
 - `spec/ucrux.tcl` the specification; `lib/ucrux/` its loader, kit paths, slice template procedures; `lib/py/` the same for Python.
 - `cells/<cell>/` one folder per cell: layout source, schematic, Verilog model, committed LEF; `cells/ucrux_<corner>.lib` the library's Liberty files, `cells/ucx_slice_site.lef` its site.
-- `flow/` the Magic build; `bench/` ngspice benches; `verify/` gates; `tools/` small printers.
+- `flow/` the Magic build, the block build (`flow/build_block.tcl`) and the flow hook (`flow/orfs/`); `bench/` ngspice benches; `verify/` gates; `tools/` small printers.
+- `blocks/<block>/` one folder per routed block: Verilog, SDC, the flow's config; `reports/blocks/` their reports.
 - `tests/run.tcl` the test runner (`tests/*.test.tcl`), `tests/cases/` inputs the project writes, `tests/fixtures/` files from elsewhere.
 - `reports/<cell>/` short committed reports.

@@ -17,6 +17,7 @@ every run. No release is cut while it holds a row.
 |---|---|---|
 | Metal2 tracks for a chain's shared clock and data | not built | the latch has its pins on vertical Metal2 (the kit tech LEF's Metal2 direction); the chain tracks are drawn with the first chain (v0.2) |
 | Guard ring drawn with ptap1/ntap1 | not met | drawn with plain tap layers (spec slice.ring_layers gives the reason: the ptap/ntap layers write nBuLay around the ntap in GDS, and ptap1/ntap1 are resistor devices whose w/l a schematic would have to copy from the layout) |
+| Slices in a user's block without the project's flow hook | not met | the flow platform's pdn.tcl drops a Metal1-to-TopMetal1 via stack on every rail under each TopMetal1 stripe before placement; a slice carries Metal2 across its middle (VDD) rail, so a stack there shorts that net to VDD, which the router and the kit DRC do not report (the kit LVS does). The project's hook `flow/orfs/slice_pdn_vias.tcl` (spec `block.slice_pdn_hook`) removes such stacks after placement; a user's flow needs it too. A slice whose Metal2 stays clear of its middle rail would not, but the slice template crosses that rail with Metal2 (shared clock and data) |
 | Tap ring inside the slice outline along the VSS rails (slice template) | not met | the ptap along each VSS rail is centred on the rail as the kit's cells draw theirs (spec slice.rail_tap): a strip inside the outline puts its contacts 0.15 um from, or onto, the contacts that the kit row across the rail centres on the same edge (Cnt.b 0.18 um); the side strips lie inside the outline |
 
 ## The proof (v0.1)
@@ -41,11 +42,11 @@ every run. No release is cut while it holds a row.
 ## Checks of the roadmap not yet run
 | row | status | reason |
 |---|---|---|
-| Row cells: OpenSTA reads the Liberty, OpenROAD places and routes a block using every cell, merged GDS passes DRC and LVS | partly | OpenSTA reads the typ, slow and fast Liberty of `ucx_quatro_latch_1` (`verify/liberty sta`); no block is placed and routed yet and no merged GDS is checked (the routed-block work comes after Liberty) |
 | Verilog model delays at every corner | not met | the model's specify block carries the typical Liberty's D->Q and GATE->Q delays at one table point (spec `liberty_model.point`); it has no slow or fast delays and no $setup/$hold/$width checks (Icarus, which the logic bench runs, ignores timing checks) |
 | Liberty capacitance range checked by simulation | not met | the independent decks agree with the committed pin capacitances within 0.15%, but each rise/fall capacitance range spans only 0.1-0.3%, under the check's 0.5% tolerance (spec `liberty_power.cap_rel_tol`): a range's least written wrong inside that band is not caught; the greatest is caught only because it must equal the written capacitance |
 | Setup, hold and pulse-width criteria of the kit's Liberty | not met | the kit's Liberty does not say how its setup, hold and min_pulse_width were judged; ours follow spec `liberty.pushout` (10% D->Q push-out), `liberty.hold_glitch_frac` and `liberty.judge_ns`, project choices without a reference document, so the ratios to `sg13g2_dlhq_1`'s constraints in the README may compare figures defined differently |
-| SDC, derates, limits and corner-RC pairs compared with the spec | not built | no SDC or RC corners yet (the block flow is v0.2) |
+| RC corners per PVT corner for the routed block | not met | the flow platform has one RC set (its setRC.tcl, no -corner) and one OpenRCX rule file (rcx_patterns.rules); every flow corner pairs with it (spec `block.rc_corners`), so the slow corner's timing uses typical wiring RC; no reference document gives SG13G2 RC corners |
+| Routed-block timing beyond setup and hold | not met | `verify/block timing` judges setup and hold (and the reset's recovery and removal) at each corner; the latches' GATE min_pulse_width, max transition and max capacitance in the routed block are not judged, and Yosys's own Liberty reads during synthesis (typical only) are not compared with the spec |
 
 ## Failing test cases
 None.
