@@ -454,3 +454,15 @@ def block.cell_least_count 2 \
 # ---------------------------------------------------------------- routed block: DRC and LVS (verify/block drc, verify/block lvs)
 def kit.stdcell_cdl libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
     "kit's sg13g2_stdcell CDL (schematics of the kit cells, M lines): OpenROAD write_cdl reads it as masters for the block's netlist, and the block LVS netlist begins with it (toolchain notes, OpenROAD flow platform, block LVS without the flow's make lvs)"
+
+# ---------------------------------------------------------------- routed block: pin limits and synthesis Liberty (verify/block timing, verify/lib/block_ran.py)
+def block.synth_corner typ \
+    "the flow corner whose Liberty Yosys reads during synthesis: the platform's config.mk sets LIB_FILES ?= \$(TYP_LIB_FILES) (its stdcell typ file and our ADDITIONAL_TYP_LIBS); the flow's scripts/synth_stdcells.tcl reads LIB_FILES twice (read_liberty -lib, then -unit_delay -wb) in 1_1_yosys_canonicalize and scripts/synth_preamble.tcl passes them to abc as -liberty in 1_2_yosys"
+def block_limits.pin_limit 5000 \
+    "project choice: report_check_types lists at most this many pins per check kind and corner (-max_count); ucx_counter_parity has about 680 pins with a slew limit, and a kind that reaches the limit fails the gate as undecided"
+def block_limits.digits 6 \
+    "project choice: the timing gate reads the slew, capacitance and pulse-width checks with 6 decimals (report_check_types -digits), so a slack and its limit less its figure agree within 2e-6 (ns or pF) and the cases' steps (block_limits.case_step_ns, _pf) are far above the rounding"
+def block_limits.case_step_ns 0.002 \
+    "project choice: the timing gate's max-transition and pulse-width cases (tests/block_timing.test.tcl) put a Liberty limit this far past and inside the block's figure; the same 2 ps as block_timing.need_resolution_ps, well above the Liberty writer's 6 significant digits on values under 10 ns"
+def block_limits.case_step_pf 0.0005 \
+    "project choice: the timing gate's max-capacitance case puts the latch output's Liberty max_capacitance this far (0.5 fF) past and inside the largest load a latch output drives at the corner, about 7% of that load (6 to 8 fF on ucx_counter_parity) and far above the report's 1e-6 pF"

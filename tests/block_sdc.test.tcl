@@ -18,6 +18,8 @@ case block_sdc_pass {
     foreach c [blk_flow_corners] {
         assert {[regexp -line "^flow corner $c: \[1-9\]\\d* stage logs read \\S+ and \\S+ \\(the committed file\\)\$" $out]} "corner $c:\n$out"
     }
+    assert {[regexp -line {^synthesis \(Yosys, flow corner \S+\): \S+ and \S+ read \S+ and \S+ \(the committed file\), nothing else$} $out]} \
+        "synthesis reads not checked:\n$out"
     assert {[regexp -line {^RC set: [1-9]\d* stage logs source \S+/setRC\.tcl } $out]} "no RC set line:\n$out"
     assert {[regexp -line {^SPEF: 6_report\.log extracted [1-9]\d* nets with \S+/rcx_patterns\.rules$} $out]} "no RCX line:\n$out"
 }
@@ -102,6 +104,15 @@ case block_sdc_flow_read_other_liberty {
     set out [expect_fail "2_1_floorplan.log: corner slow read cells/${lib}_$slow.lib 0 times, not once; 2_1_floorplan.log: corner slow read \\S+/${lib}_$typ.lib, which spec block.flow_corners does not give it" \
                  {*}[blk_gate sdc --work $work]]
     assert {![regexp {\m(?!2_1_floorplan)\w+\.log: corner} [lindex [blk_problems $out] 0]]} "another log named:\n[tail $out]"
+}
+
+# Synthesis (Yosys) mapped with the library's slow file: the shared flow-read check
+# (verify/lib/block_ran.py) fails this gate too.
+case block_sdc_synth_read_other_corner {
+    lassign [blk_synth_files] lib typ slow
+    set work [blk_work_copy -edit logs 1_2_yosys.log "^(abc .* -liberty \\S+/cells/${lib}_)$typ\\.lib " "\\1$slow.lib "]
+    expect_fail "the flow's Liberty reads in synthesis: 1_2_yosys\\.log line \\d+: Yosys read \\S+/cells/${lib}_$slow\\.lib, not " \
+        {*}[blk_gate sdc --work $work]
 }
 
 # A stage log that does not source the platform's RC set.

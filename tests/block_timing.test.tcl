@@ -1,8 +1,10 @@
 # Routed block's timing gate (verify/block timing): OpenSTA at every flow corner of the
-# block `make block` built (build/blocks/<name>), no setup or hold violation. Planted bugs:
+# block `make block` built (build/blocks/<name>), no setup, hold, max-transition,
+# max-capacitance or min-pulse-width violation, and what the flow read. Planted bugs:
 # SDC copies (a patch from tests/cases, or the create_clock period / a hold uncertainty
-# written by the case), a Liberty copy of one corner damaged by a recipe, a WORK_HOME copy
-# without a result or with a log edited, a stand-in sta that garbles a number, no sta.
+# written by the case), a Liberty copy of one corner damaged by a recipe (some with a limit
+# the case writes into the recipe), a WORK_HOME copy without a result or with a log edited
+# (an OpenROAD stage's or a synthesis log), a stand-in sta that garbles a number, no sta.
 
 proc blk_spec {key} { source [file join $::root lib ucrux spec.tcl]; return [ucrux::spec::get $key] }
 proc blk_name {} { return [lindex [blk_spec block.names] 0] }
@@ -87,7 +89,19 @@ case block_timing_pass {
         assert {[regexp -line "^corner $c hold latch-check: \[1-9\]\\d* paths" $out]} "corner $c: no latch hold check:\n$out"
         assert {[regexp -line "^corner $c (setup asynchronous|hold asynchronous): \[1-9\]\\d* paths" $out]} "corner $c: no recovery/removal:\n$out"
     }
-    write_file [file join $::rundir slacks.txt] [join [regexp -all -inline -line {^CORNER .*$} $out] \n]
+    # Pin limits at every corner, none negative; the latches' own pins are checked.
+    if {![regexp -line {^OpenSTA: (\d+) latches} $out - n] || $n < 1} { fail "no latch count:\n$out" }
+    dict for {c v} [blk_limits $out] {
+        foreach k {slew_slack_ns cap_slack_pf mpw_slack_ns} {
+            assert {[string is double -strict [dict get $v $k]] && [dict get $v $k] >= 0} "corner $c $k [dict get $v $k]:\n$out"
+        }
+        foreach {kind pin} {max-transition D max-transition GATE max-transition Q max-capacitance Q min-pulse-width GATE} {
+            assert {[dict get [blk_libpin_worst $out $c $kind $pin] n] == $n} "corner $c $kind $pin: not every latch checked:\n$out"
+        }
+    }
+    assert {[regexp -line {^synthesis \(Yosys, flow corner \S+\): \S+ and \S+ read \S+ and \S+ \(the committed file\), nothing else$} $out]} \
+        "synthesis reads not checked:\n$out"
+    write_file [file join $::rundir slacks.txt] [join [regexp -all -inline -line {^(?:CORNER|LIMITS) .*$} $out] \n]
 }
 
 # ------------------------------------------------------------------ the period just past the need
@@ -271,4 +285,231 @@ print("ok")
 }
     lassign [run $py -c $code [file join $::root verify lib]] status out
     assert {$status == 0 && [string trim $out] eq "ok"} "reductions wrong:\n$out"
+}
+
+# ------------------------------------------------------------------ pin limits: max transition, max capacitance, min pulse width
+# Each kind: the slow corner's library Liberty copy (a damage recipe from tests/cases with
+# the limit the case writes) puts a latch pin's own limit one step past the figure the gate
+# reported there (FAIL naming corner, kind and pin) and one step inside (PASS, that pin now
+# the corner's worst at +step); OpenSTA applies the tighter of the Liberty's and the SDC's
+# limit. An SDC limit holds at every corner, so a Liberty copy is what fails one corner alone.
+
+# {n slack pin sense limit value} of the gate's line for the worst CELL/PIN of KIND at CORNER.
+proc blk_libpin_worst {out corner kind pin} {
+    set cell [lindex [blk_spec cells.names] 0]
+    set re "^corner $corner $kind $cell/$pin: (\\d+) pins, worst slack (\\S+) \\S+ at (\\S+)(?: (high|low))? \\((?:limit|required) (\\S+), \\S+ (\\S+)\\)\$"
+    if {![regexp -line -- $re $out - n slack p sense limit value]} { fail "no line for $cell/$pin $kind at corner $corner:\n[tail $out]" }
+    return [dict create n $n slack $slack pin $p sense $sense limit $limit value $value]
+}
+
+# {corner {slew_slack_ns S cap_slack_pf C mpw_slack_ns M slew_pin P cap_pin P mpw_pin P}}; one per flow corner.
+proc blk_limits {out} {
+    set got {}
+    foreach {- c rest} [regexp -all -inline -line {^LIMITS (\S+) (slew_slack_ns \S+ cap_slack_pf \S+ mpw_slack_ns \S+ slew_pin \S+ cap_pin \S+ mpw_pin \S+)$} $out] {
+        dict set got $c $rest
+    }
+    foreach c [blk_flow_corners] {
+        if {![dict exists $got $c]} { fail "no LIMITS line for corner $c:\n[tail $out]" }
+    }
+    return $got
+}
+
+proc re_quote {s} { regsub -all {[][\\.$^*+?(){}|]} $s {\\&} }
+
+# The slow corner's committed library Liberty copied to $::rundir/NAME and damaged by the
+# recipe TEMPLATE (tests/cases) with MAP's placeholders replaced; returns the copy.
+proc blk_slow_lib {name template map} {
+    set dir [file join $::rundir $name]
+    file mkdir $dir
+    set tag [dict get [blk_spec corners.liberty_tags] [dict get [blk_spec block.flow_corners] slow]]
+    set file [blk_spec liberty.library]_$tag.lib
+    file copy [file join $::root cells $file] $dir
+    set text [read_file [file join $::root tests cases $template]]
+    set filled [string map $map $text]
+    assert {$filled ne $text && ![regexp {@[A-Z]+@} $filled]} "recipe $template: placeholders [dict keys $map] not all replaced"
+    set recipe [file join $dir [file rootname $template]_$name.damage]
+    write_file $recipe $filled
+    apply_damage $dir $recipe
+    return [file join $dir $file]
+}
+
+# Past (FAIL at corner slow, KIND, PIN, slack -step, no other corner or kind) and inside
+# (PASS, slow's KIND slack +step at PIN) for the limit or delta each gives.
+proc blk_limit_cases {kind field template placeholder past inside step unit pin} {
+    foreach {name x} [list past $past inside $inside] {
+        set lib [blk_slow_lib $name $template [list $placeholder [format %.6f $x]]]
+        if {$name eq "past"} {
+            set out [expect_fail "corner slow $kind -\\S+ $unit: [re_quote $pin] " {*}[blk_gate timing --lib slow=$lib]]
+            set verdict [lindex [regexp -all -inline -line {^VERDICT .*$} $out] end]
+            regexp "corner slow $kind (\\S+) $unit" $verdict - s
+            assert {abs($s + $step) < $step / 4} "slow $kind slack $s, not -$step:\n$verdict"
+            assert {![regexp "corner (?!slow $kind)\\S+ \\S+ -\\d" $verdict] && ![regexp {no check|checked no} $verdict]} \
+                "another corner, kind or term failed:\n$verdict"
+        } else {
+            set out [expect_pass {*}[blk_gate timing --lib slow=$lib]]
+            set v [dict get [blk_limits $out] slow]
+            assert {abs([dict get $v ${field}_slack_[expr {$unit eq "pF" ? "pf" : "ns"}]] - $step) < $step / 4 && [dict get $v ${field}_pin] eq $pin} \
+                "slow $kind not +$step at $pin: $v"
+        }
+    }
+}
+
+case block_timing_slow_max_transition {
+    set step [blk_spec block_limits.case_step_ns]
+    set w [blk_libpin_worst [expect_pass {*}[blk_gate timing]] slow max-transition GATE]
+    set v [dict get $w value]
+    blk_limit_cases max-transition slew block_timing_slow_gate_max_transition.damage @LIMIT@ \
+        [expr {$v - $step}] [expr {$v + $step}] $step ns [dict get $w pin]
+}
+
+case block_timing_slow_max_capacitance {
+    set step [blk_spec block_limits.case_step_pf]
+    set w [blk_libpin_worst [expect_pass {*}[blk_gate timing]] slow max-capacitance Q]
+    set v [dict get $w value]
+    blk_limit_cases max-capacitance cap block_timing_slow_q_max_capacitance.damage @LIMIT@ \
+        [expr {$v - $step}] [expr {$v + $step}] $step pF [dict get $w pin]
+}
+
+# The required high width raised by the GATE's least slack plus (less) one step.
+case block_timing_slow_pulse_width {
+    set step [blk_spec block_limits.case_step_ns]
+    set w [blk_libpin_worst [expect_pass {*}[blk_gate timing]] slow min-pulse-width GATE]
+    set s [dict get $w slack]
+    blk_limit_cases min-pulse-width mpw block_timing_slow_gate_pulse_width.damage @DELTA@ \
+        [expr {$s + $step}] [expr {$s - $step}] $step ns [dict get $w pin]
+}
+
+# No pulse-width check at any latch's GATE (the group removed from the three Liberty
+# copies; at one corner alone OpenSTA warns and the gate fails for that): the flops' clock
+# pins are still checked, but each corner fails naming every latch's GATE unchecked.
+case block_timing_no_pulse_width {
+    set dir [file join $::rundir lib]
+    file mkdir $dir
+    set tags [blk_spec corners.liberty_tags]
+    set args {}
+    foreach {fc corner} [blk_spec block.flow_corners] {
+        set file [blk_spec liberty.library]_[dict get $tags $corner].lib
+        file copy [file join $::root cells $file] $dir
+        lappend args --lib $fc=[file join $dir $file]
+    }
+    apply_damage $dir block_timing_gate_no_pulse_width.damage
+    set out [expect_fail {corner \S+ min-pulse-width: no check at \d+ of the \d+ pins it must check: } {*}[blk_gate timing {*}$args]]
+    if {![regexp -line {^OpenSTA: (\d+) latches} $out - n] || $n < 1} { fail "no latch count:\n[tail $out]" }
+    set verdict [lindex [regexp -all -inline -line {^VERDICT .*$} $out] end]
+    foreach c [blk_flow_corners] {
+        assert {[regexp "corner $c min-pulse-width: no check at $n of the \\d+ pins it must check: (\\S+/GATE ){[expr {$n - 1}]}\\S+/GATE(;|\$)" $verdict]} \
+            "corner $c not named with its $n GATE pins:\n$verdict"
+    }
+    assert {![regexp { -\d} $verdict]} "a negative slack besides:\n$verdict"
+}
+
+# A stand-in sta (tests/cases) garbles the slew of the first max-transition row.
+case block_timing_sta_limit_garbled {
+    set bin [file join $::rundir bin]
+    file mkdir $bin
+    set real [auto_execok sta]
+    if {$real eq ""} { fail "sta not found" }
+    write_file [file join $bin sta] "#!/bin/sh\nexec sh [file join $::root tests cases block_timing_sta_limit_garbled.sh] \"\$@\"\n"
+    file attributes [file join $bin sta] -permissions 0755
+    expect_fail {sta line where a slew figure is expected does not read as a number: '\S+ +\d\S* +1\.2\.3 +\d\S* \(MET\)'} \
+        env PATH=$bin:$::env(PATH) UCRUX_REAL_STA=[lindex $real 0] {*}[blk_gate timing]
+}
+
+# The limit reports read strictly, and the least-slack pin judged, on made-up rows in both
+# orders; a kind with no row, or without a pin it must check, fails.
+case block_timing_limits_parse_and_least {
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set code {
+import sys
+sys.path.insert(0, sys.argv[1])
+import block_timing as bt
+from ucrux import Fail
+head = ["max slew", "", "Pin    Limit   Slew   Slack", "-----------"]
+a = "a/Y     1.263000    0.200000    1.063000 (MET)"
+b = "b/A     1.263000    1.300000   -0.037000 (VIOLATED)"
+for rows in ([a, b], [b, a]):
+    got = bt.parse_limits(head + rows, "typ", "max-transition", 6)
+    assert [r.pin for r in got] == [r.split()[0] for r in rows]
+    assert bt.least(got).pin == "b/A", rows
+    p = bt.judge_limits("typ", "max-transition", got, ["a/Y"], 100)
+    assert len(p) == 1 and p[0].startswith("corner typ max-transition -0.037000 ns: b/A (limit 1.263000, slew 1.300000), 1 pins negative"), p
+c1 = "c/X     0.180000    0.010000    0.170000 (MET)"
+c2 = "d/X     0.180000    0.050000    0.130000 (MET)"
+for rows in ([c1, c2], [c2, c1]):
+    got = bt.parse_limits(["max capacitance", "Pin  Limit  Cap  Slack", "---"] + rows, "slow", "max-capacitance", 6)
+    assert bt.least(got).pin == "d/X" and bt.judge_limits("slow", "max-capacitance", got, ["c/X"], 100) == []
+m1 = "l/GATE (high)    0.590000    2.430000    1.840000 (MET)"
+m2 = "f/CLK (low)      0.300000    2.560000    2.260000 (MET)"
+for rows in ([m1, m2], [m2, m1]):
+    got = bt.parse_limits(["Required    Actual", "Pin   Width   Width   Slack", "---"] + rows, "fast", "min-pulse-width", 6)
+    assert bt.least(got).pin == "l/GATE" and bt.least(got).sense == "high"
+for rows in ([("typ", 0.9), ("slow", 0.8)], [("slow", 0.8), ("typ", 0.9)]):
+    assert bt.worst_corner(rows) == ("slow", 0.8)
+assert bt.judge_limits("fast", "min-pulse-width", [], ["l/GATE"], 100) == ["corner fast: min-pulse-width checked no pin"]
+got = bt.parse_limits(head + [a], "typ", "max-transition", 6)
+p = bt.judge_limits("typ", "max-transition", got, ["a/Y", "l/GATE"], 100)
+assert p == ["corner typ max-transition: no check at 1 of the 2 pins it must check: l/GATE"], p
+assert len(bt.judge_limits("typ", "max-transition", got, [], 1)) == 1
+bad = {
+    "a number": head + ["a/Y 1.263000 0.2x 1.063000 (MET)"],
+    "not limit less figure": head + ["a/Y 1.263000 0.200000 1.163000 (MET)"],
+    "MET for a negative": head + ["a/Y 1.263000 1.300000 -0.037000 (MET)"],
+    "twice": head + [a, a],
+    "unparsed": head + [a, "a/Y 1.263000 0.200000 (MET)"],
+    "dash line": head[:3] + [a],
+    "header": ["max capacitance"] + head[1:] + [a],
+    "stops inside": head[:2],
+}
+for what, lines in bad.items():
+    try:
+        bt.parse_limits(lines, "typ", "max-transition", 6)
+    except Fail as e:
+        continue
+    raise AssertionError("%s: no Fail" % what)
+print("ok")
+}
+    lassign [run $py -c $code [file join $::root verify lib]] status out
+    assert {$status == 0 && [string trim $out] eq "ok"} "limit parsing or reductions wrong:\n$out"
+}
+
+# ------------------------------------------------------------------ Yosys's Liberty reads (synthesis at spec block.synth_corner)
+proc blk_synth_files {} {
+    set tags [blk_spec corners.liberty_tags]
+    set corners [blk_spec block.flow_corners]
+    set typ [dict get $tags [dict get $corners [blk_spec block.synth_corner]]]
+    set slow [dict get $tags [dict get $corners slow]]
+    return [list [blk_spec liberty.library] $typ $slow]
+}
+
+# The canonicalize stage's first read of the platform's typical file names the slow one.
+case block_timing_synth_read_other_corner {
+    lassign [blk_synth_files] lib typ slow
+    set work [blk_work_copy -edit logs 1_1_yosys_canonicalize.log \
+                  "^(\\d+\\. Executing Liberty frontend: \\S+/sg13g2_stdcell_)$typ\\.lib\$" "\\1$slow.lib"]
+    set out [expect_fail "1_1_yosys_canonicalize\\.log line \\d+: Yosys read \\S+/sg13g2_stdcell_$slow\\.lib, not the platform's " \
+                 {*}[blk_gate timing --work $work]]
+    assert {[regexp {the flow's Liberty reads in synthesis: } $out]} "not named as synthesis:\n[tail $out]"
+}
+
+# The canonicalize stage read none of the library's files (both reads gone).
+case block_timing_synth_read_none_of_ours {
+    lassign [blk_synth_files] lib typ slow
+    set fe {\d+\. Executing Liberty frontend: }
+    set work [blk_work_copy -edit logs 1_1_yosys_canonicalize.log \
+                  "^$fe\\S+/cells/${lib}_$typ\\.lib\\n($fe\\S+\\n)$fe\\S+/cells/${lib}_$typ\\.lib\\n" {\1}]
+    expect_fail "1_1_yosys_canonicalize\\.log: Yosys's Liberty frontend read the platform's \\S+ 2 times and cells/${lib}_$typ\\.lib 0 times" \
+        {*}[blk_gate timing --work $work]
+}
+
+# abc maps with the library's slow file in place of its typical one.
+case block_timing_synth_abc_other_corner {
+    lassign [blk_synth_files] lib typ slow
+    set work [blk_work_copy -edit logs 1_2_yosys.log "^(abc .* -liberty \\S+/cells/${lib}_)$typ\\.lib " "\\1$slow.lib "]
+    expect_fail "1_2_yosys\\.log: abc read -liberty \\S+ \\S+/cells/${lib}_$slow\\.lib, not the platform's " \
+        {*}[blk_gate timing --work $work]
+}
+
+case block_timing_synth_log_missing {
+    expect_fail {synthesis log 1_1_yosys_canonicalize\.log missing} \
+        {*}[blk_gate timing --work [blk_work_copy -drop logs 1_1_yosys_canonicalize.log]]
 }

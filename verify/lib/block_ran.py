@@ -6,7 +6,14 @@ The OpenROAD-flow-scripts stage logs (logs/<platform>/<block>/base/*.log) echo e
 `read_liberty -corner C FILE` (the flow's read_liberty.tcl, one line a file) and
 `source .../setRC.tcl` (load.tcl); the final report stage (6_report.log) prints
 OpenRCX's `RCX-0435 Reading extraction model file FILE` before it writes 6_final.spef.
-The flow's variables are not dumped by the flow, so these lines are what is read."""
+The flow's variables are not dumped by the flow, so these lines are what is read.
+
+Synthesis (Yosys) runs without OpenROAD's echo: 1_1_yosys_canonicalize.log prints
+`N. Executing Liberty frontend: FILE` for each file its read_liberty commands read (the
+flow's synth_stdcells.tcl reads LIB_FILES twice), and 1_2_yosys.log echoes the one `abc`
+command with a `-liberty FILE` per LIB_FILES entry (synth_preamble.tcl). This flow reads
+LIB_FILES where they lie (no merged or dont-use copy under objects/), so the names in
+these lines are compared with the platform's and the repository's files themselves."""
 import filecmp
 import os
 import re
@@ -20,6 +27,9 @@ READ_LIBERTY = re.compile(r"^read_liberty\s+-corner\s+(\S+)\s+(\S+)\s*$")
 SOURCE_RC = re.compile(r"^source\s+(\S+)\s*$")
 RCX_RULES = re.compile(r"^\[INFO RCX-0435\] Reading extraction model file (\S+) \.\.\.\s*$")
 RCX_DONE = re.compile(r"^\[INFO RCX-0045\] Extract (\d+) nets,")
+SYNTH_LOGS = ("1_1_yosys_canonicalize.log", "1_2_yosys.log")
+YOSYS_FRONTEND = re.compile(r"^\d+(?:\.\d+)*\. Executing Liberty frontend: (\S+)\s*$")
+YOSYS_ABC = re.compile(r"^abc(?:_new)?\s")
 
 
 def spec_pairs(key):
@@ -77,13 +87,90 @@ def stage_logs(args):
     return d, logs
 
 
+def synth_liberty_reads(args, report, logs):
+    """Yosys's Liberty reads: at spec block.synth_corner, the platform's stdcell file and
+    cells/<library>_<tag>.lib (equal to the committed file), nothing else. In
+    1_1_yosys_canonicalize.log every Liberty frontend read is one of the two and both are
+    read equally often (the flow reads its LIB_FILES list as a whole); in 1_2_yosys.log the
+    one abc command names each once with -liberty. Any other word ending in .lib in the
+    two logs fails."""
+    corner = ucrux.get("block.synth_corner")
+    tags = {fc: tag for fc, _, tag in flow_corners()}
+    if corner not in tags:
+        raise Fail("spec block.synth_corner %s is not a corner of block.flow_corners" % corner)
+    kit = os.path.normpath(kit_liberty(tags[corner]))
+    lib_name = "%s_%s.lib" % (ucrux.get("liberty.library"), tags[corner])
+    problems, ours = [], set()
+
+    def which(f):
+        f = os.path.normpath(f)
+        if f == kit:
+            return "kit"
+        if os.path.basename(f) == lib_name and os.path.basename(os.path.dirname(f)) == "cells":
+            ours.add(f)
+            return "ours"
+        return None
+
+    for name in SYNTH_LOGS:
+        if name not in logs:
+            problems.append("synthesis log %s missing" % name)
+            continue
+        frontend, abc = [], []
+        for n, line in enumerate(logs[name], 1):
+            if "Liberty frontend" in line:
+                m = YOSYS_FRONTEND.match(line)
+                if not m:
+                    problems.append("%s line %d: a Liberty read not understood: %s" % (name, n, line.strip()))
+                    continue
+                frontend.append(m.group(1))
+            if YOSYS_ABC.match(line):
+                words = line.split()
+                abc.append([words[i + 1] for i, w in enumerate(words[:-1]) if w == "-liberty"])
+            for w in re.findall(r"\S+\.lib\b", line):
+                if which(w) is None:
+                    problems.append("%s line %d: Yosys read %s, not the platform's %s or cells/%s (spec block.synth_corner %s)"
+                                    % (name, n, w, kit, lib_name, corner))
+        kinds = [which(f) for f in frontend]
+        if name == SYNTH_LOGS[0]:
+            if kinds.count("kit") == 0 or kinds.count("kit") != kinds.count("ours"):
+                problems.append("%s: Yosys's Liberty frontend read the platform's %s %d times and cells/%s %d times, "
+                                "not both equally often and at least once"
+                                % (name, kit, kinds.count("kit"), lib_name, kinds.count("ours")))
+        elif frontend:
+            problems.append("%s: %d Liberty frontend reads; this stage reads the cells from 1_1's checkpoint"
+                            % (name, len(frontend)))
+        if name == SYNTH_LOGS[1]:
+            if len(abc) != 1:
+                problems.append("%s: %d abc commands, not one" % (name, len(abc)))
+            else:
+                kinds = sorted(which(f) or "other" for f in abc[0])
+                if kinds != ["kit", "ours"]:
+                    problems.append("%s: abc read -liberty %s, not the platform's %s and cells/%s once each"
+                                    % (name, " ".join(abc[0]) or "nothing", kit, lib_name))
+    if problems:
+        raise Fail("the flow's Liberty reads in synthesis: " + "; ".join(problems))
+    if len(ours) != 1:
+        raise Fail("the flow's Liberty reads in synthesis: %s read from %d folders: %s"
+                   % (lib_name, len(ours), " ".join(sorted(ours))))
+    lib = ours.pop()
+    committed = library_liberty(tags[corner])
+    if not os.path.isfile(lib):
+        raise Fail("synthesis: the Liberty file Yosys read is gone: %s" % lib)
+    if not os.path.isfile(committed) or not filecmp.cmp(lib, committed, shallow=False):
+        raise Fail("synthesis: Yosys read %s, which differs from the committed %s" % (lib, committed))
+    report("synthesis (Yosys, flow corner %s): %s read %s and %s (the committed file), nothing else"
+           % (corner, " and ".join(SYNTH_LOGS), kit, lib))
+
+
 def liberty_reads(args, report):
-    """Checks the Liberty every flow stage read against the spec; returns
+    """Checks the Liberty synthesis (synth_liberty_reads) and every OpenROAD stage read
+    against the spec; returns
     {flow corner: (kit file, library file)} as the flow read them. Every stage log that
     reads Liberty (the final stage's among them) must read, at exactly the spec's flow
     corners, the platform's stdcell file of that corner and cells/<library>_<tag>.lib,
     nothing else; the library file read must equal the committed one byte for byte."""
     d, logs = stage_logs(args)
+    synth_liberty_reads(args, report, logs)
     expected = {fc: (kit_liberty(tag), "%s_%s.lib" % (ucrux.get("liberty.library"), tag))
                 for fc, _, tag in flow_corners()}
     problems, reading = [], []

@@ -15,7 +15,7 @@ The block's constraints and the flow's settings that ran, against the spec.
    commands, one port a line, values to spec block.sdc_written_digits decimals) carries
    the same values, each within half a unit of its last printed digit.
 3. The flow's settings that ran, from its logs (verify/lib/block_ran.py): the corners
-   and the Liberty files each read, the RC set (spec block.rc_corners) and the OpenRCX
+   and the Liberty files each read (synthesis at spec block.synth_corner), the RC set (spec block.rc_corners) and the OpenRCX
    rule file behind 6_final.spef (spec block.rcx_rules).
 
 Commands known (objects in brackets):

@@ -1,9 +1,12 @@
 """verify/block timing --block NAME [--work DIR] --out DIR [--sdc F] [--lib CORNER=FILE ...]
 
 OpenSTA (`sta` on PATH) times the routed block at every flow corner of spec
-block.flow_corners and fails on any negative setup or hold slack.
+block.flow_corners and fails on any negative setup, hold, max-transition,
+max-capacitance or min-pulse-width slack.
 
-What the flow read is checked first (block_ran.liberty_reads): at each flow corner the
+What the flow read is checked first (block_ran.liberty_reads): in synthesis (Yosys) the
+platform's stdcell Liberty and cells/<liberty.library>_<tag>.lib of spec
+block.synth_corner, nothing else; at each flow corner of the OpenROAD stages the
 platform's stdcell Liberty of that corner and cells/<liberty.library>_<tag>.lib. OpenSTA
 then reads, per corner, that platform file and the committed library file (--lib
 CORNER=FILE reads FILE instead of the library's file at flow corner CORNER), the flow's
@@ -23,7 +26,23 @@ OpenSTA's slack to the opening edge, which is less than its margin to the closin
 flop is a setup path of its own. The worst setup and the worst hold slack of each corner
 are the least over these paths.
 
-Fails on: a negative slack (naming corner, term and path), a corner with no setup or no
+Pin limits, per corner (report_check_types -max_slew, -max_capacitance,
+-min_pulse_width, every pin listed up to spec block_limits.pin_limit, read with
+block_limits.digits decimals in OpenSTA's ns and pF, which report_units must show): the
+limit at a pin is the one OpenSTA applies, the tighter of the SDC's set_max_transition /
+set_max_capacitance and the Liberty's pin limit (or its library default, for outputs);
+the pulse width is the Liberty's min_pulse_width at each register's clock pin (the
+latches' GATE, the flops' clock). Each kind's worst (least) slack over all pins, and over
+each pin of the library's cells (spec cells.names), is printed; one line per corner
+`LIMITS <corner> slew_slack_ns X cap_slack_pf Y mpw_slack_ns Z slew_pin P cap_pin P
+mpw_pin P` follows the CORNER lines. A kind that checked no pin, a pin of a library cell
+without a slew check (an output without a capacitance check), a register clock pin
+without a pulse-width check, a list at the count limit, a slack that is not its limit
+less its figure (its actual less its required width) within the printed rounding, or a
+line of these reports that does not read as their header or a row, fails.
+
+Fails on: a negative slack (naming corner, term and path; for a pin limit corner, kind
+and pin), a corner with no setup or no
 hold path, a path group at the count limit (spec block_timing.path_limit), any OpenSTA
 warning or error, an sta line where a number is expected that does not read as one, an
 unannotated driver on a net (the SPEF does not cover the netlist), sta missing, a missing
@@ -46,6 +65,21 @@ BORROW = re.compile(r"^(max|actual) time borrow\s+(\S+)\s*$")
 POINT = re.compile(r"^(Startpoint|Endpoint): (\S+)(?:\s+(\(.*\)))?\s*$")
 FIELD = re.compile(r"^(Path Group|Path Type|Corner): (\S+)\s*$")
 TERM = {"max": "setup", "min": "hold"}
+# Pin limit checks: (kind, report_check_types flag, unit, OpenSTA's words for the value).
+LIMIT_KINDS = (
+    ("max-transition", "-max_slew", "ns", "slew"),
+    ("max-capacitance", "-max_capacitance", "pF", "cap"),
+    ("min-pulse-width", "-min_pulse_width", "ns", "actual"),
+)
+LIMIT_HEAD = {  # the report's title and header lines, in order, before its rows
+    "max-transition": ["max slew", r"Pin\s+Limit\s+Slew\s+Slack"],
+    "max-capacitance": ["max capacitance", r"Pin\s+Limit\s+Cap\s+Slack"],
+    "min-pulse-width": [r"Required\s+Actual", r"Pin\s+Width\s+Width\s+Slack"],
+}
+LIMIT_ROW = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$")
+MPW_ROW = re.compile(r"^(\S+) \((high|low)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$")
+LIMIT_LINE = {"max-transition": "slew_slack_ns", "max-capacitance": "cap_slack_pf", "min-pulse-width": "mpw_slack_ns"}
+LIMIT_PIN = {"max-transition": "slew_pin", "max-capacitance": "cap_pin", "min-pulse-width": "mpw_pin"}
 
 
 def tcl_word(s):
@@ -54,7 +88,7 @@ def tcl_word(s):
     return "{%s}" % s
 
 
-def sta_script(name, corners, libs, netlist, spef, sdc, limit):
+def sta_script(name, corners, libs, netlist, spef, sdc, limit, lib_cells, pin_limit, digits):
     """The OpenSTA script: each step caught and printed as one UCRUX-ERROR line; each
     report between UCRUX-BEGIN/UCRUX-END markers."""
     lines = [
@@ -94,7 +128,29 @@ def sta_script(name, corners, libs, netlist, spef, sdc, limit):
         # is an endpoint's worst.
         "ucx_step latches {set latch_q [all_registers -level_sensitive -output_pins]}",
         "puts \"UCRUX-LATCHES [llength [all_registers -level_sensitive -cells]]\"",
+        # What the limit reports are read in, and the pins each must have checked.
+        "puts {UCRUX-BEGIN units}",
+        "ucx_step report_units report_units",
+        "puts {UCRUX-END units}",
+        "ucx_step libpins {",
+        "    foreach name {%s} {" % " ".join(tcl_word(c) for c in lib_cells),
+        "        foreach inst [get_cells -quiet -filter \"ref_name == $name\" *] {",
+        "            foreach p [get_pins -of_objects $inst] {",
+        "                puts \"UCRUX-LIBPIN $name [get_full_name $p] [get_property $p direction]\"",
+        "            }",
+        "        }",
+        "    }",
+        "}",
+        "ucx_step clockpins {foreach p [all_registers -clock_pins] { puts \"UCRUX-CLOCKPIN [get_full_name $p]\" }}",
     ]
+    for c in corners:
+        for kind, flag, _, _ in LIMIT_KINDS:
+            check = "report_check_types -scenes %s %s -max_count %d -digits %d -no_line_splits" % (c, flag, pin_limit, digits)
+            lines += [
+                "puts {UCRUX-BEGIN %s limit %s}" % (c, kind),
+                "ucx_step {report_check_types %s %s} {%s}" % (c, kind, check),
+                "puts {UCRUX-END %s limit %s}" % (c, kind),
+            ]
     for c in corners:
         for pd in ("max", "min"):
             for part, through in (("all", ""), ("latch", " -through $latch_q")):
@@ -213,10 +269,130 @@ def parse_section(lines, corner, pd):
     return paths
 
 
+class LimitRow:
+    """One pin of a report_check_types list: LIMIT is the limit (max transition, max
+    capacitance) or the required width, VALUE the slew, load or actual width."""
+
+    def __init__(self, kind, pin, sense, limit, value, slack, violated):
+        self.kind, self.pin, self.sense = kind, pin, sense
+        self.limit, self.value, self.slack, self.violated = limit, value, slack, violated
+
+    @property
+    def negative(self):
+        return self.violated or self.slack < 0
+
+    def text(self):
+        word = [w for k, _, _, w in LIMIT_KINDS if k == self.kind][0]
+        where = self.pin + (" " + self.sense if self.sense else "")
+        if self.kind == "min-pulse-width":
+            return "%s (required %.6f, actual %.6f)" % (where, self.limit, self.value)
+        return "%s (limit %.6f, %s %.6f)" % (where, self.limit, word, self.value)
+
+
+def parse_limits(lines, corner, kind, digits):
+    """The rows of one report_check_types section, read strictly: its title and header
+    lines in order, a dash line, then rows only; every number must read as one, the slack
+    must be the limit less the figure (the actual less the required width) within the
+    printed rounding, MET/VIOLATED must agree with its sign and no pin may repeat."""
+    head, rows, seen, dashes = list(LIMIT_HEAD[kind]), [], set(), False
+    tol = 2.0 * 10 ** -digits
+    where = "(%s %s)" % (corner, kind)
+    for line in lines:
+        s = line.strip()
+        if not s:
+            continue
+        if head:
+            if not re.match("^%s$" % head[0], s):
+                raise Fail("unparsed sta line where the %s report's header is expected %s: %r" % (kind, where, s))
+            head.pop(0)
+            continue
+        if not dashes:
+            if not re.match(r"^-+$", s):
+                raise Fail("unparsed sta line where the %s report's dash line is expected %s: %r" % (kind, where, s))
+            dashes = True
+            continue
+        if kind == "min-pulse-width":
+            m = MPW_ROW.match(s)
+            if not m:
+                raise Fail("unparsed sta %s line %s: %r" % (kind, where, s))
+            pin, sense, limit, value, slack, state = m.groups()
+        else:
+            m = LIMIT_ROW.match(s)
+            if not m:
+                raise Fail("unparsed sta %s line %s: %r" % (kind, where, s))
+            pin, limit, value, slack, state = m.groups()
+            sense = None
+        what = {"max-transition": "a slew", "max-capacitance": "a capacitance", "min-pulse-width": "a pulse width"}[kind]
+        limit, value, slack = [number(w, what + " " + n, s) for w, n in ((limit, "limit"), (value, "figure"), (slack, "slack"))]
+        row = LimitRow(kind, pin, sense, limit, value, slack, state == "VIOLATED")
+        expect = value - limit if kind == "min-pulse-width" else limit - value
+        if abs(slack - expect) > tol:
+            raise Fail("sta %s line %s: slack %s is not %s %s: %r"
+                       % (kind, where, slack, "actual less required" if sense else "limit less figure", expect, s))
+        if (state == "VIOLATED" and slack > 0) or (state == "MET" and slack < 0):
+            raise Fail("sta %s line %s says %s for slack %s: %r" % (kind, where, state, slack, s))
+        key = (pin, sense)
+        if key in seen:
+            raise Fail("sta %s report lists %s twice %s" % (kind, pin, where))
+        seen.add(key)
+        rows.append(row)
+    if (head and len(head) != len(LIMIT_HEAD[kind])) or (not head and not dashes):
+        raise Fail("sta %s report %s stops inside its header" % (kind, where))
+    return rows
+
+
+def least(rows):
+    """The row of least slack (the worst); None for no row."""
+    best = None
+    for r in rows:
+        if best is None or r.slack < best.slack:
+            best = r
+    return best
+
+
+def judge_limits(corner, kind, rows, must, pin_limit):
+    """Problems of one corner's rows of one kind: none checked, a pin of MUST (the pins
+    this kind must check) without a row, the count at the limit (undecided), a negative
+    slack (naming corner, kind and the worst pin)."""
+    problems = []
+    if not rows:
+        return ["corner %s: %s checked no pin" % (corner, kind)]
+    if len(rows) >= pin_limit:
+        problems.append("corner %s %s: %d pins reached the count limit %d (spec block_limits.pin_limit); "
+                        "its worst pins may be unlisted" % (corner, kind, len(rows), pin_limit))
+    checked = {r.pin for r in rows}
+    missing = [p for p in must if p not in checked]
+    if missing:
+        problems.append("corner %s %s: no check at %d of the %d pins it must check: %s"
+                        % (corner, kind, len(missing), len(must), " ".join(sorted(missing))))
+    negative = [r for r in rows if r.negative]
+    if negative:
+        w = least(rows)
+        unit = [u for k, _, u, _ in LIMIT_KINDS if k == kind][0]
+        problems.append("corner %s %s %.6f %s: %s, %d pins negative" % (corner, kind, w.slack, unit, w.text(), len(negative)))
+    return problems
+
+
+def parse_units(lines):
+    """OpenSTA's report_units: the limit reports must read in ns and pF."""
+    units = {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 2:
+            units[words[0]] = words[1]
+        elif words:
+            raise Fail("unparsed sta report_units line: %r" % line.strip())
+    if units.get("time") != "1ns" or units.get("capacitance") != "1pF":
+        raise Fail("OpenSTA's units are time %s, capacitance %s; the gate reads ns and pF"
+                   % (units.get("time"), units.get("capacitance")))
+
+
 def parse_output(text, corners):
-    """{(corner, max|min, all|latch): [Path]}, the latch count and the unannotated pins;
-    any line outside the markers but a blank one fails, and so does any OpenSTA warning
-    or error."""
+    """{(corner, max|min, all|latch): [Path]}, the latch count, the unannotated pins and
+    {"limits": {(corner, kind): [LimitRow]}, "libpins": [(cell, pin, direction)],
+    "clockpins": [pin], "units": [line]}; any line outside the markers but a blank one
+    fails, and so does any OpenSTA warning or error."""
+    extra = {"libpins": [], "clockpins": []}
     sections, unannotated, latches, cur, done = {}, [], None, None, False
     for line in text.splitlines():
         s = line.strip()
@@ -231,6 +407,16 @@ def parse_output(text, corners):
             cur = None
         elif s.startswith("UCRUX-UNANNOTATED "):
             unannotated.append(s.split(None, 1)[1])
+        elif s.startswith("UCRUX-LIBPIN "):
+            words = s.split()
+            if len(words) != 4:
+                raise Fail("unparsed sta line: %r" % s)
+            extra["libpins"].append(tuple(words[1:]))
+        elif s.startswith("UCRUX-CLOCKPIN "):
+            words = s.split()
+            if len(words) != 2:
+                raise Fail("unparsed sta line: %r" % s)
+            extra["clockpins"].append(words[1])
         elif s.startswith("UCRUX-LATCHES "):
             latches = int(number(s.split(None, 1)[1], "a latch count", s))
         elif s == "UCRUX-DONE":
@@ -248,7 +434,17 @@ def parse_output(text, corners):
                 if (c, pd, part) not in sections:
                     raise Fail("OpenSTA printed no %s report (%s) at corner %s" % (pd, part, c))
                 out[(c, pd, part)] = parse_section(sections[(c, pd, part)], c, pd)
-    return out, latches, unannotated
+    if ("units",) not in sections:
+        raise Fail("OpenSTA printed no report_units")
+    parse_units(sections[("units",)])
+    digits = int(ucrux.get("block_limits.digits"))
+    extra["limits"] = {}
+    for c in corners:
+        for kind, _, _, _ in LIMIT_KINDS:
+            if (c, "limit", kind) not in sections:
+                raise Fail("OpenSTA printed no %s report at corner %s" % (kind, c))
+            extra["limits"][(c, kind)] = parse_limits(sections[(c, "limit", kind)], c, kind, digits)
+    return out, latches, unannotated, extra
 
 
 def worst(paths):
@@ -319,21 +515,24 @@ def body(argv):
     if not sta:
         raise Fail("missing tool: sta (OpenSTA) is not on PATH")
     limit = int(ucrux.get("block_timing.path_limit"))
+    pin_limit = int(ucrux.get("block_limits.pin_limit"))
+    digits = int(ucrux.get("block_limits.digits"))
+    lib_cells = ucrux.tcl_list(ucrux.get("cells.names"))
     script = os.path.join(out, "timing.tcl")
     with open(script, "w") as f:
-        f.write(sta_script(name, corners, libs, netlist, spef, sdc, limit))
+        f.write(sta_script(name, corners, libs, netlist, spef, sdc, limit, lib_cells, pin_limit, digits))
     run = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", script], cwd=out,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(out, "sta.log"), "w") as f:
         f.write(run.stdout)
-    sections, latches, unannotated = parse_output(run.stdout, corners)
+    sections, latches, unannotated, found = parse_output(run.stdout, corners)
     if run.returncode != 0:
         raise Fail("OpenSTA exited with code %d (%s)" % (run.returncode, os.path.join(out, "sta.log")))
     if unannotated:
         raise Fail("the SPEF gives no parasitics for %d connected drivers: %s" % (len(unannotated), " ".join(unannotated)))
     report("OpenSTA: %d latches (level-sensitive registers)" % latches)
     problems, machine = [], []
-    rows = {"setup": [], "hold": []}
+    rows = {"setup": [], "hold": [], "max-transition": [], "max-capacitance": [], "min-pulse-width": []}
     for c in corners:
         worst_of = {}
         for pd in ("max", "min"):
@@ -382,6 +581,7 @@ def body(argv):
             s, h = worst_of["setup"], worst_of["hold"]
             machine.append("CORNER %s setup_ns %.4f hold_ns %.4f setup_path %s hold_path %s"
                            % (c, s.counted(), h.counted(), s.text(), h.text()))
+    problems += limit_checks(corners, found, latches, pin_limit, report, machine, rows)
     for m in machine:
         report(m)
     with open(os.path.join(out, "report.txt"), "w") as f:
@@ -389,8 +589,56 @@ def body(argv):
     if problems:
         raise Fail("; ".join(problems))
     ws, wh = worst_corner(rows["setup"]), worst_corner(rows["hold"])
-    return ("%d corners, no setup or hold violation; worst setup %.4f ns (%s), worst hold %.4f ns (%s)"
-            % (len(corners), ws[1], ws[0], wh[1], wh[0]))
+    wt, wc, wp = [worst_corner(rows[k]) for k, _, _, _ in LIMIT_KINDS]
+    return ("%d corners, no setup, hold, max-transition, max-capacitance or min-pulse-width violation; worst setup "
+            "%.4f ns (%s), worst hold %.4f ns (%s), worst slew slack %.6f ns (%s), cap slack %.6f pF (%s), "
+            "pulse-width slack %.6f ns (%s)"
+            % (len(corners), ws[1], ws[0], wh[1], wh[0], wt[1], wt[0], wc[1], wc[0], wp[1], wp[0]))
+
+
+def limit_checks(corners, extra, latches, pin_limit, report, machine, rows):
+    """Judges the max-transition, max-capacitance and min-pulse-width rows of every
+    corner; prints each kind's worst pin over all pins and over each pin of the library's
+    cells, appends one LIMITS line per corner to MACHINE and each corner's worst slack to
+    ROWS[kind]; returns the problems. A pin of a library cell (not internal) must have a
+    slew check, its outputs a capacitance check, every register's clock pin (the latches'
+    GATE, the flops' clock) a pulse-width check."""
+    libpins = {pin: (cell, direction) for cell, pin, direction in extra["libpins"]}
+    if latches and not libpins:
+        return ["the design has %d latches but OpenSTA lists no pin of the library's cells" % latches]
+    clockpins = extra["clockpins"]
+    if latches and len(clockpins) < latches:
+        return ["the design has %d latches but OpenSTA lists %d register clock pins" % (latches, len(clockpins))]
+    must = {
+        "max-transition": [p for p, (_, d) in libpins.items() if d != "internal"],
+        "max-capacitance": [p for p, (_, d) in libpins.items() if d in ("output", "bidirect")],
+        "min-pulse-width": clockpins,
+    }
+    problems = []
+    for c in corners:
+        worst_of = {}
+        for kind, _, unit, _ in LIMIT_KINDS:
+            got = extra["limits"][(c, kind)]
+            problems += judge_limits(c, kind, got, must[kind], pin_limit)
+            w = least(got)
+            if w is None:
+                continue
+            worst_of[kind] = w
+            rows[kind].append((c, w.slack))
+            report("corner %s %s: %d pins, worst slack %.6f %s at %s" % (c, kind, len(got), w.slack, unit, w.text()))
+            by_pin = {}
+            for r in got:
+                if r.pin in libpins and libpins[r.pin][1] != "internal":
+                    by_pin.setdefault("%s/%s" % (libpins[r.pin][0], r.pin.rsplit("/", 1)[-1]), []).append(r)
+            for name in sorted(by_pin):
+                lw = least(by_pin[name])
+                report("corner %s %s %s: %d pins, worst slack %.6f %s at %s"
+                       % (c, kind, name, len(by_pin[name]), lw.slack, unit, lw.text()))
+        if len(worst_of) == len(LIMIT_KINDS):
+            machine.append("LIMITS %s %s" % (c, " ".join(
+                "%s %.6f" % (LIMIT_LINE[k], worst_of[k].slack) for k, _, _, _ in LIMIT_KINDS)) + " " + " ".join(
+                "%s %s" % (LIMIT_PIN[k], worst_of[k].pin) for k, _, _, _ in LIMIT_KINDS))
+    return problems
 
 
 if __name__ == "__main__":
