@@ -413,7 +413,7 @@ same hook (a row of UNMET.md).
 | rows | `verify/block rows --block B --out D` | from the final DEF, every slice on a row pair with VSS at its bottom and top (y minus the core's y a multiple of 7.56 um, orientation N or FS), on the site grid and on a row of its site |
 | cells | `verify/block cells --block B --out D` | every cell of spec `cells.names` placed at least `block.cell_least_count` times (DEF and Verilog) |
 | SDC | `verify/block sdc --block B --out D` | the committed SDC and the flow's final SDC against the spec (clock, period, input and output delays, uncertainty, derates, max transition and capacitance); the Liberty files each corner read, the RC set and the OpenRCX rules, from the flow's logs |
-| timing | `verify/block timing --block B --out D` | OpenSTA with the kit's and the library's Liberty at each corner, the final netlist and SPEF, propagated clocks: no setup or hold violation (a latch's D check counts the time it may still borrow) |
+| timing | `verify/block timing --block B --out D` | OpenSTA with the kit's and the library's Liberty at each corner, the final netlist and SPEF, propagated clocks: no setup or hold violation (a latch's D check counts the time it may still borrow), no max transition, max capacitance or min pulse width violation; the Liberty files the flow read in synthesis and at every corner, from its logs |
 | DRC | `verify/block drc --block B --out D` | the kit's `run_drc.py --no_density` on the merged GDS: zero errors |
 | LVS | `verify/block lvs --block B --out D` | the kit's KLayout LVS deck (deep) on the merged GDS against OpenROAD's `write_cdl` of the final design after the kit's CDL and the cells' schematics (the flow's own `make lvs` fails as installed); ports in order from the final Verilog and DEF; no cell pin paired under another name in the LVS database |
 
@@ -421,7 +421,8 @@ Must-fail cases (`tests/block_*.test.tcl`) include a garbled and a missing route
 report and a count of one; one slice moved up one row (and turned, and off the
 grid); a period 2 ps below the block's need (and 2 ps above, passing), a latch
 slower at the slow corner only, a hold uncertainty just past the fast corner's hold
-slack; each SDC value changed alone; one routing Metal2 wire moved to 0.205 um from
+slack, a latch's transition, load and pulse-width limit one step past its worst figure
+at the slow corner only; each SDC value changed alone; one routing Metal2 wire moved to 0.205 um from
 its neighbour (the kit's M2.b is 0.21 um; at 0.21 um it passes); two pins of one latch
 swapped in the netlist and a latch's pin label moved to another net in the GDS; a
 spec naming a cell the block does not use.

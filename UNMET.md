@@ -46,7 +46,7 @@ every run. No release is cut while it holds a row.
 | Liberty capacitance range checked by simulation | not met | the independent decks agree with the committed pin capacitances within 0.15%, but each rise/fall capacitance range spans only 0.1-0.3%, under the check's 0.5% tolerance (spec `liberty_power.cap_rel_tol`): a range's least written wrong inside that band is not caught; the greatest is caught only because it must equal the written capacitance |
 | Setup, hold and pulse-width criteria of the kit's Liberty | not met | the kit's Liberty does not say how its setup, hold and min_pulse_width were judged; ours follow spec `liberty.pushout` (10% D->Q push-out), `liberty.hold_glitch_frac` and `liberty.judge_ns`, project choices without a reference document, so the ratios to `sg13g2_dlhq_1`'s constraints in the README may compare figures defined differently |
 | RC corners per PVT corner for the routed block | not met | the flow platform has one RC set (its setRC.tcl, no -corner) and one OpenRCX rule file (rcx_patterns.rules); every flow corner pairs with it (spec `block.rc_corners`), so the slow corner's timing uses typical wiring RC; no reference document gives SG13G2 RC corners |
-| Routed-block timing beyond setup and hold | not met | `verify/block timing` judges setup and hold (and the reset's recovery and removal) at each corner; the latches' GATE min_pulse_width, max transition and max capacitance in the routed block are not judged, and Yosys's own Liberty reads during synthesis (typical only) are not compared with the spec |
+| Routed-block checks not judged | not met | `verify/block timing` judges setup, hold, recovery and removal, max transition, max capacitance and min pulse width at each corner; min transition, min capacitance and max fanout are not judged; of Yosys's Liberty reads, only those its logs echo (the Liberty frontend and abc) are compared with the spec (the flow's synthesis script passes the same files to dfflibmap and stat, whose arguments the logs do not show) |
 
 ## Failing test cases
 None.
