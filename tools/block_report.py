@@ -26,7 +26,6 @@ check-gate: reads a gate's saved output as write would and prints the rows it
 gives, or why it gives none (exit 1)."""
 import argparse
 import csv
-import json
 import math
 import os
 import re
@@ -37,6 +36,7 @@ sys.dont_write_bytecode = True
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path[:0] = [os.path.join(ROOT, "verify", "lib"), os.path.join(ROOT, "lib", "py")]
 import block_def  # noqa: E402
+import block_flow  # noqa: E402
 import ucrux  # noqa: E402
 from ucrux import Fail  # noqa: E402
 
@@ -165,18 +165,13 @@ def run_gate(mode, block, work, gates):
 
 # ---------------------------------------------------------------- flow figures
 def metric(path, key):
-    """The one value of KEY in the metrics JSON at PATH, a finite number."""
-    def pairs(items):
-        out = {}
-        for k, v in items:
-            out.setdefault(k, []).append(v)
-        return out
+    """The one value of KEY in the metrics JSON at PATH (read as the flow gate reads
+    it, verify/lib/block_flow.py strict_json), a finite number."""
     try:
-        with open(path) as f:
-            obj = json.load(f, object_pairs_hook=pairs)
-    except (OSError, ValueError) as e:
+        obj = block_flow.strict_json(path)
+    except (OSError, Fail) as e:
         raise ReportError("cannot read metrics %s: %s" % (path, e))
-    values = obj.get(key, []) if isinstance(obj, dict) else []
+    values = obj.get(key, [])
     if len(values) != 1:
         raise ReportError("%s gives metric %s %d times, not once" % (path, key, len(values)))
     v = values[0]
