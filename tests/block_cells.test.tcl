@@ -13,7 +13,7 @@ proc bc_run {work {gate ""}} {
 # instances (`all`: every one) of the first cell of cells.names; returns the
 # copy's WORK_HOME.
 proc bc_keep {keep_def keep_v} {
-    set cell [lindex [bk_spec cells.names] 0]
+    set cell [lindex [spec_value cells.names] 0]
     set work [bk_copy_work [file join [bk_rel results] 6_final.def] [file join [bk_rel results] 6_final.v]]
     set def [file join $work [bk_rel results] 6_final.def]
     set lines [split [read_file $def] \n]
@@ -38,9 +38,9 @@ proc bc_keep {keep_def keep_v} {
 }
 
 case block_cells_passes {
-    set least [bk_spec block.cell_least_count]
+    set least [spec_value block.cell_least_count]
     set out [expect_pass {*}[bk_gate cells --out [file join $::rundir cells]]]
-    foreach c [bk_spec cells.names] {
+    foreach c [spec_value cells.names] {
         assert {[regexp -line "^CELL $c def (\\d+) verilog (\\d+)$" $out -> d v] && $d >= $least && $d == $v} "no count of $c:\n$out"
     }
 }
@@ -49,31 +49,31 @@ case block_cells_passes {
 case block_cells_spec_names_unused_cell_fails {
     set copy [copy_repo [file join $::rundir src] spec lib tools verify]
     apply_patch $copy block_cells_spec_unused_cell.patch
-    expect_fail "ucx_spare_latch_1 placed 0 times in the DEF and 0 in the Verilog, fewer than [bk_spec block.cell_least_count]" \
+    expect_fail "ucx_spare_latch_1 placed 0 times in the DEF and 0 in the Verilog, fewer than [spec_value block.cell_least_count]" \
         {*}[bc_run [bk_work] [file join $copy verify block]]
 }
 
 # Just inside the least count: two instances left in both the DEF and the Verilog.
 case block_cells_least_count_passes {
-    set least [bk_spec block.cell_least_count]
+    set least [spec_value block.cell_least_count]
     expect_pass {*}[bc_run [bc_keep $least $least]]
 }
 
 # One instance left in both: below the least count.
 case block_cells_below_least_count_fails {
-    set least [bk_spec block.cell_least_count]
+    set least [spec_value block.cell_least_count]
     set n [expr {$least - 1}]
     expect_fail "placed $n times in the DEF and $n in the Verilog, fewer than $least" {*}[bc_run [bc_keep $n $n]]
 }
 
 # The DEF copy alone with all but one instance removed (the Verilog keeps every one).
 case block_cells_def_one_instance_fails {
-    set least [bk_spec block.cell_least_count]
+    set least [spec_value block.cell_least_count]
     expect_fail "placed 1 times in the DEF and \\d+ in the Verilog, fewer than $least" {*}[bc_run [bc_keep 1 all]]
 }
 
 case block_cells_def_and_verilog_disagree_fails {
-    set least [bk_spec block.cell_least_count]
+    set least [spec_value block.cell_least_count]
     expect_fail "$least components in the DEF but \\d+ instances in the Verilog" {*}[bc_run [bc_keep $least all]]
 }
 

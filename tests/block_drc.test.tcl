@@ -3,33 +3,22 @@
 # 75 CPU-s; three cases run it (the block as routed, one wire moved past the Metal2
 # space and the same wire moved to exactly that space).
 
-proc bdrc_python {} {
-    expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}
-}
-proc bdrc_spec {key} { source [file join $::root lib ucrux spec.tcl]; return [ucrux::spec::get $key] }
-proc bdrc_block {} { lindex [bdrc_spec block.names] 0 }
 proc bdrc_gate {} { file join $::root verify block }
 
 # The flow's merged GDS of the block (make block writes it).
-proc bdrc_final_gds {} {
-    set b [bdrc_block]
-    set p [file join $::root build blocks $b results [bdrc_spec block.flow_platform] $b base 6_final.gds]
-    if {![file exists $p]} { fail "missing flow output $p (run make block first)" }
-    return $p
-}
 
 # The kit's rule value KEY (spec kit.drc_rules), in um.
 proc bdrc_rule {key} {
     source [file join $::root lib ucrux kit.tcl]
     set json [ucrux::kit::path drc_rules]
-    lassign [run [bdrc_python] -c "import json,sys; print(json.load(open(sys.argv\[1\]))\['drc_rules'\]\[sys.argv\[2\]\])" $json $key] status v
+    lassign [run [python_exe] -c "import json,sys; print(json.load(open(sys.argv\[1\]))\['drc_rules'\]\[sys.argv\[2\]\])" $json $key] status v
     assert {$status == 0 && [string is double -strict $v]} "rule $key not read from $json:\n$v"
     return $v
 }
 
 case block_drc_passes {
-    set b [bdrc_block]
-    bdrc_final_gds
+    set b [block_name]
+    block_final gds
     set out [expect_pass [bdrc_gate] drc --block $b --out $::rundir/drc]
     assert {[regexp -line "^VERDICT block-drc PASS: 6_final.gds: verify/drc $b: 0 errors in \[1-9\]\[0-9\]* rule checks" $out]} \
         "pass line does not relay verify/drc's pass on the block:\n[tail $out]"
@@ -39,15 +28,15 @@ case block_drc_passes {
 # (tests/cases/block_drc_m2_space.py). GAP: below (the kit's Metal2 space Mn_b
 # minus one grid step) or at (exactly Mn_b). Returns the script's OK fields.
 proc bdrc_move_wire {gap} {
-    set b [bdrc_block]
-    lassign [run [bdrc_python] [file join $::root tests cases block_drc_m2_space.py] --gds [bdrc_final_gds] \
+    set b [block_name]
+    lassign [run [python_exe] [file join $::root tests cases block_drc_m2_space.py] --gds [block_final gds] \
                  --top $b --out-gds $::rundir/moved.gds --gap $gap] status text
     assert {$status == 0 && [regexp -line {^OK moved=(\S+) to=(\S+) by=\S+ neighbour=(\S+) gap_um=(\S+) rule=M2\.b mn_b_um=(\S+) pairs_below=(\d+)$} \
                                  $text -> from to nb g mn_b pairs]} "damage script:\n$text"
     # The rule value the script used is the kit's Metal2 space.
     set want [bdrc_rule Mn_b]
     assert {abs($mn_b - $want) < 1e-9} "script's Metal2 space $mn_b um, kit rule Mn_b $want um"
-    set step [expr {$gap eq "below" ? [bdrc_spec kit.grid] : 0}]
+    set step [expr {$gap eq "below" ? [spec_value kit.grid] : 0}]
     assert {abs($g - ($want - $step)) < 1e-9} "moved wire's gap $g um, not Mn_b $want minus $step um"
     return [dict create to $to neighbour $nb pairs $pairs text $text]
 }
@@ -56,7 +45,7 @@ proc bdrc_move_wire {gap} {
 # as many errors as the script found spaces under the rule, each between the moved
 # wire and its neighbour.
 case block_drc_m2_space_below_fails {
-    set b [bdrc_block]
+    set b [block_name]
     set moved [bdrc_move_wire below]
     set n [dict get $moved pairs]
     assert {$n > 0} "the damage left no space under the rule:\n[dict get $moved text]"
@@ -78,10 +67,10 @@ case block_drc_m2_space_below_fails {
 
 # Control: the same wire moved to exactly the Metal2 space passes.
 case block_drc_m2_space_at_rule_passes {
-    set b [bdrc_block]
+    set b [block_name]
     set moved [bdrc_move_wire at]
     # the same wire as the must-fail case picks
-    lassign [run [bdrc_python] [file join $::root tests cases block_drc_m2_space.py] --gds [bdrc_final_gds] \
+    lassign [run [python_exe] [file join $::root tests cases block_drc_m2_space.py] --gds [block_final gds] \
                  --top $b --out-gds $::rundir/below.gds --gap below] status text
     assert {$status == 0 && [regexp -line {^OK moved=(\S+) } $text -> from_below]} "damage script:\n$text"
     regexp -line {^OK moved=(\S+) } [dict get $moved text] -> from_at
@@ -91,11 +80,11 @@ case block_drc_m2_space_at_rule_passes {
 }
 
 case block_drc_missing_gds_fails {
-    set b [bdrc_block]
+    set b [block_name]
     expect_fail {FAIL: GDS missing: .*no_such\.gds} [bdrc_gate] drc --block $b --out $::rundir/drc --gds $::rundir/no_such.gds
     assert {![file exists $::rundir/drc]} "a missing GDS wrote the run folder"
     # A flow folder without its merged GDS (the default input).
-    set base [file join $::rundir work results [bdrc_spec block.flow_platform] $b base]
+    set base [file join $::rundir work results [spec_value block.flow_platform] $b base]
     file mkdir $base
     expect_fail {FAIL: flow result missing or empty: .*/6_final\.gds} \
         [bdrc_gate] drc --block $b --work $::rundir/work --out $::rundir/drc2
@@ -103,22 +92,22 @@ case block_drc_missing_gds_fails {
 
 # The merged GDS cut in half: the gate must say it cannot read it.
 case block_drc_truncated_gds_fails {
-    set f [open [bdrc_final_gds] rb]; set bytes [read $f]; close $f
+    set f [open [block_final gds] rb]; set bytes [read $f]; close $f
     set g [open $::rundir/cut.gds wb]; puts -nonewline $g [string range $bytes 0 [expr {[string length $bytes] / 2}]]; close $g
     expect_fail {verify/drc: gds-read: ERROR: cannot read GDS .*cut\.gds \(truncated or corrupt\?\)} \
-        [bdrc_gate] drc --block [bdrc_block] --out $::rundir/drc --gds $::rundir/cut.gds
+        [bdrc_gate] drc --block [block_name] --out $::rundir/drc --gds $::rundir/cut.gds
 }
 
 # Text where the GDS should be.
 case block_drc_garbled_gds_fails {
     write_file $::rundir/garbled.gds "this is not a GDS stream\n"
     expect_fail {verify/drc: gds-read: ERROR: cannot read GDS .*garbled\.gds} \
-        [bdrc_gate] drc --block [bdrc_block] --out $::rundir/drc --gds $::rundir/garbled.gds
+        [bdrc_gate] drc --block [block_name] --out $::rundir/drc --gds $::rundir/garbled.gds
 }
 
 # A GDS without the block's cell (the slice's own GDS).
 case block_drc_wrong_top_fails {
-    set b [bdrc_block]
+    set b [block_name]
     expect_fail "verify/drc: gds-read: ERROR: no cell $b in" \
         [bdrc_gate] drc --block $b --out $::rundir/drc --gds [built ucx_quatro_latch_1 ucx_quatro_latch_1.gds]
 }

@@ -4,19 +4,14 @@
 # the route report and the final results) in the case's run folder.
 # The bk_* procedures are shared by the block_* test files.
 
-proc bk_spec {key} {
-    if {![namespace exists ::ucrux::spec]} { source [file join $::root lib ucrux spec.tcl] }
-    return [ucrux::spec::get $key]
-}
-proc bk_block {} { lindex [bk_spec block.names] 0 }
 # The flow output of the block; an error if `make block` has not made it.
 proc bk_work {} {
-    set w [file join $::root build blocks [bk_block]]
+    set w [file join $::root build blocks [block_name]]
     if {![file isdirectory $w]} { fail "missing flow output $w (run make block first)" }
     return $w
 }
 # KIND folder (logs, reports, results) of the flow, relative to WORK_HOME.
-proc bk_rel {kind} { file join $kind [bk_spec block.flow_platform] [bk_block] base }
+proc bk_rel {kind} { file join $kind [spec_value block.flow_platform] [block_name] base }
 # Copy paths (relative to WORK_HOME, globs allowed) of the flow output into
 # $::rundir/work, keeping their layout; returns the copy's WORK_HOME.
 proc bk_copy_work {args} {
@@ -34,7 +29,7 @@ proc bk_copy_work {args} {
     return $dst
 }
 # verify/block MODE for the block, with more ARGS.
-proc bk_gate {mode args} { list [file join $::root verify block] $mode --block [bk_block] {*}$args }
+proc bk_gate {mode args} { list [file join $::root verify block] $mode --block [block_name] {*}$args }
 # Replace, in FILE, the one line matching regexp RE with regsub RE LINE SUB; an
 # error unless exactly one line matches (WHICH last: the last of those that match).
 proc bk_edit_line {file re sub {which one}} {
@@ -56,7 +51,7 @@ proc bf_run {work} { bk_gate flow --work $work --out [file join $::rundir flow] 
 
 case block_flow_passes {
     set out [expect_pass {*}[bk_gate flow --out [file join $::rundir flow]]]
-    set n [expr {[llength [bk_spec block.flow_stages]] / 2}]
+    set n [expr {[llength [spec_value block.flow_stages]] / 2}]
     assert {[llength [regexp -all -inline -line {^STAGE \S+ \S+ completed$} $out]] == $n} "not $n completed stages:\n$out"
     assert {[regexp -line {^ROUTE violations 0$} $out]} "no `ROUTE violations 0` line:\n$out"
     foreach what {report metric log} {

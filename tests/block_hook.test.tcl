@@ -3,13 +3,6 @@
 # left there shorts the slice's net to the supply, which the router and the kit DRC
 # do not report (the kit LVS does: verify/block lvs).
 
-proc block_results {} {
-    set name [lindex [spec_value block.names] 0]
-    set d [file join $::root build blocks $name results [spec_value block.flow_platform] $name base]
-    if {![file exists [file join $d 6_final.odb]]} { fail "missing $d/6_final.odb (run make block first)" }
-    return $d
-}
-
 # Runs openroad on SCRIPT (text) in the run folder; returns its output.
 proc openroad_script {text} {
     set f [file join $::rundir hook_case.tcl]
@@ -29,7 +22,7 @@ proc removed_counts {out} {
 
 case block_pdn_hook_final_clean {
     set hook [file join $::root [spec_value block.slice_pdn_hook]]
-    set out [openroad_script "read_db [file join [block_results] 6_final.odb]\nsource $hook\n"]
+    set out [openroad_script "read_db [block_final odb]\nsource $hook\n"]
     set c [removed_counts $out]
     assert {$c eq {0}} "the routed block still has power-grid vias over slice Metal2: hook removed $c"
 }
@@ -40,7 +33,7 @@ case block_pdn_hook_final_clean {
 case block_pdn_hook_planted_slice_under_stripe {
     set hook [file join $::root [spec_value block.slice_pdn_hook]]
     set site [spec_value slice.site]
-    set out [openroad_script [string map [list @ODB@ [file join [block_results] 6_final.odb] @HOOK@ $hook @SITE@ $site] {
+    set out [openroad_script [string map [list @ODB@ [block_final odb] @HOOK@ $hook @SITE@ $site] {
 read_db @ODB@
 source @HOOK@
 set block [ord::get_db_block]

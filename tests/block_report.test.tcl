@@ -32,7 +32,7 @@ files = dict(zip(sys.argv[5::2], sys.argv[6::2]))
 outs = {m: open(f).read() for m, f in files.items()}
 r.write_csv(r.build(block, work, outs), csv_path)
 }
-    lassign [run python3 -c $py $::root [bk_block] [bk_work] $csv {*}$files] status out
+    lassign [run python3 -c $py $::root [block_name] [bk_work] $csv {*}$files] status out
     if {$status != 0} { fail "building the report failed:\n$out" }
     return $csv
 }
@@ -58,7 +58,7 @@ proc rep_timing_with {name args} {
 # ---- the printed table
 case block_report_table_is_the_csv {
     set csv [rep_build [file join $::rundir report.csv]]
-    lassign [rep_tool print --block [bk_block] --csv $csv] status out
+    lassign [rep_tool print --block [block_name] --csv $csv] status out
     assert {$status == 0} "print failed:\n$out"
     set lines [split [string trim $out] \n]
     assert {[lindex $lines 0] eq "| quantity | value | unit | source |" && [lindex $lines 1] eq "|---|---|---|---|"} "table header:\n$out"
@@ -81,13 +81,13 @@ case block_report_garbled_row_refused {
         set damaged [string map [list $from $to] $text]
         assert {$damaged ne $text} "$what: nothing changed"
         write_file $bad $damaged
-        lassign [rep_tool print --block [bk_block] --csv $bad] status out
+        lassign [rep_tool print --block [block_name] --csv $bad] status out
         assert {$status != 0} "a garbled $what was printed:\n$out"
         assert {[regexp -- $reason $out]} "refused, but not with /$reason/:\n$out"
     }
     # A unit changed on a row.
     write_file [file join $::rundir unit.csv] [regsub -line {^(core_area,[^,]*),um\^2,} $text {\1,mm^2,}]
-    lassign [rep_tool print --block [bk_block] --csv [file join $::rundir unit.csv]] status out
+    lassign [rep_tool print --block [block_name] --csv [file join $::rundir unit.csv]] status out
     assert {$status != 0 && [regexp {bad row \d+: core_area,} $out]} "a changed unit was printed:\n$out"
 }
 
@@ -104,11 +104,11 @@ case block_report_missing_row_refused {
         assert {[llength $kept] == [llength $lines] - 1} "no one row matches $pattern"
         set bad [file join $::rundir missing.csv]
         write_file $bad [join $kept \n]
-        lassign [rep_tool print --block [bk_block] --csv $bad] status out
+        lassign [rep_tool print --block [block_name] --csv $bad] status out
         assert {$status != 0} "a report without $pattern was printed:\n$out"
         assert {[regexp -- $reason $out]} "refused, but not with /$reason/:\n$out"
     }
-    lassign [rep_tool print --block [bk_block] --csv [file join $::rundir no_such.csv]] status out
+    lassign [rep_tool print --block [block_name] --csv [file join $::rundir no_such.csv]] status out
     assert {$status != 0 && [regexp {cannot read .*no_such\.csv} $out]} "a missing CSV was not refused:\n$out"
 }
 
@@ -143,7 +143,7 @@ case block_report_worst_slack_greatest_refused {
     assert {$greatest != $least} "the sample's setup slacks are all equal"
     set text [regsub -line {^worst_setup_slack,.*$} [read_file $csv] "worst_setup_slack,$greatest,ns,verify/block timing corner $corner"]
     write_file [file join $::rundir greatest.csv] $text
-    lassign [rep_tool print --block [bk_block] --csv [file join $::rundir greatest.csv]] status out
+    lassign [rep_tool print --block [block_name] --csv [file join $::rundir greatest.csv]] status out
     assert {$status != 0 && [regexp "worst_setup_slack is $greatest .*the least over the corners is $least" $out]} \
         "a report with the greatest slack as the worst was printed:\n$out"
 }
@@ -204,7 +204,7 @@ case block_report_write_refuses_a_failing_gate {
     file delete [file join $work [bk_rel results] 6_final.spef]
     set csv [file join $::rundir report.csv]
     set gates [file join $::rundir gates]
-    lassign [rep_tool write --block [bk_block] --work $work --out $csv --gates $gates] status out
+    lassign [rep_tool write --block [block_name] --work $work --out $csv --gates $gates] status out
     assert {$status != 0} "write passed:\n$out"
     assert {[regexp {verify/block flow exited 1: VERDICT block-flow FAIL: .*6_final\.spef} $out]} "refused, but not on the flow gate:\n$out"
     assert {![file exists $csv]} "write left a report behind"

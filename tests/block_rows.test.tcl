@@ -14,7 +14,7 @@ proc br_dbu {um} {
 }
 # The first slice component line of the DEF: {index name x y orient}.
 proc br_first_slice {lines} {
-    set cell [lindex [bk_spec cells.names] 0]
+    set cell [lindex [spec_value cells.names] 0]
     set i [lsearch -regexp $lines "^\\s*- \\S+ $cell \\+ PLACED \\( -?\\d+ -?\\d+ \\) \\S+ ;$"]
     if {$i < 0} { fail "no placed $cell component line in [br_def]" }
     regexp {^\s*- (\S+) \S+ \+ PLACED \( (-?\d+) (-?\d+) \) (\S+) ;$} [lindex $lines $i] -> name x y o
@@ -52,9 +52,9 @@ case block_rows_passes {
 
 # One slice moved up one kit row (spec slice.row_height): its VSS rails on VDD followpins.
 case block_rows_slice_up_one_row_fails {
-    set dy [br_dbu [bk_spec slice.row_height]]
+    set dy [br_dbu [spec_value slice.row_height]]
     set def [br_move_first 0 $dy]
-    set r [format %g [bk_spec slice.row_height]]
+    set r [format %g [spec_value slice.row_height]]
     expect_fail "1 of \\d+ slices not on a row pair.*remainder $r um of slice.height" {*}[br_run $def]
 }
 
@@ -68,14 +68,14 @@ case block_rows_slice_up_one_unit_fails {
 # One DEF unit down: the other side of the same limit.
 case block_rows_slice_down_one_unit_fails {
     set def [br_move_first 0 -1]
-    set rem [format %g [expr {([br_dbu [bk_spec slice.height]] - 1.0) / [br_dbu 1]}]]
+    set rem [format %g [expr {([br_dbu [spec_value slice.height]] - 1.0) / [br_dbu 1]}]]
     expect_fail "1 of \\d+ slices not on a row pair.*remainder $rem um of slice.height" {*}[br_run $def]
 }
 
 case block_rows_slice_left_one_unit_fails {
     set def [br_move_first -1 0]
-    set rem [format %g [expr {([br_dbu [bk_spec slice.width_grid]] - 1.0) / [br_dbu 1]}]]
-    set grid [format %g [bk_spec slice.width_grid]]
+    set rem [format %g [expr {([br_dbu [spec_value slice.width_grid]] - 1.0) / [br_dbu 1]}]]
+    set grid [format %g [spec_value slice.width_grid]]
     expect_fail "1 of \\d+ slices not on a row pair.*off the $grid um site grid from core x by $rem um" {*}[br_run $def]
 }
 
@@ -83,7 +83,7 @@ case block_rows_slice_left_one_unit_fails {
 case block_rows_slice_off_site_grid_fails {
     set def [br_move_first 1 0]
     set unit [format %g [expr {1.0 / [br_dbu 1]}]]
-    set grid [format %g [bk_spec slice.width_grid]]
+    set grid [format %g [spec_value slice.width_grid]]
     expect_fail "1 of \\d+ slices not on a row pair.*off the $grid um site grid from core x by $unit um" {*}[br_run $def]
 }
 
@@ -111,7 +111,7 @@ case block_rows_def_missing_fails {
 
 # Every slice's COMPONENTS entry removed (and the count set to what is left).
 case block_rows_no_slice_fails {
-    set cell [lindex [bk_spec cells.names] 0]
+    set cell [lindex [spec_value cells.names] 0]
     set lines [lsearch -all -inline -not -regexp [split [read_file [br_def]] \n] "^\\s*- \\S+ $cell "]
     set def [br_write_def $lines noslice.def]
     expect_fail "has no slice \\(no component of $cell\\)" {*}[br_run $def]
@@ -125,10 +125,10 @@ case block_rows_no_slice_fails {
 # TECH_LEF and SC_LEF, the site and cell LEFs).
 case block_rows_slice_up_one_slice_height_passes {
     set u [br_dbu 1]
-    set h [br_dbu [bk_spec slice.height]]
-    set site [bk_spec slice.site]
-    set cells [bk_spec cells.names]
-    set lef [file join $::env(FLOW_HOME) platforms [bk_spec block.flow_platform] lef]
+    set h [br_dbu [spec_value slice.height]]
+    set site [spec_value slice.site]
+    set cells [spec_value cells.names]
+    set lef [file join $::env(FLOW_HOME) platforms [spec_value block.flow_platform] lef]
     set lefs [list [file join $lef sg13g2_tech.lef] [file join $lef sg13g2_stdcell.lef] [file join $::root cells $site.lef]]
     foreach c $cells { lappend lefs [file join $::root cells $c $c.lef] }
     set size [dict create]

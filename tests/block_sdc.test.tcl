@@ -76,8 +76,8 @@ case block_sdc_flow_sdc_missing {
 case block_sdc_spec_max_capacitance {
     set src [copy_repo [file join $::rundir src] spec lib tools verify blocks cells]
     apply_patch $src block_sdc_spec_max_capacitance.patch
-    set out [expect_fail {max capacitance 0\.18, spec 0\.2} [file join $src verify block] sdc --block [blk_name] \
-                 --work [file join $::root build blocks [blk_name]] --out [file join $::rundir out]]
+    set out [expect_fail {max capacitance 0\.18, spec 0\.2} [file join $src verify block] sdc --block [block_name] \
+                 --work [file join $::root build blocks [block_name]] --out [file join $::rundir out]]
     set problems [blk_problems $out]
     assert {[llength $problems] == 2} "not two problems: $problems"
     foreach p $problems {
@@ -90,16 +90,16 @@ case block_sdc_spec_io_delay_frac {
     set src [copy_repo [file join $::rundir src] spec lib tools verify blocks cells]
     apply_patch $src block_sdc_spec_io_delay_frac.patch
     set out [expect_fail {spec ucx_counter_parity\.input_delay_ns 1 is not period_ns x io_delay_frac = 1\.25; spec ucx_counter_parity\.output_delay_ns 1 is not} \
-                 [file join $src verify block] sdc --block [blk_name] \
-                 --work [file join $::root build blocks [blk_name]] --out [file join $::rundir out]]
+                 [file join $src verify block] sdc --block [block_name] \
+                 --work [file join $::root build blocks [block_name]] --out [file join $::rundir out]]
 }
 
 # A flow log in which the slow corner read the typical corner's library Liberty.
 case block_sdc_flow_read_other_liberty {
-    set lib [blk_spec liberty.library]
-    set tags [blk_spec corners.liberty_tags]
-    set slow [dict get $tags [dict get [blk_spec block.flow_corners] slow]]
-    set typ [dict get $tags [dict get [blk_spec block.flow_corners] typ]]
+    set lib [spec_value liberty.library]
+    set tags [spec_value corners.liberty_tags]
+    set slow [dict get $tags [dict get [spec_value block.flow_corners] slow]]
+    set typ [dict get $tags [dict get [spec_value block.flow_corners] typ]]
     set work [blk_work_copy -edit logs 2_1_floorplan.log "^(read_liberty -corner slow \\S+/cells/)${lib}_$slow\\.lib\$" "\\1${lib}_$typ.lib"]
     set out [expect_fail "2_1_floorplan.log: corner slow read cells/${lib}_$slow.lib 0 times, not once; 2_1_floorplan.log: corner slow read \\S+/${lib}_$typ.lib, which spec block.flow_corners does not give it" \
                  {*}[blk_gate sdc --work $work]]

@@ -6,13 +6,11 @@
 # the case writes into the recipe), a WORK_HOME copy without a result or with a log edited
 # (an OpenROAD stage's or a synthesis log), a stand-in sta that garbles a number, no sta.
 
-proc blk_spec {key} { source [file join $::root lib ucrux spec.tcl]; return [ucrux::spec::get $key] }
-proc blk_name {} { return [lindex [blk_spec block.names] 0] }
 proc blk_gate {mode args} {
-    return [list [file join $::root verify block] $mode --block [blk_name] --out [file join $::rundir out_$mode] {*}$args]
+    return [list [file join $::root verify block] $mode --block [block_name] --out [file join $::rundir out_$mode] {*}$args]
 }
-proc blk_sdc {} { return [file join $::root blocks [blk_name] constraint.sdc] }
-proc blk_flow_corners {} { return [dict keys [blk_spec block.flow_corners]] }
+proc blk_sdc {} { return [file join $::root blocks [block_name] constraint.sdc] }
+proc blk_flow_corners {} { return [dict keys [spec_value block.flow_corners]] }
 
 # A copy of the block's WORK_HOME in this case's run folder: its results and logs folders
 # hold links to the flow's files (never written), but for each option:
@@ -20,9 +18,9 @@ proc blk_flow_corners {} { return [dict keys [blk_spec block.flow_corners]] }
 #   -edit KIND FILE RE SUB    write FILE as a copy with `regsub -line RE ... SUB` (must match)
 # Returns the copy's WORK_HOME.
 proc blk_work_copy {args} {
-    set src [file join $::root build blocks [blk_name]]
+    set src [file join $::root build blocks [block_name]]
     set dst [file join $::rundir work]
-    set sub [list [blk_spec block.flow_platform] [blk_name] base]
+    set sub [list [spec_value block.flow_platform] [block_name] base]
     foreach kind {results logs} {
         set from [file join $src $kind {*}$sub]
         if {![file isdirectory $from]} { fail "no flow output $from (run make block first)" }
@@ -60,9 +58,9 @@ proc blk_sdc_period {name period} {
 
 # The committed SDC patched by the deliberate-test-bug PATCH (tests/cases).
 proc blk_sdc_patched {patch} {
-    set dir [copy_repo [file join $::rundir src] blocks/[blk_name]/constraint.sdc]
+    set dir [copy_repo [file join $::rundir src] blocks/[block_name]/constraint.sdc]
     apply_patch $dir $patch
-    return [file join $dir blocks [blk_name] constraint.sdc]
+    return [file join $dir blocks [block_name] constraint.sdc]
 }
 
 # {corner {setup S hold H}} from the gate's CORNER lines; every flow corner must have one.
@@ -111,8 +109,8 @@ case block_timing_pass {
 # Stepping T -> T - s (each step must pass) until s < half a resolution step puts the
 # need within one step below T: T passes and T - step must fail, naming a setup path.
 case block_timing_period_need {
-    set step [expr {[blk_spec block_timing.need_resolution_ps] / 1000.0}]
-    set period [blk_spec [blk_name].period_ns]
+    set step [expr {[spec_value block_timing.need_resolution_ps] / 1000.0}]
+    set period [spec_value [block_name].period_ns]
     set found 0
     for {set i 0} {$i < 8} {incr i} {
         set sdc [blk_sdc_period period_$i.sdc [format %.4f $period]]
@@ -138,9 +136,9 @@ case block_timing_period_need {
 case block_timing_slow_setup_only {
     set dir [file join $::rundir lib]
     file mkdir $dir
-    set tags [blk_spec corners.liberty_tags]
-    set corner [dict get [blk_spec block.flow_corners] slow]
-    set file [blk_spec liberty.library]_[dict get $tags $corner].lib
+    set tags [spec_value corners.liberty_tags]
+    set corner [dict get [spec_value block.flow_corners] slow]
+    set file [spec_value liberty.library]_[dict get $tags $corner].lib
     file copy [file join $::root cells $file] $dir
     apply_damage $dir block_timing_slow_latch_slower.damage
     set out [expect_fail {corner slow setup -\d\S* ns: \S+ -> \S+ \(through-latch\)} \
@@ -157,8 +155,8 @@ case block_timing_slow_setup_only {
 # (passes) the committed uncertainty plus the worst corner's hold slack; the other corners'
 # hold slacks must lie further off, so only that corner fails.
 case block_timing_hold_one_corner {
-    set step [expr {[blk_spec block_timing.need_resolution_ps] / 1000.0}]
-    set u [blk_spec [blk_name].clock_uncertainty_ns]
+    set step [expr {[spec_value block_timing.need_resolution_ps] / 1000.0}]
+    set u [spec_value [block_name].clock_uncertainty_ns]
     set slacks [blk_corner_slacks [expect_pass {*}[blk_gate timing]]]
     set worst ""
     dict for {c v} $slacks {
@@ -168,7 +166,7 @@ case block_timing_hold_one_corner {
     dict for {c v} $slacks {
         if {$c ne $worst} { assert {[dict get $v hold] > $h + 2 * $step} "corner $c hold [dict get $v hold] too close to $worst's $h" }
     }
-    set clock [dict get [blk_spec [blk_name].clock] name]
+    set clock [dict get [spec_value [block_name].clock] name]
     foreach {name x verdict} [list past [expr {$u + $h + $step}] FAIL inside [expr {$u + $h - $step}] PASS] {
         set sdc [file join $::rundir hold_$name.sdc]
         write_file $sdc "[read_file [blk_sdc]]\nset_clock_uncertainty -hold [format %.4f $x] \[get_clocks $clock\]\n"
@@ -222,10 +220,10 @@ case block_timing_liberty_missing {
 
 # The flow's final stage log says the slow corner read the typical library file.
 case block_timing_flow_read_other_liberty {
-    set lib [blk_spec liberty.library]
-    set tags [blk_spec corners.liberty_tags]
-    set slow [dict get $tags [dict get [blk_spec block.flow_corners] slow]]
-    set typ [dict get $tags [dict get [blk_spec block.flow_corners] typ]]
+    set lib [spec_value liberty.library]
+    set tags [spec_value corners.liberty_tags]
+    set slow [dict get $tags [dict get [spec_value block.flow_corners] slow]]
+    set typ [dict get $tags [dict get [spec_value block.flow_corners] typ]]
     set work [blk_work_copy -edit logs 6_report.log "^(read_liberty -corner slow \\S+/cells/)${lib}_$slow\\.lib\$" "\\1${lib}_$typ.lib"]
     expect_fail "6_report.log: corner slow read cells/${lib}_$slow.lib 0 times, not once" {*}[blk_gate timing --work $work]
 }
@@ -234,7 +232,7 @@ case block_timing_flow_read_other_liberty {
 case block_timing_no_sta {
     set bin [file join $::rundir bin]
     file mkdir $bin
-    foreach tool [list bash tclsh [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]] {
+    foreach tool [list bash tclsh [python_exe]] {
         set path [auto_execok $tool]
         if {$path eq ""} { fail "$tool not found" }
         file link -symbolic [file join $bin [file tail $path]] [file normalize $path]
@@ -259,7 +257,7 @@ case block_timing_sta_slack_garbled {
 # give the least slack (a greatest in its place fails), and a borrowing latch's check
 # counts the borrow it has left.
 case block_timing_worst_both_orders {
-    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set py [python_exe]
     set code {
 import sys
 sys.path.insert(0, sys.argv[1])
@@ -296,7 +294,7 @@ print("ok")
 
 # {n slack pin sense limit value} of the gate's line for the worst CELL/PIN of KIND at CORNER.
 proc blk_libpin_worst {out corner kind pin} {
-    set cell [lindex [blk_spec cells.names] 0]
+    set cell [lindex [spec_value cells.names] 0]
     set re "^corner $corner $kind $cell/$pin: (\\d+) pins, worst slack (\\S+) \\S+ at (\\S+)(?: (high|low))? \\((?:limit|required) (\\S+), \\S+ (\\S+)\\)\$"
     if {![regexp -line -- $re $out - n slack p sense limit value]} { fail "no line for $cell/$pin $kind at corner $corner:\n[tail $out]" }
     return [dict create n $n slack $slack pin $p sense $sense limit $limit value $value]
@@ -321,8 +319,8 @@ proc re_quote {s} { regsub -all {[][\\.$^*+?(){}|]} $s {\\&} }
 proc blk_slow_lib {name template map} {
     set dir [file join $::rundir $name]
     file mkdir $dir
-    set tag [dict get [blk_spec corners.liberty_tags] [dict get [blk_spec block.flow_corners] slow]]
-    set file [blk_spec liberty.library]_$tag.lib
+    set tag [dict get [spec_value corners.liberty_tags] [dict get [spec_value block.flow_corners] slow]]
+    set file [spec_value liberty.library]_$tag.lib
     file copy [file join $::root cells $file] $dir
     set text [read_file [file join $::root tests cases $template]]
     set filled [string map $map $text]
@@ -355,7 +353,7 @@ proc blk_limit_cases {kind field template placeholder past inside step unit pin}
 }
 
 case block_timing_slow_max_transition {
-    set step [blk_spec block_limits.case_step_ns]
+    set step [spec_value block_limits.case_step_ns]
     set w [blk_libpin_worst [expect_pass {*}[blk_gate timing]] slow max-transition GATE]
     set v [dict get $w value]
     blk_limit_cases max-transition slew block_timing_slow_gate_max_transition.damage @LIMIT@ \
@@ -363,7 +361,7 @@ case block_timing_slow_max_transition {
 }
 
 case block_timing_slow_max_capacitance {
-    set step [blk_spec block_limits.case_step_pf]
+    set step [spec_value block_limits.case_step_pf]
     set w [blk_libpin_worst [expect_pass {*}[blk_gate timing]] slow max-capacitance Q]
     set v [dict get $w value]
     blk_limit_cases max-capacitance cap block_timing_slow_q_max_capacitance.damage @LIMIT@ \
@@ -372,7 +370,7 @@ case block_timing_slow_max_capacitance {
 
 # The required high width raised by the GATE's least slack plus (less) one step.
 case block_timing_slow_pulse_width {
-    set step [blk_spec block_limits.case_step_ns]
+    set step [spec_value block_limits.case_step_ns]
     set w [blk_libpin_worst [expect_pass {*}[blk_gate timing]] slow min-pulse-width GATE]
     set s [dict get $w slack]
     blk_limit_cases min-pulse-width mpw block_timing_slow_gate_pulse_width.damage @DELTA@ \
@@ -385,10 +383,10 @@ case block_timing_slow_pulse_width {
 case block_timing_no_pulse_width {
     set dir [file join $::rundir lib]
     file mkdir $dir
-    set tags [blk_spec corners.liberty_tags]
+    set tags [spec_value corners.liberty_tags]
     set args {}
-    foreach {fc corner} [blk_spec block.flow_corners] {
-        set file [blk_spec liberty.library]_[dict get $tags $corner].lib
+    foreach {fc corner} [spec_value block.flow_corners] {
+        set file [spec_value liberty.library]_[dict get $tags $corner].lib
         file copy [file join $::root cells $file] $dir
         lappend args --lib $fc=[file join $dir $file]
     }
@@ -418,7 +416,7 @@ case block_timing_sta_limit_garbled {
 # The limit reports read strictly, and the least-slack pin judged, on made-up rows in both
 # orders; a kind with no row, or without a pin it must check, fails.
 case block_timing_limits_parse_and_least {
-    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set py [python_exe]
     set code {
 import sys
 sys.path.insert(0, sys.argv[1])
@@ -474,11 +472,11 @@ print("ok")
 
 # ------------------------------------------------------------------ Yosys's Liberty reads (synthesis at spec block.synth_corner)
 proc blk_synth_files {} {
-    set tags [blk_spec corners.liberty_tags]
-    set corners [blk_spec block.flow_corners]
-    set typ [dict get $tags [dict get $corners [blk_spec block.synth_corner]]]
+    set tags [spec_value corners.liberty_tags]
+    set corners [spec_value block.flow_corners]
+    set typ [dict get $tags [dict get $corners [spec_value block.synth_corner]]]
     set slow [dict get $tags [dict get $corners slow]]
-    return [list [blk_spec liberty.library] $typ $slow]
+    return [list [spec_value liberty.library] $typ $slow]
 }
 
 # The canonicalize stage's first read of the platform's typical file names the slow one.

@@ -92,7 +92,7 @@ case drc_missing_klayout_fails {
 case drc_m1_space_cut_kit_cell_fails {
     source [file join $::root lib ucrux kit.tcl]
     set kit_gds [ucrux::kit::path stdcell_gds]
-    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    set py [python_exe]
     set ref sg13g2_dlhq_1
     lassign [run $py [file join $::root verify lib gds.py] array --gds $kit_gds --top $ref \
                  --cols 1 --rows 1 --out-gds $::rundir/$ref.gds --out-top ${ref}_alone] status text
@@ -124,7 +124,7 @@ case drc_array_abutment_fault_fails {
 # equals spec slice.outside_allowance (tools/kit_outline_extents.py).
 case drc_kit_outline_extents_match_spec {
     source [file join $::root lib ucrux spec.tcl]
-    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    set py [python_exe]
     lassign [run $py [file join $::root tools kit_outline_extents.py]] status out
     assert {$status == 0 && [regexp -line {^OK cells=([0-9]+)} $out -> ncells] && $ncells > 0} "extents tool:\n$out"
     set read {}
@@ -146,7 +146,7 @@ case drc_kit_outline_extents_match_spec {
 proc abut_standin {dir} {
     source [file join $::root lib ucrux kit.tcl]
     source [file join $::root lib ucrux spec.tcl]
-    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    set py [python_exe]
     file mkdir $dir
     lassign [run $py [file join $::root tests cases drc_abut_standin.py] --kit-gds [ucrux::kit::path stdcell_gds] \
                  --cell sg13g2_dlhq_1 --out-gds $dir/standin.gds --top standin_slice \
@@ -155,9 +155,6 @@ proc abut_standin {dir} {
     return $dir/standin.gds
 }
 
-proc abut_python {} {
-    expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}
-}
 
 # The pass path on a stand-in made of kit cells only (no slice in it).
 case drc_abut_standin_passes {
@@ -180,7 +177,7 @@ case drc_abut_cell_passes {
 # grown Activ merges with the neighbour's tap); verify/outside does.
 proc abut_grow_fails {gds top} {
     source [file join $::root lib ucrux spec.tcl]
-    lassign [run [abut_python] [file join $::root tests cases drc_abut_grow_side.py] --gds $gds --top $top \
+    lassign [run [python_exe] [file join $::root tests cases drc_abut_grow_side.py] --gds $gds --top $top \
                  --grid [ucrux::spec::get kit.grid] --out-gds $::rundir/grown.gds] status text
     assert {$status == 0 && [regexp -line {^OK grown=[1-9]} $text]} "damage script:\n$text"
     expect_fail {outside the outline: Activ\.drawing reaches 0\.005 um past the right edge of \S+ outline; kit cells draw it at most 0\.000 um past their right side \(} \
@@ -199,7 +196,7 @@ case drc_abut_cell_ring_past_side_fails {
 proc abut_plan {gds} {
     source [file join $::root lib ucrux spec.tcl]
     source [file join $::root lib ucrux kit.tcl]
-    lassign [run [abut_python] [file join $::root verify lib gds.py] abut --gds $gds --top standin_slice \
+    lassign [run [python_exe] [file join $::root verify lib gds.py] abut --gds $gds --top standin_slice \
                  --kit-gds [ucrux::kit::path stdcell_gds] --neighbours [ucrux::spec::get abut.neighbours] \
                  --filler [ucrux::spec::get abut.filler] --orients [ucrux::spec::get abut.slice_orients] \
                  --row-height [ucrux::spec::get slice.row_height] --gap [ucrux::spec::get abut.site_gap] \
@@ -214,7 +211,7 @@ proc abut_plan {gds} {
 case drc_abut_overlap_fails {
     source [file join $::root lib ucrux spec.tcl]
     set gds [abut_standin $::rundir/in]
-    lassign [run [abut_python] [file join $::root tests cases drc_abut_overlap.py] --plan [abut_plan $gds] \
+    lassign [run [python_exe] [file join $::root tests cases drc_abut_overlap.py] --plan [abut_plan $gds] \
                  --site R0/sg13g2_inv_1 --grid [ucrux::spec::get kit.grid] --out $::rundir/overlap.json] status text
     assert {$status == 0 && [regexp -line {^OK moved=sg13g2_inv_1} $text]} "damage script:\n$text"
     expect_fail {arrangement: R0/sg13g2_inv_1 sg13g2_inv_1 R0 at \(\S+ \S+ \S+ \S+\) overlaps the slice by 0\.005 x 3\.780 um; .*\d+ DRC error\(s\): CntB\.a1=} \
@@ -226,7 +223,7 @@ case drc_abut_overlap_fails {
 case drc_abut_open_edge_fails {
     source [file join $::root lib ucrux spec.tcl]
     set gds [abut_standin $::rundir/in]
-    lassign [run [abut_python] [file join $::root tests cases drc_abut_overlap.py] --plan [abut_plan $gds] \
+    lassign [run [python_exe] [file join $::root tests cases drc_abut_overlap.py] --plan [abut_plan $gds] \
                  --site MX/sg13g2_fill_1 --grid [ucrux::spec::get kit.grid] --out $::rundir/open.json --remove] status text
     assert {$status == 0 && [regexp -line {^OK removed=sg13g2_fill_1} $text]} "damage script:\n$text"
     set out [expect_fail {arrangement: MX/sg13g2_fill_1 right edge of the slice has no kit cell abutting it over \S+ um} \
@@ -288,10 +285,10 @@ case drc_outside_single_row_fails {
 foreach {order reaches far} {first {0.3 0.1} c1 second {0.1 0.3} c2} {
     case drc_kit_outline_extents_greatest_$order [list apply {{reaches far} {
         source [file join $::root lib ucrux spec.tcl]
-        lassign [run [abut_python] [file join $::root tests cases drc_reach_order.py] --out-gds $::rundir/two.gds \
+        lassign [run [python_exe] [file join $::root tests cases drc_reach_order.py] --out-gds $::rundir/two.gds \
                      --reaches $reaches --height [ucrux::spec::get slice.row_height] --kind cells] status text
         assert {$status == 0} "test input:\n$text"
-        lassign [run [abut_python] [file join $::root tools kit_outline_extents.py] --gds $::rundir/two.gds] status out
+        lassign [run [python_exe] [file join $::root tools kit_outline_extents.py] --gds $::rundir/two.gds] status out
         assert {$status == 0 && [regexp -line "^LAYER NWell.drawing left 0 right 0.3 bottom 0 top 0 cells left=- right=$far bottom=- top=-\$" $out]} \
             "not the greatest reach (0.3 um, $far):\n$out"
     }} $reaches $far]
@@ -299,7 +296,7 @@ foreach {order reaches far} {first {0.3 0.1} c1 second {0.1 0.3} c2} {
 foreach {order reaches} {first {0.01 0.005} second {0.005 0.01}} {
     case drc_outside_greatest_$order [list apply {{reaches} {
         source [file join $::root lib ucrux spec.tcl]
-        lassign [run [abut_python] [file join $::root tests cases drc_reach_order.py] --out-gds $::rundir/slice.gds \
+        lassign [run [python_exe] [file join $::root tests cases drc_reach_order.py] --out-gds $::rundir/slice.gds \
                      --reaches $reaches --height [ucrux::spec::get slice.height] --kind shapes] status text
         assert {$status == 0} "test input:\n$text"
         expect_fail {FAIL: Activ.drawing reaches 0.010 um past the right edge of slice's outline; kit cells draw it at most 0.000 um past their right side \(report} \

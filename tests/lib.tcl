@@ -86,8 +86,28 @@ proc build_damaged {cell patch} {
 # tests/liberty_damage.py) in the Liberty files of folder DIR. Recipes name the
 # place they damage, not its numbers, so they hold when the Liberty is regenerated.
 proc apply_damage {dir recipe} {
-    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    lassign [run $py [file join $::root tests liberty_damage.py] [file join $::root tests cases $recipe] $dir] status out
+    lassign [run [python_exe] [file join $::root tests liberty_damage.py] [file join $::root tests cases $recipe] $dir] status out
     if {$status != 0} { fail "damage $recipe did not apply:\n$out" }
     return $dir
+}
+
+# Python with the klayout module, as the gates use it ($PYTHON_EXE, else python3).
+proc python_exe {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
+    return python3
+}
+
+proc spec_value {key} {
+    if {![namespace exists ::ucrux::spec]} { source [file join $::root lib ucrux spec.tcl] }
+    return [ucrux::spec::get $key]
+}
+
+# The routed block (the first of spec block.names) and its flow result 6_final.EXT
+# as `make block` leaves it; an error if it is missing.
+proc block_name {} { lindex [spec_value block.names] 0 }
+proc block_final {ext} {
+    set b [block_name]
+    set p [file join $::root build blocks $b results [spec_value block.flow_platform] $b base 6_final.$ext]
+    if {![file exists $p]} { fail "missing flow output $p (run make block first)" }
+    return $p
 }

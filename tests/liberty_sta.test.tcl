@@ -43,7 +43,6 @@ proc liberty_touched {args} {
     return $corners
 }
 
-proc spec_value {key} { source [file join $::root lib ucrux spec.tcl]; return [ucrux::spec::get $key] }
 proc liberty_file {corner} { return [spec_value liberty.library]_[dict get [spec_value corners.liberty_tags] $corner].lib }
 
 # ------------------------------------------------------------------ sta
@@ -120,7 +119,7 @@ case liberty_sta_spec_extra_cell {
 case liberty_sta_no_sta {
     set bin [file join $::rundir bin]
     file mkdir $bin
-    foreach tool [list bash dirname tail tclsh [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]] {
+    foreach tool [list bash dirname tail tclsh [python_exe]] {
         set path [auto_execok $tool]
         if {$path eq ""} { fail "$tool not found" }
         file link -symbolic [file join $bin [file tail $path]] [file normalize $path]

@@ -2,10 +2,6 @@
 # time into the case's run folder under the tested name by
 # tests/cases/nokit_copy_cell.py (kit files are read where they lie, never committed).
 
-proc nokit_python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
-    return python3
-}
 
 proc nokit_kit_gds {} {
     source [file join $::root lib ucrux kit.tcl]
@@ -15,7 +11,7 @@ proc nokit_kit_gds {} {
 # Copies kit cell CELL as ucx_quatro_latch_1 into $::rundir/NAME.gds; ARGS go to nokit_copy_cell.py.
 proc nokit_copy {name cell args} {
     set gds [file join $::rundir $name.gds]
-    lassign [run [nokit_python] [file join $::root tests cases nokit_copy_cell.py] --kit-gds [nokit_kit_gds] \
+    lassign [run [python_exe] [file join $::root tests cases nokit_copy_cell.py] --kit-gds [nokit_kit_gds] \
                  --cell $cell --as ucx_quatro_latch_1 --out $gds {*}$args] status out
     if {$status != 0} { fail "nokit_copy_cell.py failed:\n$out" }
     return $gds

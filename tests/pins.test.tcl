@@ -6,17 +6,13 @@
 
 source [file join $::root lib ucrux spec.tcl]
 
-proc pins_python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
-    return python3
-}
 
 # Draws $::rundir/NAME.gds (top synth); returns {gds landings pin_rects}:
 # landings as {PIN {x y} ...}, pin_rects as {PIN {x1 y1 x2 y2} ...}.
 proc pins_synth {name args} {
     if {![llength [lsearch -all -exact $args --pin]]} { lappend args --pin A 2 --pin B 5 --pin C 8 }
     set gds [file join $::rundir $name.gds]
-    lassign [run [pins_python] [file join $::root tests cases pins_synth.py] --out $gds --top synth {*}$args] status out
+    lassign [run [python_exe] [file join $::root tests cases pins_synth.py] --out $gds --top synth {*}$args] status out
     if {$status != 0} { fail "pins_synth.py failed:\n$out" }
     set landings {}; set rects {}
     foreach {- p x y} [regexp -all -inline -line {^LANDING (\S+) (\S+) (\S+)$} $out] { lappend landings $p [list $x $y] }
@@ -235,7 +231,7 @@ case pins_fail_spec_m2_pitch_differs {
 proc pins_damaged {cell pin args} {
     set xy [dict get [ucrux::spec::get $cell.pin_landings] $pin]
     set out [file join $::rundir damaged.gds]
-    lassign [run [pins_python] [file join $::root tests cases pins_damage.py] --gds [built $cell $cell.gds] \
+    lassign [run [python_exe] [file join $::root tests cases pins_damage.py] --gds [built $cell $cell.gds] \
                  --top $cell --out $out --pin $pin --landing {*}$xy {*}$args] status text
     if {$status != 0} { fail "pins_damage.py failed:\n$text" }
     return $out

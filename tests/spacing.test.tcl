@@ -2,11 +2,6 @@
 # drawn at test time by tests/cases/spacing_synth.py (two rows of two one-gate
 # 'devices'; the row's two drains face each other at the distance asked for).
 
-# Python with the klayout module (the gates use the same).
-proc geom_python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
-    return python3
-}
 
 proc spacing_min {} {
     source [file join $::root lib ucrux spec.tcl]
@@ -16,7 +11,7 @@ proc spacing_min {} {
 # Draws $::rundir/NAME.gds (top cell synth) from spacing_synth.py arguments.
 proc spacing_synth {name args} {
     set gds [file join $::rundir $name.gds]
-    lassign [run [geom_python] [file join $::root tests cases spacing_synth.py] \
+    lassign [run [python_exe] [file join $::root tests cases spacing_synth.py] \
                  --out $gds --top synth {*}$args] status out
     if {$status != 0} { fail "spacing_synth.py failed:\n$out" }
     return $gds
@@ -136,7 +131,7 @@ case spacing_fail_bad_arguments {
 case spacing_layers_match_kit {
     source [file join $::root lib ucrux kit.tcl]
     set lyp [ucrux::kit::path layer_props]
-    lassign [run [geom_python] [file join $::root verify geom layers.py] $lyp] status out
+    lassign [run [python_exe] [file join $::root verify geom layers.py] $lyp] status out
     assert {$status == 0 && [regexp {layers: 0 of \d+ differ} $out]} "layer table differs from the kit:\n$out"
 }
 
